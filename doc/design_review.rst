@@ -1,0 +1,241 @@
+Design review
+=============
+
+rrcomp is an asynchronous rail-to-rail comparator for 3.3 V on the SKY130
+thick-oxide devices. It is the constant-gm, constant-slew transconductor rrgm
+followed by the feedback current comparator of "A High Bandwidth Constant gm
+and Slew-Rate Rail-to-Rail CMOS Input Circuit and its Application to Analog
+Cells for Low Voltage VLSI Systems" (Redman-White, Sections IV and VI). The
+architecture was reviewed before any design work, against the customer's
+requirements alone, by working concrete failing cases through it, and it was
+changed for every fault that a case could show. The first table holds those
+fourteen findings. A test that already exists is named by its file, and a test
+or run that is not built yet is named by its key in the sign-off pending list,
+where it stays until the part it tests is built. The second table holds two
+cases from a second review of the architecture, on the summer of rrgm and the
+feedback current comparator of rrcomp. Neither part is built yet, so each fix
+is a rule in the design notes of rrcomp and each case stays pending. Both cases
+were checked on the schematic with the decks in ``benches/review/``, whose
+headers give the command that runs them, at tt and 27 C unless another corner
+is named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the architecture
+     - Test or run
+   * - 1
+     - Folding sources of exactly 2I let a 400 mV overdrive take all of one
+       folding node's current, so a p cascode and the mirror behind it stop
+       (seen at Vcm 2.8 V). The restart from zero costs 40 to 190 ns, and 160
+       to 290 ns at ss_cold, against the 150 ns limit.
+     - High
+     - Each folding source carries 2I + d, with d about I/4.
+     - ``rrcomp:spec:min_headroom``, ``rrcomp_sky130:spec:recovery_vcm2p8``
+       at ss_cold
+   * - 2
+     - The clamp loop (x, MD1 and MD2, y, MD3 or MD4) rings, so q crosses
+       VDD/2 three to seven times after a reversal. A delay taken at the first
+       crossing then looks fast while q is still wrong.
+     - High
+     - A project row requires a phase margin of 45 degrees or more in both
+       clamped states at every corner. The delay is taken at the last
+       crossing, and a correct decision needs exactly one transition of q.
+     - ``rrcomp:spec:clamp_pm``, ``rrcomp_sky130:spec:decision``,
+       ``rrcomp:test:ringing_fixture``, the three recovery rows
+   * - 3
+     - A long, narrow inverter that crosses at 0.5I needs about 45 um of
+       channel at 0.3 uA. It loads x with 100 to 220 fF and stretches the
+       recovery to 220 to 340 ns.
+     - High
+     - MD1 and MD2 stay short and are starved by MD7 and MD8 at I_s, 1 to 2
+       times the unit current, mirrored from the reference. Channels of 5 to
+       7 um at 1.7 to 2.7 uA are the fallback if the budget allows.
+     - ``rrcomp_sky130:spec:recovery_vcm0p5``,
+       ``rrcomp_sky130:spec:recovery_vcm1p65`` and
+       ``rrcomp_sky130:spec:recovery_vcm2p8`` at every corner, ss_cold first.
+       ``rrcomp_sky130:spec:quiescent`` at ff_hot with I_s included
+   * - 4
+     - The quiescent ledger left out four branches. The reference rises by
+       30 to 60% at ff_hot, the bias network at Table I current densities
+       costs about 4I, MD3 carries 0.3 to 0.5 uA of clamp current at vd of
+       -40 mV, and MD5 and MD6 leak about 1.1 uA at ff_hot. The total reaches
+       11 to 13 uA against 12 uA.
+     - High
+     - The unit current is about 0.5 uA at tt and every bias branch scales
+       with it. The reference uses res_high_po, MD5 and MD6 get channels of
+       2 um or more, and the ledger lists every branch against an internal
+       target of 9 uA at ff_hot.
+     - ``rrcomp_sky130:spec:quiescent`` at every corner,
+       ``rrcomp:spec:reference_current``
+   * - 5
+     - The gm estimate used the weak-inversion plateau of gm/ID (20 to
+       22 S/A). At an inversion coefficient of 1 to 5 the tables give less,
+       so Gm is 3.4 to 8.2 uS and the reversal current at ss_cold is 0.14 to
+       0.3 uA, which puts recovery close to its limit.
+     - Medium
+     - The input pairs run at an inversion coefficient of 0.3 to 1, and every
+       estimate comes from the tool's gm/ID tables.
+     - ``tests/test_tables.py`` (gm/ID at one bias point against a hand
+       calculation from the finite difference of the same sweep), the rrin
+       bench row ``rrin_gm_prediction``, then
+       ``rrcomp_sky130:spec:gm_prediction`` and
+       ``rrcomp_sky130:spec:slew_prediction``
+   * - 6
+     - If the tool held the p pair and derived the n pair, an inverted ratio
+       would make the n devices nine times wider and move gm by only 8 to
+       20%, so the planted ratio fault could pass the 20% gm row.
+     - High
+     - The n pair is sized from the gm target and the p pair follows from the
+       measured ratio. An inverted ratio then makes the p pair nine times
+       narrower, its gm/ID falls from about 17 to about 9 S/A, and the gm
+       variation reaches about 30%.
+     - ``tests/test_sizing.py::test_inverted_ratio_breaks_gm`` (an inverted
+       ratio must predict a gm variation over 20%),
+       ``rrcomp:fault:ratio_inverted``
+   * - 7
+     - Narrowed MD3 and MD4 may not break recovery in a stable, well-clamped
+       design, because ten times narrower followers in weak inversion move
+       the clamp level by only about 80 mV.
+     - Medium
+     - The narrowing in the fault patch is chosen from a hand calculation of
+       the recovery shift and is run on the schematic first. The design is
+       never weakened to catch it, and a fault that escapes stays listed as a
+       miss with its figures.
+     - ``rrcomp:fault:follower_narrowed``
+   * - 8
+     - The Bias2 window of inequality (4) is negative at ff_hot and ss_hot
+       when the mirror current must span about 400:1, down to nearly zero.
+     - High
+     - The floor d bounds the mirror range at about (4I + d)/d. The tool
+       solves the window at every corner over that range and reports its
+       width, and a window of zero or less fails the sizing.
+     - ``rrcomp:test:bias2_window``
+   * - 9
+     - Smaller points. The y swing depends on the followers' body-affected
+       gate-source voltage of 1.1 to 1.6 V. Sign-off takes about 150
+       transients and 90 DC and AC runs, 25 to 35 minutes on one core. A
+       narrowed diversion pair is seen only at three to four times narrower
+       or more.
+     - Low
+     - The y levels come from the tables, each issue records the time of its
+       sign-off run, and the diversion fault's narrowing follows the rule of
+       finding 7.
+     - The sign-off time in the CI log of each issue,
+       ``rrcomp:fault:diversion_narrowed``
+   * - 10
+     - Mirror sources MSN1 and MSN2 of about 100 um2, sized for offset, put
+       about 400 fF on the mirror gate, which must slew before the output
+       current changes sign. That adds 50 to 110 ns (worst at Vcm 2.8 V,
+       where the mirror carries only d), for a recovery of 140 to 235 ns at tt
+       and a spread near 40%.
+     - High
+     - MSN1 and MSN2 are kept near 15 um2 each at a gm/ID near 4. The folding
+       sources, whose gates sit at a fixed bias, stay large for matching, and
+       larger input devices hold the offset estimate near 2 mV. The tool's
+       recovery estimate includes the mirror slew and pole.
+     - The three recovery rows, ``rrcomp:stretch:recovery_spread``,
+       ``rrcomp_sky130:spec:offset_sigma``,
+       ``rrcomp:test:recovery_estimate``
+   * - 11
+     - With both starving sources saturated, the inverter's gain comes only
+       from their output conductance (about 0.15 uS). x must cross a dead
+       band of about 1.15 to 2.0 V before y slews (about 45 ns), and a 5%
+       mismatch between the n and p starving copies moves the trip point and
+       the clamp levels by about 0.25 V.
+     - Medium
+     - MD8 carries about 1.5 times the current of MD7, so MD2 limits the
+       current at the trip point with its full gm. The tool takes the trip
+       point, the clamp levels and the travel of x from a DC sweep of the
+       x-to-y transfer curve.
+     - ``rrcomp:test:trip_point_sweep``, the three recovery rows,
+       ``rrcomp_sky130:spec:offset_sigma``
+   * - 12
+     - Figures defined as device currents (min_branch_na, i_ref_ua) cannot be
+       read on the extracted netlist, where devices are renumbered, so the
+       checks they carry would be lost after extraction.
+     - Medium
+     - Internal figures come from node voltages on nets labelled in the
+       layout. The reference current is read across its resistor, and the
+       cascode margin is min_headroom_mv, from Vds against Vdsat of MCP1,
+       MCP2, MCN1 and MCN2.
+     - ``rrcomp:spec:reference_current`` and ``rrcomp:spec:min_headroom``,
+       both on the extracted netlist at every corner
+   * - 13
+     - MD7 and MD8 must mirror the reference inside rrgm, but rrgm had no
+       bias ports. A second reference would cost about 1I, and I_s would no
+       longer track the unit current.
+     - Low
+     - rrgm brings out biasn and biasp on its symbol and layout. The rrgm
+       benches leave them unloaded.
+     - LVS of rrcomp with rrgm as a subcell, ``rrcomp:layout:rrcomp``
+   * - 14
+     - Scaling the bias branches to about 1.5I at Table I current densities
+       cuts MB4 to about Wc(n)/48 and MB12 to about Wc(p)/32, under the
+       minimum width of 0.42 um unless the cascodes are 10 um long or more.
+       The tool would then write a device that cannot be drawn or lies
+       outside the model bins.
+     - Low
+     - A small W/L is drawn at minimum width, by length or by series units,
+       and refinement trims the length. Every size is checked against the
+       model bins before a netlist is written.
+     - ``tests/test_sizing.py`` (a width under 0.42 um or a channel over
+       20 um fails with a clear error), DRC and LVS of rrgm under
+       ``rrcomp:layout:rrgm``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the architecture
+     - Test or run
+   * - 1
+     - With the inputs at opposite rails (inp 3.3 V, inn 0.1 V), the
+       diversion pairs conduct in reverse and join the n and p tails, so
+       rrin draws far more than the 2I + d of a folding source out of fp1 and
+       pushes the same into fn2. In rrgm the folding cascode and the mirror
+       would then empty, and recovery would start from zero current. The deck
+       ``rrin_full_swing.sp``, with fp1 and fp2 held at 2.7 V and fn1 and fn2
+       at 0.6 V, gives 10.0I out of fp1 and into fn2, with ps2 at 1.72 V below
+       ns1 at 1.78 V and ns2 at 1.80 V above ps1 at 1.74 V. The swapped
+       inputs give the same on fp2 and fn1. The draw is 5.0I at ss, -20 C and
+       16.4I at ff, 85 C, and it passes 2.25I once vd exceeds 2.85 V with inp at
+       3.3 V (3.04 V at ss, -20 C, 2.64 V at ff, 85 C). The case holds, with
+       a larger draw than the 3I it predicted.
+     - High
+     - The folding cascodes and both halves of the mirror must keep a current
+       at every input, vd of +3.2 V and -3.2 V included, by a keep-alive
+       current that the inputs cannot divert and a limit on the rise of fn1
+       and fn2.
+     - ``rrcomp:spec:full_swing_reversal``, with
+       ``rrcomp:spec:min_headroom`` read during the same transient
+   * - 2
+     - In a clamped state the starved inverter balances at MD7's I_s, MD8 at
+       1.5 I_s sits in triode, and MD2 sets the trip point at 3.2 V less its
+       own Vsg. A short MD2 puts that near 2.1 V, where MD3 cannot hold x. The
+       deck ``md2_vsg.sp`` (source 3.2 V, body 3.3 V, drain 1.65 V) gives a
+       Vsg of 0.93 to 0.98 V for W 1 um, L 0.5 um and 1.15 to 1.25 V for
+       W 0.42 um, L 1 um over 0.5 to 1 uA, so the trip point lies at 1.95 to
+       2.27 V. A 10 um wide MD3 then needs y at 3.13 to 3.16 V to hold x at
+       2.1 V, and 3.27 to 3.29 V at ss, -20 C, which MD2 cannot reach from
+       3.2 V. The case holds.
+     - High
+     - MD2 is narrow and long for a Vsg of about 1.55 V at I_s. W 0.42 um,
+       L 3.4 um gives 1.55 V at 0.75 uA (1.65 V at ss, -20 C, 1.43 V at ff,
+       85 C), a trip point near 1.65 V, and a y of 2.61 to 2.64 V for MD3 at
+       x of 1.65 V. The trip point and both clamp levels are gated at every
+       corner.
+     - ``rrcomp:spec:trip_point``, ``rrcomp:test:trip_point_sweep``

@@ -1,0 +1,71 @@
+illrail user guide
+==================
+
+illrail sizes the rail-to-rail comparator from the models of the PDK. Each step is one command, and each writes a file that the next step reads, so you can rerun any step alone. Every ngspice run is a batch run in its own folder under ``build/`` with one thread.
+
+Flow
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Reads
+     - Writes
+   * - ``illrail tables --kit sky130``
+     - the corners of ``signoff/rrcomp_sky130.limits.toml``
+     - ``build/tables/sky130/{n,p}_CORNER.json`` (cached)
+   * - ``illrail ratio --kit sky130``
+     - the tables
+     - ``designs/sky130/ratio.json``
+   * - ``illrail size --kit sky130``
+     - the tables, the ratio, ``designs/sky130/rrcomp.targets.toml``
+     - ``designs/sky130/rrcomp.json``
+   * - ``illrail netlist``
+     - the design file
+     - ``cells/sky130/rrin.spice``, ``cells/sky130/rrcomp.params.spice``
+   * - ``illrail symbols``
+     - the design file
+     - ``xschem/sky130/rrin.sym``
+   * - ``illrail predict``
+     - the tables, the design file
+     - ``designs/sky130/prediction.json``
+   * - ``make layout``
+     - the design file
+     - ``build/gds/rrin.gds``
+
+``make all`` runs the whole chain and then ``signoff run``. ``make rebuilt`` writes the same views into ``build/rebuilt/``, where the sign-off run compares them with the committed ones. Every step refuses a kit that it does not know and a missing or garbled input, with a one-line message, and then writes nothing.
+
+Device tables
+-------------
+
+For each thick-oxide device and each corner of the locked table, one deck sweeps the gate from 0 to 3.3 V in 10 mV steps at a drain-source voltage of 1 V, for a 4 um wide device at lengths from 0.5 to 20 um and source-body voltages from 0 to 2.5 V. The table holds the drain current, the model's gm, gds and Vdsat at each point. Lookups are made against the current per square, ID/(W/L), interpolated in log current, and between body biases. Only the part of the sweep above the leakage floor, where the current rises at every step, is used.
+
+Mobility ratio
+--------------
+
+The ratio uCox(p):uCox(n) is measured, never assumed. For each device at L = 10 um, a line is fitted to sqrt(ID) against the gate voltage in saturation, over the points where gm/ID lies between 4 and 8 S/A on the strong-inversion side (an overdrive of about 0.25 to 0.5 V in the square law). The slope gives uCox = 2 slope^2 / (W/L). The output file states the method, the conditions and the fitted gate-voltage range of each device at each corner.
+
+Sizing
+------
+
+The input stage is sized at the typical corner from ``designs/sky130/rrcomp.targets.toml``:
+
+1. The n input devices take the gm/ID of the gm target at I/2 (gm target over unit current), and the shortest table length whose gate area meets the offset budget of each pair (the kit's Pelgrom coefficient over the pair's sigma, squared).
+2. The p input devices take W/L(p) = W/L(n) uCox(n)/uCox(p), with the measured ratio, and the shortest table length that meets their own area.
+3. The unit sources are drawn at the longest channel (20 um) and the width that gives the target gm/ID of the sources, which sets their Vdsat and their matching.
+4. Every size is checked against the model bins of the PDK (at least 0.42 um per unit, a channel from 0.5 to 20 um) before the design file is written.
+
+The inversion coefficient of each input device is reported, as ID over 2 n uCox UT^2 W/L, with n taken from the weak-inversion value of gm/ID (its greatest value above 1 nA per square). A value outside the target range is written into the design file as a warning and printed, and sizing goes on, so that a wrong ratio still reaches the gm rows.
+
+Prediction
+----------
+
+The predicted differential gm of rrin at Vcm of 0.5, 1.65 and 2.8 V uses only the tables and the design file. Each input device carries I/2. Its source voltage and body bias are solved together from the tables, and a polarity counts as active while its tail source keeps its Vdsat. Where both polarities are active, the two signal pairs contribute, and near a rail the signal and auxiliary pairs of the remaining polarity contribute. The sum of the device gm values is the differential gm.
+
+Testbenches
+-----------
+
+``benches/rrin.sp`` holds fp1 and fp2 at 2.7 V and fn1 and fn2 at 0.6 V, feeds the source gates from diode-connected copies of the unit sources at the unit current, and sweeps Vcm from 0 to 3.3 V at vd of +5 mV and -5 mV. The differential output current is (I(fp1) - I(fp2)) + (I(fn2) - I(fn1)), and gm is its change over the 10 mV step. The post-processing step ``python3 -m illrail.post rrin`` prints ``var_pct`` (over 0.2 to 3.1 V) and ``pred_err_pct`` (against the prediction at the run's corner).
+
+``python3 benches/crossings.py`` runs the same testbench outside CI at the corner crossings (slow and cold, fast and hot at low supply, and the skewed sf and fs corners).

@@ -1,0 +1,3 @@
+from illrail.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,69 @@
+# Figures from testbench output
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from illrail.errors import IllrailError
+
+WINDOW = (0.2, 3.1)
+
+
+def read_curve(path, columns=("vcm_v", "gm_us")):
+    """Read a wrdata file with a header of vector names; returns one array per named column."""
+    path = Path(path)
+    if not path.exists():
+        raise IllrailError(f"testbench output {path} not found")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise IllrailError(f"testbench output {path} is empty")
+    header = lines[0].split()
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise IllrailError(f"testbench output {path} lacks the columns {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header):
+            raise IllrailError(f"testbench output {path}: line {number} has {len(words)} columns, not {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise IllrailError(f"testbench output {path}: line {number} is not numeric: {line[:60]!r}") from None
+    data = np.array(rows)
+    if len(rows) < 3 or not np.all(np.isfinite(data)):
+        raise IllrailError(f"testbench output {path} holds too few points or a value that is not finite")
+    return [data[:, header.index(name)] for name in columns]
+
+
+def inside(vcm, values, low, high):
+    if vcm.min() > low + 1e-9 or vcm.max() < high - 1e-9:
+        raise IllrailError(f"the sweep covers {vcm.min():g} to {vcm.max():g} V, not {low:g} to {high:g} V")
+    keep = (vcm >= low - 1e-9) & (vcm <= high + 1e-9)
+    return values[keep]
+
+
+def variation_pct(vcm, values, window=WINDOW):
+    """100 (max - min) / (max + min) over the common-mode window."""
+    kept = inside(np.asarray(vcm), np.asarray(values), *window)
+    high, low = float(kept.max()), float(kept.min())
+    if low <= 0:
+        raise IllrailError(f"the transconductance falls to {low:g} inside the window, so its variation is undefined")
+    return 100.0 * (high - low) / (high + low)
+
+
+def prediction_error_pct(vcm, values, predicted):
+    """The greatest of 100 |predicted - simulated| / simulated over the predicted points."""
+    if not predicted:
+        raise IllrailError("no predicted points")
+    vcm, values = np.asarray(vcm), np.asarray(values)
+    worst = 0.0
+    for level, expected in predicted.items():
+        if not vcm.min() - 1e-9 <= level <= vcm.max() + 1e-9:
+            raise IllrailError(f"the sweep does not reach Vcm = {level:g} V")
+        simulated = float(np.interp(level, vcm, values))
+        if simulated <= 0 or not math.isfinite(expected):
+            raise IllrailError(f"at Vcm = {level:g} V the simulated value is {simulated:g} and the predicted {expected:g}")
+        worst = max(worst, 100.0 * abs(expected - simulated) / simulated)
+    return worst

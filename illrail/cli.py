@@ -1,0 +1,126 @@
+# illrail command line
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+from illrail import kit as kits
+from illrail import predict as predictor
+from illrail import ratio as ratios
+from illrail import sizing, tables, views
+from illrail.errors import IllrailError
+
+
+def design_folder(args, kit):
+    return Path(args.root) / "designs" / kit.name
+
+
+def write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = json.dumps(data, indent=1) + "\n"
+    temporary = path.with_suffix(path.suffix + ".tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+    print(f"wrote {path}")
+
+
+def table_folder(args, kit):
+    return Path(args.tables) if args.tables else Path(args.root) / "build" / "tables" / kit.name
+
+
+def command_tables(args, kit):
+    folder = tables.build(kit, args.root, table_folder(args, kit), workers=args.jobs, force=args.force)
+    print(f"tables in {folder}")
+
+
+def command_ratio(args, kit):
+    result = ratios.measure(kit, args.root, table_folder(args, kit))
+    for corner, entry in result["corners"].items():
+        print(f"ratio: {corner:8s} uCox(p):uCox(n) = {entry['ratio_p_to_n']:.4f}")
+    write_json(args.output or design_folder(args, kit) / "ratio.json", result)
+
+
+def command_size(args, kit):
+    folder = design_folder(args, kit)
+    design = sizing.size(kit, args.root, args.targets, args.ratio or folder / "ratio.json", table_folder(args, kit))
+    for warning in design["rrin"]["warnings"]:
+        print(f"warning: {warning}")
+    for name, device in design["rrin"]["devices"].items():
+        print(f"size: {name:9s} W = {device['w']:g} um, L = {device['l']:g} um, gm/ID = {device['gm_id']:g} S/A")
+    write_json(args.output or folder / f"{kit.design}.json", design)
+
+
+def command_netlist(args, kit):
+    source = args.design or design_folder(args, kit) / f"{kit.design}.json"
+    design = sizing.load(source)
+    files = views.netlist(kit, design, display(source, args.root))
+    folder = Path(args.output or Path(args.root) / "cells" / kit.name)
+    views.write(files, folder)
+    for name in files:
+        print(f"wrote {folder / name}")
+
+
+def command_symbols(args, kit):
+    source = args.design or design_folder(args, kit) / f"{kit.design}.json"
+    design = sizing.load(source)
+    folder = Path(args.output or Path(args.root) / "xschem" / kit.name)
+    views.write({"rrin.sym": views.symbol(design, display(source, args.root))}, folder)
+    print(f"wrote {folder / 'rrin.sym'}")
+
+
+def command_predict(args, kit):
+    source = args.design or design_folder(args, kit) / f"{kit.design}.json"
+    design = sizing.load(source)
+    result = predictor.predict(kit, design, args.root, table_folder(args, kit))
+    for corner, entry in result["corners"].items():
+        values = "  ".join(f"{vcm} V: {entry[f'{vcm:g}']['gm_us']:.3f} uS" for vcm in result["vcm_v"])
+        print(f"predict: {corner:8s} {values}  variation {entry['var_pct']:.2f}%")
+    write_json(args.output or design_folder(args, kit) / "prediction.json", result)
+
+
+def display(path, root):
+    return f"the design file {Path(path).name}"
+
+
+COMMANDS = {
+    "tables": (command_tables, "sweep the thick-oxide devices at every corner into build/tables"),
+    "ratio": (command_ratio, "measure uCox(p):uCox(n) at every corner"),
+    "size": (command_size, "size the input stage into the design file"),
+    "netlist": (command_netlist, "write the cell netlists from the design file"),
+    "symbols": (command_symbols, "write the xschem symbols from the design file"),
+    "predict": (command_predict, "predict the input stage's gm at three common-mode levels"),
+}
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="illrail", description="Sizing tool for the rail-to-rail comparator.")
+    steps = top.add_subparsers(dest="command", required=True)
+    for name, (_, text) in COMMANDS.items():
+        step = steps.add_parser(name, help=text, description=text)
+        step.add_argument("--kit", default="sky130")
+        step.add_argument("--root", default=".", help="project folder (default: here)")
+        step.add_argument("--tables", help="folder of device tables (default: build/tables/KIT)")
+        step.add_argument("--output", help="where to write (default: the project's place for it)")
+        if name == "tables":
+            step.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs, one thread each")
+            step.add_argument("--force", action="store_true", help="sweep again even where a table exists")
+        if name == "size":
+            step.add_argument("--targets", help="design targets (default: designs/KIT/rrcomp.targets.toml)")
+            step.add_argument("--ratio", help="measured ratio (default: designs/KIT/ratio.json)")
+        if name in ("netlist", "symbols", "predict"):
+            step.add_argument("--design", help="design file (default: designs/KIT/rrcomp.json)")
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        kit = kits.get(args.kit)
+        COMMANDS[args.command][0](args, kit)
+    except IllrailError as error:
+        print(f"illrail {args.command}: error: {error}", file=sys.stderr)
+        return 1
+    return 0

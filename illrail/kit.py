@@ -1,0 +1,103 @@
+# Process kits
+
+import os
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from illrail.errors import IllrailError
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str
+    subckt: str
+    pelgrom_mv_um: float
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    models: str
+    devices: dict
+    min_width: float
+    max_length: float
+    min_length: float
+    grid: float
+    lengths: tuple
+    body_biases: tuple
+    table_width: float
+    table_vds: float
+    limits: str
+    vdd: float = 3.3
+    design: str = "rrcomp"
+    extra: dict = field(default_factory=dict)
+
+    def device(self, polarity):
+        return self.devices[polarity]
+
+    def model_path(self):
+        root = os.environ.get("PDK_ROOT", "/opt/pdk")
+        path = Path(root) / self.models
+        if not path.exists():
+            raise IllrailError(f"kit {self.name}: model library {path} not found (is PDK_ROOT set?)")
+        return path
+
+
+SKY130 = Kit(
+    name="sky130",
+    models="sky130A/libs.tech/combined/sky130.lib.spice",
+    devices={
+        "n": Device("nfet_g5v0d10v5", "n", "sky130_fd_pr__nfet_g5v0d10v5", 8.2),
+        "p": Device("pfet_g5v0d10v5", "p", "sky130_fd_pr__pfet_g5v0d10v5", 12.0),
+    },
+    min_width=0.42,
+    max_length=20.0,
+    min_length=0.5,
+    grid=0.01,
+    lengths=(0.5, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0),
+    body_biases=(0.0, 0.5, 1.0, 1.5, 2.0, 2.5),
+    table_width=4.0,
+    table_vds=1.0,
+    limits="signoff/rrcomp_sky130.limits.toml",
+)
+
+KITS = {"sky130": SKY130}
+
+
+def get(name):
+    try:
+        return KITS[name]
+    except KeyError:
+        raise IllrailError(f"kit '{name}' is not supported (supported: {', '.join(sorted(KITS))})") from None
+
+
+def corners(kit, root="."):
+    """The corners of the locked table, in its order."""
+    path = Path(root) / kit.limits
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise IllrailError(f"limits file {path} not found; copy it from the lock first") from None
+    except tomllib.TOMLDecodeError as error:
+        raise IllrailError(f"limits file {path} cannot be read: {error}") from None
+    if data.get("kit") != kit.name:
+        raise IllrailError(f"limits file {path} is for kit '{data.get('kit')}', not '{kit.name}'")
+    found = []
+    for entry in data.get("corner", []):
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise IllrailError(f"limits file {path}: corner entry {entry} lacks {error}") from None
+    if not found:
+        raise IllrailError(f"limits file {path} has no corners")
+    return found

@@ -1,0 +1,255 @@
+# Device tables from ngspice sweeps
+
+import json
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from illrail import kit as kits
+from illrail import ngspice
+from illrail.errors import IllrailError
+
+QUANTITIES = ("id", "gm", "gds", "vdsat")
+STEP = 0.01
+WEAK_FLOOR = 1e-9
+
+
+def instance(length_index, bias_index):
+    return f"x{length_index}_{bias_index}"
+
+
+def sweep_deck(kit, device, corner):
+    """One deck per device and corner: every length and body bias on one gate sweep."""
+    sign = 1 if device.polarity == "n" else -1
+    lines = [f"* {device.name} sweep at {corner.name}",
+             f".lib {kit.model_path()} {corner.process}",
+             f".option temp={corner.temp:g}",
+             "vg g 0 0",
+             f"vd d 0 {sign * kit.table_vds:g}"]
+    saves = []
+    for j, bias in enumerate(kit.body_biases):
+        lines.append(f"vb{j} b{j} 0 {-sign * bias:g}")
+    for i, length in enumerate(kit.lengths):
+        for j, _ in enumerate(kit.body_biases):
+            name = instance(i, j)
+            lines.append(f"vm{i}_{j} d d{i}_{j} 0")
+            lines.append(f"{name} d{i}_{j} g 0 b{j} {device.subckt} w={kit.table_width:g} l={length:g} nf=1")
+            inner = f"@m.{name}.m{device.subckt}"
+            saves += [f"{inner}[{quantity}]" for quantity in QUANTITIES[1:]]
+    stop = sign * kit.vdd
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save " + " ".join(["all"] + saves),
+              f"dc vg 0 {stop:g} {sign * STEP:g}"]
+    names = []
+    for i, _ in enumerate(kit.lengths):
+        for j, _ in enumerate(kit.body_biases):
+            inner = f"@m.{instance(i, j)}.m{device.subckt}"
+            lines.append(f"let id_{i}_{j} = {sign}*i(vm{i}_{j})")
+            lines.append(f"let gm_{i}_{j} = {inner}[gm]")
+            lines.append(f"let gds_{i}_{j} = {inner}[gds]")
+            lines.append(f"let vdsat_{i}_{j} = abs({inner}[vdsat])")
+            names += [f"{quantity}_{i}_{j}" for quantity in QUANTITIES]
+    lines += ["wrdata sweep.txt " + " ".join(names), "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_sweep(path, lengths, biases, stop=3.3):
+    """Parse wrdata output into {quantity: array[length, bias, point]} and the gate voltages."""
+    path = Path(path)
+    if not path.exists():
+        raise IllrailError(f"sweep output {path} not found")
+    text = path.read_text()
+    if not text.endswith("\n"):
+        raise IllrailError(f"sweep output {path} ends in the middle of a line")
+    lines = text.splitlines()
+    if not lines:
+        raise IllrailError(f"sweep output {path} is empty")
+    header = lines[0].split()
+    expected = [f"{quantity}_{i}_{j}" for i in range(len(lengths)) for j in range(len(biases)) for quantity in QUANTITIES]
+    if header[1:] != expected:
+        raise IllrailError(f"sweep output {path}: header does not list the expected {len(expected)} columns")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise IllrailError(f"sweep output {path}: line {number} is not numeric: {line[:60]!r}") from None
+        if len(values) != len(header):
+            raise IllrailError(f"sweep output {path}: line {number} has {len(values)} columns, not {len(header)}")
+        if not all(math.isfinite(value) for value in values):
+            raise IllrailError(f"sweep output {path}: line {number} holds a value that is not finite")
+        rows.append(values)
+    if len(rows) < 10:
+        raise IllrailError(f"sweep output {path}: only {len(rows)} points")
+    data = np.array(rows)
+    vgs = np.abs(data[:, 0])
+    if abs(vgs[-1] - stop) > STEP / 2:
+        raise IllrailError(f"sweep output {path} stops at {vgs[-1]:g} V, not {stop:g} V")
+    table = {}
+    for k, quantity in enumerate(QUANTITIES):
+        columns = data[:, 1:][:, k::len(QUANTITIES)]
+        table[quantity] = columns.T.reshape(len(lengths), len(biases), len(rows))
+    return vgs, table
+
+
+def build_one(kit, device, corner, folder):
+    run_folder = Path(folder) / f"{device.polarity}_{corner.name}"
+    ngspice.run(sweep_deck(kit, device, corner), run_folder, "sweep")
+    vgs, table = read_sweep(run_folder / "sweep.txt", kit.lengths, kit.body_biases, kit.vdd)
+    return {"device": device.name, "polarity": device.polarity, "corner": corner.name,
+            "temp": corner.temp, "process": corner.process, "width": kit.table_width,
+            "vds": kit.table_vds, "lengths": list(kit.lengths), "body_biases": list(kit.body_biases),
+            "vgs": vgs.tolist(), **{quantity: table[quantity].tolist() for quantity in QUANTITIES}}
+
+
+def table_path(folder, polarity, corner):
+    return Path(folder) / f"{polarity}_{corner}.json"
+
+
+def build(kit, root=".", folder=None, workers=2, force=False):
+    """Sweep both devices at every corner of the locked table; cached by file."""
+    folder = Path(folder or Path(root) / "build" / "tables" / kit.name)
+    corners = kits.corners(kit, root)
+    jobs = [(device, corner) for corner in corners for device in kit.devices.values()
+            if force or not table_path(folder, device.polarity, corner.name).exists()]
+
+    def work(job):
+        device, corner = job
+        print(f"tables: {device.name} at {corner.name}", flush=True)
+        data = build_one(kit, device, corner, folder / "runs")
+        table_path(folder, device.polarity, corner.name).write_text(json.dumps(data))
+        return job
+
+    folder.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        list(pool.map(work, jobs))
+    return folder
+
+
+class Table:
+    """One device at one corner, with lookups by length, body bias and current density."""
+
+    def __init__(self, data, source="table"):
+        try:
+            self.device = data["device"]
+            self.polarity = data["polarity"]
+            self.corner = data["corner"]
+            self.temp = float(data["temp"])
+            self.width = float(data["width"])
+            self.lengths = [float(value) for value in data["lengths"]]
+            self.body_biases = [float(value) for value in data["body_biases"]]
+            self.vgs = np.array(data["vgs"], dtype=float)
+            self.data = {quantity: np.array(data[quantity], dtype=float) for quantity in QUANTITIES}
+        except (KeyError, TypeError, ValueError) as error:
+            raise IllrailError(f"{source}: not a device table ({error})") from None
+        shape = (len(self.lengths), len(self.body_biases), len(self.vgs))
+        for quantity, values in self.data.items():
+            if values.shape != shape:
+                raise IllrailError(f"{source}: {quantity} has shape {values.shape}, not {shape}")
+
+    @classmethod
+    def load(cls, folder, polarity, corner):
+        path = table_path(folder, polarity, corner)
+        if not path.exists():
+            raise IllrailError(f"device table {path} not found; run 'illrail tables' first")
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise IllrailError(f"device table {path} is garbled: {error}") from None
+        return cls(data, str(path))
+
+    def index(self, length, bias=0.0):
+        for i, value in enumerate(self.lengths):
+            if abs(value - length) < 1e-9:
+                break
+        else:
+            raise IllrailError(f"{self.device}: no table at L = {length:g} um (lengths {self.lengths})")
+        for j, value in enumerate(self.body_biases):
+            if abs(value - bias) < 1e-9:
+                return i, j
+        raise IllrailError(f"{self.device}: no table at body bias {bias:g} V")
+
+    def curve(self, quantity, length, bias=0.0):
+        i, j = self.index(length, bias)
+        return self.data[quantity][i, j]
+
+    def density(self, length, bias=0.0):
+        """Drain current per square (A), against gate voltage."""
+        return self.curve("id", length, bias) / (self.width / length)
+
+    def gm_id(self, length, bias=0.0):
+        current = self.curve("id", length, bias)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            return np.where(current > 0, self.curve("gm", length, bias) / current, 0.0)
+
+    def _rising(self, length, bias):
+        """Indices of the sweep above the leakage floor, where the current rises at every step."""
+        densities = self.density(length, bias)
+        flat = np.nonzero(np.diff(densities) <= 0)[0]
+        start = int(flat[-1]) + 1 if len(flat) else 0
+        if len(densities) - start < 10:
+            raise IllrailError(f"{self.device} at {self.corner}, L = {length:g}: current does not rise with gate voltage")
+        return np.arange(start, len(densities))
+
+    def _at_density(self, quantity, density, length, bias):
+        usable = self._rising(length, bias)
+        logs = np.log(self.density(length, bias)[usable])
+        target = math.log(density)
+        if target < logs[0] or target > logs[-1]:
+            raise IllrailError(f"{self.device} at {self.corner}, L = {length:g}: current density "
+                               f"{density:.3g} A/sq lies outside the table")
+        if quantity == "vgs":
+            values = self.vgs[usable]
+        elif quantity == "gm_id":
+            values = self.gm_id(length, bias)[usable]
+        else:
+            values = self.curve(quantity, length, bias)[usable]
+        return float(np.interp(target, logs, values))
+
+    def at_density(self, quantity, density, length, bias=0.0):
+        """A quantity at a drain current per square, interpolated in log current and in body bias."""
+        if bias <= self.body_biases[0]:
+            return self._at_density(quantity, density, length, self.body_biases[0])
+        if bias >= self.body_biases[-1]:
+            return self._at_density(quantity, density, length, self.body_biases[-1])
+        upper = next(k for k, value in enumerate(self.body_biases) if value >= bias)
+        low, high = self.body_biases[upper - 1], self.body_biases[upper]
+        share = (bias - low) / (high - low)
+        first = self._at_density(quantity, density, length, low)
+        second = self._at_density(quantity, density, length, high)
+        return first + share * (second - first)
+
+    def density_for_gm_id(self, target, length, bias=0.0):
+        """The current per square at which gm/ID falls through a target on the strong-inversion side."""
+        usable = self._rising(length, bias)
+        densities, ratios = self.density(length, bias)[usable], self.gm_id(length, bias)[usable]
+        above = np.nonzero(ratios >= target)[0]
+        if len(above) == 0 or above[-1] == len(ratios) - 1:
+            raise IllrailError(f"{self.device} at {self.corner}, L = {length:g}: gm/ID of {target:g} S/A "
+                               f"is not reached in the table (greatest {ratios.max():.3g})")
+        k = int(above[-1])
+        share = (ratios[k] - target) / (ratios[k] - ratios[k + 1])
+        return float(np.exp(np.log(densities[k]) + share * (np.log(densities[k + 1]) - np.log(densities[k]))))
+
+    def plateau(self, length, bias=0.0, floor=WEAK_FLOOR):
+        """The greatest gm/ID at currents of at least the floor per square, taken as the weak-inversion value."""
+        usable = self._rising(length, bias)
+        densities, ratios = self.density(length, bias)[usable], self.gm_id(length, bias)[usable]
+        inside = densities >= floor
+        if not inside.any():
+            raise IllrailError(f"{self.device} at {self.corner}, L = {length:g}: no current above {floor:g} A/sq")
+        return float(ratios[inside].max())
+
+
+def load_all(kit, root=".", folder=None):
+    folder = Path(folder or Path(root) / "build" / "tables" / kit.name)
+    found = {}
+    for corner in kits.corners(kit, root):
+        for polarity in kit.devices:
+            found[(polarity, corner.name)] = Table.load(folder, polarity, corner.name)
+    return found

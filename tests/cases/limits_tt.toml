@@ -1,0 +1,10 @@
+# Corners for the tool tests: the typical corner only
+
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27

@@ -1,0 +1,107 @@
+# Testbench figures
+
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from illrail import benches, post
+from illrail.errors import IllrailError
+
+from conftest import ROOT
+
+VCM = np.round(np.arange(0, 3.301, 0.01), 6)
+
+
+def flat_with(low, high, at_low=1.0, at_high=2.0):
+    curve = np.full_like(VCM, (low + high) / 2)
+    curve[np.argmin(abs(VCM - at_low))] = low
+    curve[np.argmin(abs(VCM - at_high))] = high
+    return curve
+
+
+@pytest.mark.parametrize("low, high, over", [(0.799, 1.201, True), (0.801, 1.199, False)])
+def test_variation_just_past_and_inside_the_limit(low, high, over):
+    print(f"gm from {low} to {high}: variation {'over' if over else 'under'} 20%")
+    figure = benches.variation_pct(VCM, flat_with(low, high))
+    assert (figure > 20) == over
+    assert figure == pytest.approx(100 * (high - low) / (high + low))
+
+
+@pytest.mark.parametrize("at_low, at_high", [(0.5, 2.5), (2.5, 0.5)])
+def test_variation_in_both_orders(at_low, at_high):
+    print(f"least at {at_low} V, greatest at {at_high} V")
+    assert benches.variation_pct(VCM, flat_with(8.0, 10.0, at_low, at_high)) == pytest.approx(100 * 2 / 18)
+
+
+def test_variation_ignores_the_rails_outside_the_window():
+    print("a dip at 0.1 V and a peak at 3.2 V lie outside 0.2 to 3.1 V")
+    assert benches.variation_pct(VCM, flat_with(1.0, 5.0, 0.1, 3.2)) == pytest.approx(0.0)
+    assert benches.variation_pct(VCM, flat_with(1.0, 5.0, 0.2, 3.1)) > 60
+
+
+@pytest.mark.parametrize("ratio, over", [(1.151, True), (1.149, False), (0.849, True), (0.851, False)])
+def test_prediction_error_just_past_and_inside_the_limit(ratio, over):
+    print(f"prediction {ratio} times the simulated gm")
+    curve = np.full_like(VCM, 9.0)
+    figure = benches.prediction_error_pct(VCM, curve, {0.5: 9.0, 1.65: 9.0 * ratio, 2.8: 9.0})
+    assert (figure > 15) == over
+
+
+@pytest.mark.parametrize("order", [(0.5, 2.8), (2.8, 0.5)])
+def test_prediction_error_takes_the_worst_point_in_both_orders(order):
+    print(f"errors of 5% and 16% listed as {order}")
+    errors = {0.5: 1.05, 2.8: 1.16}
+    curve = np.full_like(VCM, 9.0)
+    predicted = {level: 9.0 * errors[level] for level in order}
+    assert benches.prediction_error_pct(VCM, curve, predicted) == pytest.approx(16.0)
+
+
+def test_missing_and_garbled_output_fail(tmp_path):
+    print("testbench output that is missing, garbled or without its columns")
+    with pytest.raises(IllrailError, match="not found"):
+        benches.read_curve(tmp_path / "rrin_gm.txt")
+    (tmp_path / "rrin_gm.txt").write_text("v-sweep vcm_v gm_us\n0 0 9.0\n0.01 0.01 nan\n0.02 0.02 9.1\n")
+    with pytest.raises(IllrailError, match="not finite"):
+        benches.read_curve(tmp_path / "rrin_gm.txt")
+    (tmp_path / "rrin_gm.txt").write_text("v-sweep vcm_v gm_us\n0 0 9.0\n0.01 0.01\n")
+    with pytest.raises(IllrailError, match="columns"):
+        benches.read_curve(tmp_path / "rrin_gm.txt")
+    (tmp_path / "rrin_gm.txt").write_text("v-sweep vcm_v\n0 0\n")
+    with pytest.raises(IllrailError, match="lacks the columns gm_us"):
+        benches.read_curve(tmp_path / "rrin_gm.txt")
+
+
+def test_short_sweep_fails():
+    print("a sweep that stops at 3.0 V cannot give the variation up to 3.1 V")
+    keep = VCM <= 3.0
+    with pytest.raises(IllrailError, match="not 0.2 to 3.1 V"):
+        benches.variation_pct(VCM[keep], np.full(keep.sum(), 9.0))
+
+
+def test_post_fails_without_its_run(tmp_path, capsys, monkeypatch):
+    print("post-processing a run folder that holds nothing, and no run folder at all")
+    assert post.main(["rrin", "--folder", str(tmp_path), "--corner", "tt"]) == 1
+    assert "not found" in capsys.readouterr().err
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert post.main(["rrin"]) == 1
+    assert "must be given" in capsys.readouterr().err
+
+
+def test_bench_gm_against_prediction_on_the_schematic(tmp_path):
+    print("running the rrin testbench at tt and comparing its gm with the design's prediction")
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    deck = (ROOT / "benches" / "rrin.sp").read_text().replace("../cells/", f"{ROOT}/cells/")
+    title, body = deck.split("\n", 1)
+    (tmp_path / "run.sp").write_text(f"{title}\n.lib {models} tt\n.include {ROOT}/cells/sky130/rrin.spice\n{body}")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    vcm, gm = benches.read_curve(tmp_path / "rrin_gm.txt")
+    figures = post.rrin(tmp_path, "tt", ROOT / "designs" / "sky130" / "prediction.json")
+    print(f"simulated {np.interp(1.65, vcm, gm):.3f} uS at 1.65 V, figures {figures}")
+    assert figures["pred_err_pct"] < 15
+    assert 6 < np.interp(1.65, vcm, gm) < 12

@@ -1,0 +1,110 @@
+# Device tables
+
+import shutil
+
+import numpy as np
+import pytest
+
+from illrail import kit as kits
+from illrail import tables
+from illrail.errors import IllrailError
+
+from conftest import CASES
+
+LENGTHS, BIASES = (10.0,), (0.0,)
+
+
+def test_reader_parses_real_output():
+    print("reading a committed ngspice sweep")
+    vgs, table = tables.read_sweep(CASES / "sweep_n_tt.txt", LENGTHS, BIASES)
+    assert vgs[0] == 0 and abs(vgs[-1] - 3.3) < 1e-9
+    assert table["id"].shape == (1, 1, len(vgs))
+    assert np.all(table["id"][0, 0, -10:] > 1e-5)
+
+
+def test_reader_fails_on_missing_output(tmp_path):
+    print("reading a sweep that is not there")
+    with pytest.raises(IllrailError, match="not found"):
+        tables.read_sweep(tmp_path / "sweep.txt", LENGTHS, BIASES)
+
+
+def test_reader_fails_on_garbled_line(tmp_path):
+    print("reading a sweep with a broken number")
+    lines = (CASES / "sweep_n_tt.txt").read_text().splitlines()
+    lines[40] = lines[40].replace("e-", "x-", 1)
+    (tmp_path / "sweep.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(IllrailError, match="line 41 is not numeric"):
+        tables.read_sweep(tmp_path / "sweep.txt", LENGTHS, BIASES)
+
+
+def test_reader_fails_on_cut_output(tmp_path):
+    print("reading a sweep cut off in the middle of a line")
+    text = (CASES / "sweep_n_tt.txt").read_text()
+    (tmp_path / "sweep.txt").write_text(text[: len(text) // 2 + 7])
+    with pytest.raises(IllrailError, match="middle of a line"):
+        tables.read_sweep(tmp_path / "sweep.txt", LENGTHS, BIASES)
+
+
+def test_reader_fails_on_short_sweep(tmp_path):
+    print("reading a sweep that stops on a whole line before its end")
+    lines = (CASES / "sweep_n_tt.txt").read_text().splitlines()
+    (tmp_path / "sweep.txt").write_text("\n".join(lines[:200]) + "\n")
+    with pytest.raises(IllrailError, match="stops at"):
+        tables.read_sweep(tmp_path / "sweep.txt", LENGTHS, BIASES)
+
+
+def test_reader_fails_on_other_columns(tmp_path):
+    print("reading a sweep with one more length than it holds")
+    shutil.copy(CASES / "sweep_n_tt.txt", tmp_path / "sweep.txt")
+    with pytest.raises(IllrailError, match="header"):
+        tables.read_sweep(tmp_path / "sweep.txt", (10.0, 20.0), BIASES)
+
+
+def test_gm_id_against_finite_difference():
+    print("gm/ID at one bias point against the sweep's own slope")
+    vgs, table = tables.read_sweep(CASES / "sweep_n_tt.txt", LENGTHS, BIASES)
+    current, gm = table["id"][0, 0], table["gm"][0, 0]
+    k = int(np.argmin(abs(vgs - 0.8)))
+    slope = (current[k + 1] - current[k - 1]) / (vgs[k + 1] - vgs[k - 1])
+    by_hand = slope / current[k]
+    print(f"VGS = {vgs[k]:.2f} V: model {gm[k] / current[k]:.3f} S/A, finite difference {by_hand:.3f} S/A")
+    assert gm[k] / current[k] == pytest.approx(by_hand, rel=0.02)
+
+
+def test_table_lookup_matches_the_point(project):
+    print("looking up gm/ID at a current density that lies on a sweep point")
+    table = tables.Table.load(project / "build" / "tables" / "sky130", "n", "tt")
+    k = int(np.argmin(abs(table.vgs - 0.8)))
+    density = table.density(10.0)[k]
+    expected = table.curve("gm", 10.0)[k] / table.curve("id", 10.0)[k]
+    assert table.at_density("gm_id", density, 10.0) == pytest.approx(expected, rel=1e-6)
+    assert table.at_density("vgs", density, 10.0) == pytest.approx(table.vgs[k], abs=1e-6)
+
+
+def test_garbled_table_fails(project):
+    print("loading a device table that is cut short")
+    path = project / "build" / "tables" / "sky130" / "n_tt.json"
+    path.write_text(path.read_text()[:500])
+    with pytest.raises(IllrailError, match="garbled"):
+        tables.Table.load(path.parent, "n", "tt")
+
+
+def test_missing_table_fails(project):
+    print("loading a corner with no table")
+    with pytest.raises(IllrailError, match="run 'illrail tables' first"):
+        tables.Table.load(project / "build" / "tables" / "sky130", "n", "ss_cold")
+
+
+def test_unknown_kit_fails():
+    print("asking for a kit that does not exist")
+    with pytest.raises(IllrailError, match="kit 'nokit' is not supported"):
+        kits.get("nokit")
+
+
+def test_limits_corners_are_read_not_retyped(project):
+    print("reading the corners of the limits file")
+    corners = kits.corners(kits.get("sky130"), project)
+    assert [corner.name for corner in corners] == ["tt"]
+    (project / "signoff" / "rrcomp_sky130.limits.toml").write_text("kit = [")
+    with pytest.raises(IllrailError, match="cannot be read"):
+        kits.corners(kits.get("sky130"), project)

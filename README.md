@@ -1,0 +1,42 @@
+# illrail
+
+illrail sizes, draws and checks a constant-gm, constant-slew rail-to-rail transconductor and the asynchronous comparator built on it, for the single-slope converter and the lead-off detector of a wearable ECG patch. The circuit is the input structure of Redman-White (Section IV) with a folded-cascode current summer and the feedback current comparator of Section VI, on 3.3 V thick-oxide devices of SKY130 (nfet_g5v0d10v5, pfet_g5v0d10v5). The tool tabulates gm/ID from ngspice sweeps at every corner, measures the uCox(p):uCox(n) ratio, sizes the devices, writes the netlists and xschem symbols, and predicts the transconductance. Magic Tcl scripts draw the layout, and the `signoff` command judges DRC, LVS, extraction and every row of the specification. Today the input stage `rrin` is built, drawn and signed through; the transconductor `rrgm` and the comparator `rrcomp` follow, and every item not built yet stands in `signoff/pending`.
+
+## Set-up
+
+On a fresh machine, two commands do all the set-up. The first runs the main job (device tables, ratio, sizing, netlists, symbols, prediction, layout and sign-off), the second passes the tests:
+
+    make all
+    make test
+
+Both install the Python package and its dependencies (numpy, scipy, jinja2 and pytest, from PyPI) with `python3 -m pip install -e '.[test]'`. The main job takes a few minutes on two cores; `make JOBS=8 all` runs more ngspice sweeps at once.
+
+## Tools
+
+The flow needs these programs on PATH and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`):
+
+| Program | Used for |
+|---|---|
+| python3 (3.11 or newer) | the illrail tool and the tests |
+| ngspice | device sweeps and testbenches |
+| magic | layout, extraction |
+| netgen, klayout | LVS and DRC, run by signoff |
+| signoff | the project's sign-off |
+
+`signoff` is the project's sign-off command, installed on the machine (`signoff help`). The configuration is `signoff/rrcomp_sky130.toml`, which includes the locked limits `signoff/rrcomp_sky130.limits.toml` (copied from the lock by `make lock`, never edited). Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints after each run.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| illrail/ | the tool (`python3 -m illrail` or `illrail`) |
+| designs/sky130/ | design targets (hand-written) and the sizing, ratio and prediction written by the tool |
+| cells/sky130/ | netlists written by the tool |
+| xschem/sky130/ | symbols written by the tool |
+| layout/ | Magic Tcl scripts |
+| benches/ | ngspice testbenches |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| tests/ | pytest, with tests/cases (own inputs) and tests/fixtures (files from elsewhere) |
+| doc/ | user guide, cell notes, design review |
+
+The user guide is doc/illrail.rst.
