@@ -52,11 +52,12 @@ def symbol(design, source, cell="rrin"):
         raise IllrailError(f"{cell}: no pin direction for {', '.join(unknown)}")
     left = [port for port in ports if port in LEFT]
     right = [port for port in ports if port not in LEFT]
-    rows = max(len(left), len(right))
-    height = 20 * (rows + 1)
-    place = lambda names: [{"name": name, "dir": DIRECTIONS[name], "y": -height // 2 + 20 * (k + 1)}
-                           for k, name in enumerate(names)]
-    return render("symbol.sym.j2", source=source, half_width=80, height=height, left=place(left), right=place(right))
+    height = 20 * (max(len(left), len(right)) + 1)
+
+    # keep the port order of the netlist, because xschem lists the pins in file order
+    pins = [{"name": port, "dir": DIRECTIONS[port], "left": port in LEFT,
+             "y": -height // 2 + 20 * ((left if port in LEFT else right).index(port) + 1)} for port in ports]
+    return render("symbol.sym.j2", source=source, half_width=80, height=height, pins=pins)
 
 
 def write(files, folder):
