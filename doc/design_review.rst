@@ -5,10 +5,10 @@ rrcomp is an asynchronous rail-to-rail comparator for 3.3 V on the SKY130
 thick-oxide devices. It is the constant-gm, constant-slew transconductor rrgm
 followed by the feedback current comparator of "A High Bandwidth Constant gm
 and Slew-Rate Rail-to-Rail CMOS Input Circuit and its Application to Analog
-Cells for Low Voltage VLSI Systems" (Redman-White, Sections IV and VI). The
-architecture was reviewed before any design work, against the customer's
-requirements alone, by working concrete failing cases through it, and it was
-changed for every fault that a case could show. The first table holds those
+Cells for Low Voltage VLSI Systems" (Redman-White, Sections IV and VI). Before any
+design work the architecture went through a review against the customer's
+requirements alone, in which concrete failing cases were worked through it,
+and it was changed for every fault that a case could show. The first table holds those
 fourteen findings. A test that already exists is named by its file, and a test
 or run that is not built yet is named by its key in the sign-off pending list,
 where it stays until the part it tests is built. The second table holds two

@@ -8,7 +8,7 @@ from pathlib import Path
 from illrail.errors import IllrailError
 
 
-def run(deck_text, folder, name="run", limit_lines=None):
+def run(deck_text, folder, name="run"):
     """Run one deck in its own folder with one thread; returns the folder."""
     if shutil.which("ngspice") is None:
         raise IllrailError("ngspice is not on PATH")

@@ -1,7 +1,6 @@
 # Sizing of the input stage
 
 import json
-import math
 import tomllib
 from pathlib import Path
 

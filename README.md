@@ -1,6 +1,6 @@
 # illrail
 
-illrail sizes, draws and checks a constant-gm, constant-slew rail-to-rail transconductor and the asynchronous comparator built on it, for the single-slope converter and the lead-off detector of a wearable ECG patch. The circuit is the input structure of Redman-White (Section IV) with a folded-cascode current summer and the feedback current comparator of Section VI, on 3.3 V thick-oxide devices of SKY130 (nfet_g5v0d10v5, pfet_g5v0d10v5). The tool tabulates gm/ID from ngspice sweeps at every corner, measures the uCox(p):uCox(n) ratio, sizes the devices, writes the netlists and xschem symbols, and predicts the transconductance. Magic Tcl scripts draw the layout, and the `signoff` command judges DRC, LVS, extraction and every row of the specification. Today the input stage `rrin` is built, drawn and signed through; the transconductor `rrgm` and the comparator `rrcomp` follow, and every item not built yet stands in `signoff/pending`.
+illrail sizes, draws and checks a constant-gm, constant-slew rail-to-rail transconductor and the asynchronous comparator built on it, for the single-slope converter and the lead-off detector of a wearable ECG patch. The circuit is the input structure of Redman-White (Section IV) with a folded-cascode current summer and the feedback current comparator of Section VI, on 3.3 V thick-oxide devices of SKY130 (nfet_g5v0d10v5, pfet_g5v0d10v5). The tool tabulates gm/ID from ngspice sweeps at every corner, measures the uCox(p):uCox(n) ratio, sizes the devices, writes the netlists and xschem symbols, and predicts the transconductance. Magic Tcl scripts draw the layout, and the `signoff` command judges DRC, LVS, extraction and every row of the specification. The input stage `rrin` is sized, drawn and clean in DRC, LVS and extraction, and meets its own rows at every corner. The transconductor `rrgm` and the comparator `rrcomp` come next, and every item that is not built yet stands in `signoff/pending`.
 
 ## Set-up
 
