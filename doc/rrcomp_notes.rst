@@ -74,6 +74,9 @@ mirror must keep a current above zero. Two measures are planned for it:
   can divert, so that the mirror gate is never discharged,
 * a limit on the rise of fn1 and fn2, so that MCN1 and MCN2 stay on.
 
+Both measures change the summer of the architecture, so they get a fresh
+review when rrgm is designed (pending row ``rrcomp:review:summer_keep_alive``).
+
 The rule is tested by the row ``rrcomp:spec:full_swing_reversal``. It applies
 vd of +3.2 V, then -40 mV, and vd of -3.2 V, then +40 mV, with the 40 mV
 reversal placed near each rail (Vcm 0.05 V and 3.25 V). Every reversal must
