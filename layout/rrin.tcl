@@ -31,10 +31,10 @@ if {[catch {
         }
         set model [dict get $device model]
         set w [expr {[dict get $device w] / $units}]
-        # Round a unit to 10 nm, since the generator centres its diffusion on the origin.
+        # Refuse a unit off the 10 nm grid, since the generator centres its diffusion on the origin.
         set drawn [format %.2f [expr {round($w * 100.0) / 100.0}]]
         if {abs($w - $drawn) > 1e-6} {
-            puts "rrin: warning: $name unit width $w um is drawn as $drawn um"
+            error "$name unit width $w um is not a multiple of 10 nm"
         }
         return [list $model $drawn [dict get $device l]]
     }
