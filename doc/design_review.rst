@@ -9,15 +9,18 @@ Cells for Low Voltage VLSI Systems" (Redman-White, Sections IV and VI). Before a
 design work the architecture went through a review against the customer's
 requirements alone, in which concrete failing cases were worked through it,
 and it was changed for every fault that a case could show. The first table holds those
-fourteen findings. A test that already exists is named by its file, and a test
-or run that is not built yet is named by its key in the sign-off pending list,
-where it stays until the part it tests is built. The second table holds two
-cases from a second review of the architecture, on the summer of rrgm and the
-feedback current comparator of rrcomp. Neither part is built yet, so each fix
-is a rule in the design notes of rrcomp and each case stays pending. Both cases
-were checked on the schematic with the decks in ``benches/review/``, whose
-headers give the command that runs them, at tt and 27 C unless another corner
-is named.
+fourteen findings. A second review raised two cases on the summer of rrgm and
+the feedback current comparator of rrcomp. Both were checked on the schematic
+with the decks in ``benches/review/``, whose headers give the command that
+runs them, at tt and 27 C unless another corner is named. The architecture
+was changed for both, and a review of the changed plan found four more cases.
+The first and last tables are numbered as in the design review of the
+architecture, where the two cases of the second review are findings 15 and 16.
+
+A test that exists is named by its file. A test or run that is not built yet
+is named by its key in the sign-off pending list, where it stays until the
+part it tests is built. rrin is built and rrgm is being built, but rrcomp is
+not, so every row that needs rrcomp stays pending.
 
 First review
 ------------
@@ -73,8 +76,12 @@ First review
        with it. The reference uses res_high_po, MD5 and MD6 get channels of
        2 um or more, and the ledger lists every branch against an internal
        target of 9 uA at ff_hot.
-     - ``rrcomp_sky130:spec:quiescent`` at every corner,
-       ``rrcomp:spec:reference_current``
+     - The reference bench ``benches/reference.sp``, which prints i_ref_ua
+       and the supply current of rrgm (iq_ua) at every corner in
+       ``signoff run signoff/rrcomp_sky130.toml``, and the project row
+       ``reference_current`` in ``signoff/rrcomp_sky130.toml`` (i_ref_ua
+       within 15% of the tool's prediction).
+       ``rrcomp_sky130:spec:quiescent`` stays pending until rrcomp exists
    * - 5
      - The gm estimate used the weak-inversion plateau of gm/ID (20 to
        22 S/A). At an inversion coefficient of 1 to 5 the tables give less,
@@ -117,7 +124,10 @@ First review
      - The floor d bounds the mirror range at about (4I + d)/d. The tool
        solves the window at every corner over that range and reports its
        width, and a window of zero or less fails the sizing.
-     - ``rrcomp:test:bias2_window``
+     - ``tests/test_rrgm.py::test_window_hand_calculation`` and
+       ``tests/test_rrgm.py::test_closed_window_fails``. ``illrail size``
+       prints the window at every corner, and the rrgm guide (section Bias2
+       window) tabulates it
    * - 9
      - Smaller points. The y swing depends on the followers' body-affected
        gate-source voltage of 1.1 to 1.6 V. Sign-off takes about 150
@@ -166,8 +176,10 @@ First review
        layout. The reference current is read across its resistor, and the
        cascode margin is min_headroom_mv, from Vds against Vdsat of MCP1,
        MCP2, MCN1 and MCN2.
-     - ``rrcomp:spec:reference_current`` and ``rrcomp:spec:min_headroom``,
-       both on the extracted netlist at every corner
+     - The reference bench reads i_ref_ua from the voltage across the
+       reference resistor on the labelled nets rref_top and vss.
+       ``rrcomp:spec:min_headroom`` stays pending until the recovery bench
+       of rrcomp exists
    * - 13
      - MD7 and MD8 must mirror the reference inside rrgm, but rrgm had no
        bias ports. A second reference would cost about 1I, and I_s would no
@@ -175,7 +187,10 @@ First review
      - Low
      - rrgm brings out biasn and biasp on its symbol and layout. The rrgm
        benches leave them unloaded.
-     - LVS of rrcomp with rrgm as a subcell, ``rrcomp:layout:rrcomp``
+     - The ports biasn and biasp of ``cells/sky130/rrgm.spice`` and
+       ``xschem/sky130/rrgm.sym``, which the rrgm benches leave unloaded.
+       LVS of rrcomp with rrgm as a subcell stays pending under
+       ``rrcomp:layout:rrcomp``
    * - 14
      - Scaling the bias branches to about 1.5I at Table I current densities
        cuts MB4 to about Wc(n)/48 and MB12 to about Wc(p)/32, under the
@@ -186,9 +201,11 @@ First review
      - A small W/L is drawn at minimum width, by length or by series units,
        and refinement trims the length. Every size is checked against the
        model bins before a netlist is written.
-     - ``tests/test_sizing.py`` (a width under 0.42 um or a channel over
-       20 um fails with a clear error), DRC and LVS of rrgm under
-       ``rrcomp:layout:rrgm``
+     - ``tests/test_rrgm.py::test_narrow_bias_device_drawn_long`` (a W/L
+       under the minimum width is drawn at 0.42 um by length or by series
+       units) and ``tests/test_sizing.py`` (a width under 0.42 um or a
+       channel over 20 um fails with a clear error). DRC and LVS of rrgm
+       stay pending under ``rrcomp:layout:rrgm``
 
 Second review
 -------------
@@ -215,13 +232,28 @@ Second review
        16.4I at ff, 85 C, and it passes 2.25I once vd exceeds 2.85 V with inp at
        3.3 V (3.04 V at ss, -20 C, 2.64 V at ff, 85 C). The case holds, with
        a larger draw than the 3I it predicted.
+
+       A later study of the planned summer around the project's rrin, with
+       ideal folding sources and cascode biases at tt, ss_cold and ff_hot,
+       is reported in the architecture (Current summer and bias network).
+       It found no DC failure. fn2 rises to about 2.0 V and MCN2 turns off,
+       which chokes the reverse path, and the mirror keeps about I + d. The
+       cost is time, because a 40 mV reversal near a rail then takes 94 to
+       135 ns before the output current changes sign for good.
      - High
-     - The folding cascodes and both halves of the mirror must keep a current
-       at every input, vd of +3.2 V and -3.2 V included, by a keep-alive
-       current that the inputs cannot divert and a limit on the rise of fn1
-       and fn2.
-     - ``rrcomp:spec:full_swing_reversal``, with
-       ``rrcomp:spec:min_headroom`` read during the same transient
+     - The summer stays plain, with folding sources of 2I + d and no
+       keep-alive current or catch devices. A project row requires a correct
+       decision after full swing at Vcm 0.05 and 3.25 V and every corner,
+       and prints the recovery delay against a goal of 150 ns. A second
+       project row holds the supply current in every input state, vd of
+       +0.4 and -0.4 V and both opposite-rail states included, to 12 uA. A
+       reverse blocker in rrin, catch devices and a keep-alive current are
+       held in reserve.
+     - ``rrcomp:spec:full_swing_reversal`` (a correct decision after full
+       swing, delay printed, goal 150 ns) on the fullswing bench of rrcomp,
+       ``rrcomp:spec:supply_any_state`` (iq_any_ua of 12 uA or less), and
+       the full-swing operating points of rrgm compared with the study under
+       ``rrcomp:test:rrgm_full_swing``
    * - 2
      - In a clamped state the starved inverter balances at MD7's I_s, MD8 at
        1.5 I_s sits in triode, and MD2 sets the trip point at 3.2 V less its
@@ -236,6 +268,77 @@ Second review
      - MD2 is narrow and long for a Vsg of about 1.55 V at I_s. W 0.42 um,
        L 3.4 um gives 1.55 V at 0.75 uA (1.65 V at ss, -20 C, 1.43 V at ff,
        85 C), a trip point near 1.65 V, and a y of 2.61 to 2.64 V for MD3 at
-       x of 1.65 V. The trip point and both clamp levels are gated at every
-       corner.
+       x of 1.65 V. The trip point must lie between 1.4 and 1.9 V, and it
+       and both clamp levels are gated at every corner from the DC sweep of
+       x to y.
      - ``rrcomp:spec:trip_point``, ``rrcomp:test:trip_point_sweep``
+
+Review of the changed plan
+--------------------------
+
+A fresh reviewer, given only the requirements and the changed plan, worked
+the full-swing and trip-point changes and found four more cases. The same
+review found no wrong or double decision of q in the full-swing reversals
+worked by hand, estimated 50 to 63 degrees of clamp-loop phase margin with
+the narrow MD2, and found that the 1 us window covers every ramp of 66 us or
+longer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the architecture
+     - Test or run
+   * - 17
+     - With MD8 at 1.5 times MD7, y rises with at most 0.5 I_s while MD1
+       still conducts. MD2 runs in strong inversion, so x must fall about
+       0.15 V below the trip point even for that. At ss_cold (I_s of
+       0.56 uA, a summer current of 0.135 uA) the 1.4 V rise of y on 15 fF
+       takes about 63 ns, and the recovery comes to 123 to 167 ns against
+       150 ns.
+     - High
+     - MD8 can carry three times the current of MD7 or more. It sits in
+       triode at balance, so the quiescent current does not change. The
+       tool's recovery estimate takes both currents that move y,
+       I(MD2) - I(MD1) and I_s - I(MD2), from the transfer curve.
+     - ``rrcomp_sky130:spec:recovery_vcm0p5``,
+       ``rrcomp_sky130:spec:recovery_vcm1p65`` and
+       ``rrcomp_sky130:spec:recovery_vcm2p8`` at ss_cold, on the schematic
+       and after extraction, ``rrcomp:test:recovery_estimate``
+   * - 18
+     - The quiescent row misses the worst supply state. At vd of -0.4 V MD3
+       supplies the slewing current 2I. With inp at 0.05 V and inn at 3.25 V
+       the mirror carries 4I + 2d, all sunk from x and supplied by MD3
+       (2.25 uA at tt, about 3.0 uA at ff_hot), and the total at ff_hot
+       reaches about 10.5 to 11.8 uA. A lead-off comparator can stay in that
+       state.
+     - Medium
+     - The supply bench also measures vd of +0.4 and -0.4 V and both
+       opposite-rail states, and a project row holds each of them to 12 uA
+       at every corner. The reverse blocker is the first measure if the row
+       fails.
+     - ``rrcomp:spec:supply_any_state`` (iq_any_ua of 12 uA or less)
+   * - 19
+     - The recovery after full swing is likely to miss its goal. The
+       summer's 94 to 135 ns and the comparator's own 50 to 100 ns add up to
+       145 to 235 ns at tt, and more at ss_cold, and the study held I at its
+       tt value. The reserve measures that reach 150 ns need catch gate
+       levels beyond the rails.
+     - Low
+     - The goal stays printed, and is expected to stay unmet with the plain
+       summer, until catch biases that exist on the chip are found. The 1 us
+       correctness row is expected to hold (about 300 ns at ss_cold).
+     - ``rrcomp:spec:full_swing_reversal`` with the real bias networks
+       (delay printed, goal 150 ns)
+   * - 20
+     - A vd of 3.2 V applied symmetrically about a Vcm of 0.05 V puts inn at
+       -1.55 V, and about 3.25 V it puts inp at 4.85 V. A bench built like
+       the others therefore never reaches the opposite-rail state.
+     - Low
+     - The fullswing bench holds (inp, inn) at (3.25, 0.05) V or
+       (0.05, 3.25) V and then moves only the crossing input, in 1 ns, so the
+       pair ends at Vcm 0.05 or 3.25 V with 40 mV of the opposite sign.
+     - ``rrcomp:spec:full_swing_reversal`` on the fullswing bench

@@ -14,7 +14,7 @@ Flow
      - Writes
    * - ``illrail tables --kit sky130``
      - the corners of ``signoff/rrcomp_sky130.limits.toml``
-     - ``build/tables/sky130/{n,p}_CORNER.json`` (cached)
+     - ``build/tables/sky130/{n,p,res}_CORNER.json`` (cached)
    * - ``illrail ratio --kit sky130``
      - the tables
      - ``designs/sky130/ratio.json``
@@ -23,10 +23,10 @@ Flow
      - ``designs/sky130/rrcomp.json``
    * - ``illrail netlist``
      - the design file
-     - ``cells/sky130/rrin.spice``, ``cells/sky130/rrcomp.params.spice``
+     - ``cells/sky130/rrin.spice``, ``cells/sky130/rrgm.spice``, ``cells/sky130/rrcomp.params.spice``
    * - ``illrail symbols``
      - the design file
-     - ``xschem/sky130/rrin.sym``
+     - ``xschem/sky130/rrin.sym``, ``xschem/sky130/rrgm.sym``
    * - ``illrail predict``
      - the tables, the design file
      - ``designs/sky130/prediction.json``
@@ -40,6 +40,8 @@ Device tables
 -------------
 
 For each thick-oxide device and each corner of the locked table, one deck sweeps the gate from 0 to 3.3 V in 10 mV steps at a drain-source voltage of 1 V, for a 4 um wide device at lengths from 0.5 to 20 um and source-body voltages from 0 to 2.5 V. The table holds the drain current, the model's gm, gds and Vdsat at each point. Lookups are made against the current per square, ID/(W/L), interpolated in log current, and between body biases. Only the part of the sweep above the leakage floor, where the current rises at every step, is used.
+
+The same command measures the reference resistor, res_high_po_0p35, at every corner. One deck drives 1 uA through segments of 10 and 40 um at the corner's temperature and res setting, and the two voltages give the resistance of the head and the resistance per um. For a res or cap corner other than typical, the transistor section of the kit's library is written out with the passive corner's parameter files in place of the typical ones, because the kit pairs its passive corners with typical transistors only.
 
 Mobility ratio
 --------------
@@ -56,16 +58,22 @@ The input stage is sized at the typical corner from ``designs/sky130/rrcomp.targ
 3. The unit sources are drawn at the longest channel (20 um) and the width that gives the target gm/ID of the sources, which sets their Vdsat and their matching.
 4. Every size is checked against the model bins of the PDK (at least 0.42 um per unit, a channel from 0.5 to 20 um) before the design file is written.
 
+The transconductor rrgm is sized next, from the ``[rrgm]`` section of the same targets file. The reference devices run at a fixed share of the weak-inversion peak of gm/ID, and the reference resistor is chosen so that the loop, solved from the tables, gives the unit current at tt. The folding sources are copies of the p tail sources at 2I + d. The mirror sources take the table length whose gate area lies nearest the area target at the mirror's gm/ID target, and the cascodes run at their own gm/ID target at their greatest currents. The Bias2 window is then solved at every corner at the corner's own predicted reference current, and the Bias2 and Bias1 diodes are sized from the tables to sit a set margin under the upper bound of their windows at tt. A W/L under the minimum width is drawn at 0.42 um with a longer channel, and in series units once the channel would pass 20 um. A closed Bias2 window at any corner stops the sizing with an error that names the corner. ``illrail size`` prints every device, the reference resistor, the three ratios of Table I of the paper beside the tool's own, and the two windows at every corner. The rrgm guide (section Bias2 window) gives the derivation of the window.
+
 The inversion coefficient of each input device is reported, as ID over 2 n uCox UT^2 W/L, with n taken from the weak-inversion value of gm/ID (its greatest value above 1 nA per square). A value outside the target range is written into the design file as a warning and printed, and sizing goes on, so that a wrong ratio still reaches the gm rows.
 
 Prediction
 ----------
 
-The predicted differential gm of rrin at Vcm of 0.5, 1.65 and 2.8 V uses only the tables and the design file. Each input device carries I/2. Its source voltage and body bias are solved together from the tables, and a polarity counts as active while its tail source keeps its Vdsat. Where both polarities are active, the two signal pairs contribute, and near a rail the signal and auxiliary pairs of the remaining polarity contribute. The sum of the device gm values is the differential gm.
+The predicted differential gm of rrin at Vcm of 0.5, 1.65 and 2.8 V uses only the tables and the design file, and so does the prediction of rrgm. Each input device carries I/2. Its source voltage and body bias are solved together from the tables, and a polarity counts as active while its tail source keeps its Vdsat. Where both polarities are active, the two signal pairs contribute, and near a rail the signal and auxiliary pairs of the remaining polarity contribute. The sum of the device gm values is the differential gm.
+
+For rrgm the tool first predicts the reference current at each corner, by solving the loop Vgs(MR1, I) = Vgs(MR2, I/K) + I R with the body of MR2 at I R, from the device tables and the resistor table of that corner. It then predicts gm as above at that current, and the slewing current as 2I. The weak-inversion value n UT ln(K)/R is printed beside the reference current, with n from the peak of gm/ID, and the supply current of rrgm as 10.875 I.
 
 Testbenches
 -----------
 
 ``benches/rrin.sp`` holds fp1 and fp2 at 2.7 V and fn1 and fn2 at 0.6 V, feeds the source gates from diode-connected copies of the unit sources at the unit current, and sweeps Vcm from 0 to 3.3 V at vd of +5 mV and -5 mV. The differential output current is (I(fp1) - I(fp2)) + (I(fn2) - I(fn1)), and gm is its change over the 10 mV step. The post-processing step ``python3 -m illrail.post rrin`` prints ``var_pct`` (over 0.2 to 3.1 V) and ``pred_err_pct`` (against the prediction at the run's corner).
 
-``python3 benches/crossings.py`` runs the same testbench outside CI at the corner crossings (slow and cold, fast and hot at low supply, and the skewed sf and fs corners).
+The rrgm testbenches hold the output at VDD/2 with a bench source and leave biasn and biasp open. ``benches/gm.sp`` sweeps Vcm from 0 to 3.3 V at vd of +5 mV and -5 mV and writes gm in uS, ``benches/slew.sp`` does the same at +400 mV and -400 mV and writes the output current for each sign, and ``benches/reference.sp`` takes the operating point at mid-supply and prints the reference current (the voltage on rref_top over the resistor value, which it measures on one segment in the same run) and the supply current. ``python3 -m illrail.post gm``, ``slew`` and ``reference`` turn these into the figures of the locked table (``gm.var_pct``, ``gm.pred_err_pct``, ``slew.var_pct``, ``slew.pred_err_pct``) and the project's ``reference.i_ref_err_pct``. The slewing-current figures take both signs of vd, and a positive vd that gives a negative output current is refused.
+
+``python3 benches/crossings.py`` runs the rrin testbench outside CI at the corner crossings (slow and cold, fast and hot at low supply, and the skewed sf and fs corners).

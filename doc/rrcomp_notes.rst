@@ -4,13 +4,13 @@ rrcomp design notes
 rrcomp turns the transconductor rrgm into an asynchronous comparator with the
 feedback current comparator of "A High Bandwidth Constant gm and Slew-Rate
 Rail-to-Rail CMOS Input Circuit and its Application to Analog Cells for Low
-Voltage VLSI Systems" (Redman-White, Section VI, Fig. 9). Only the input stage
-rrin is built so far. The summer of rrgm and the feedback current comparator
-must follow the rules below when they are built, and their rows stay on the
-pending list until then. The figures come from the decks in
-``benches/review/`` on the schematic, and you can rerun them with the command
-in each deck's header. Currents are given in units of the unit current I
-(0.5 uA).
+Voltage VLSI Systems" (Redman-White, Section VI, Fig. 9). The input stage
+rrin is built and rrgm is being built, while the feedback current comparator
+is not. The rows that cover the points below stay on the pending list until
+their benches exist. Unless the text names another source, the figures come
+from the decks in ``benches/review/`` on the schematic, and you can rerun
+them with the command in each deck's header. Currents are given in units of
+the unit current I (0.5 uA).
 
 Current summer of rrgm
 ----------------------
@@ -59,38 +59,72 @@ draw out of fp1 exceeds 2I + d, with inp at 3.3 V.
      - 1.791, 1.693
      - 2.64
 
-In rrgm a folding source of 2I + d cannot meet that draw. fp1 falls, MCP1 and
-the mirror diode branch behind it go to zero current, and fn2 rises because it
-receives more than MSN2 sinks. A reversal from that state restarts the summer
-from zero current, which is the failure that d was added to prevent. This
-consequence is reasoned from the held-node run and has not been simulated,
-because rrgm is not built yet.
+In rrgm that draw stops short of a DC failure. A study of the planned summer
+around the project's rrin with ideal folding sources and cascode biases at
+tt, ss_cold and ff_hot, reported in the architecture (Current summer and bias
+network), found that fn2 rises to about 2.0 V. MCN2 then turns off and chokes
+the reverse path, while MCP1 and the mirror keep about I + d. The swapped
+inputs turn MCP2 off in the same way. The cost is time. From that state a
+40 mV reversal at Vcm 0.05 or 3.25 V takes 94 to 135 ns before the output
+current changes sign for good, and up to about 410 ns to settle. The decks of
+this project have not run that study.
 
-The summer must therefore follow this rule. At every input, vd of +3.2 V and
--3.2 V included, the folding cascodes MCP1 and MCP2 and both halves of the
-mirror must keep a current above zero. Two measures are planned for it:
+The summer therefore stays plain, with folding sources of 2I + d (d about
+I/4), no keep-alive current and no catch devices. Full swing is covered by
+two project rows, each pending until its bench exists.
 
-* a keep-alive current for the mirror from a source that no input condition
-  can divert, so that the mirror gate is never discharged,
-* a limit on the rise of fn1 and fn2, so that MCN1 and MCN2 stay on.
+.. list-table::
+   :header-rows: 1
 
-Both measures change the summer of the architecture, so they get a fresh
-review when rrgm is designed (pending row ``rrcomp:review:summer_keep_alive``).
+   * - Row
+     - Stimulus
+     - Requirement at every corner
+   * - ``rrcomp:spec:full_swing_reversal``
+     - The inputs sit at opposite rails for 2 us, (inp, inn) at
+       (3.25, 0.05) V or (0.05, 3.25) V. Only the crossing input then moves,
+       in 1 ns, so the pair ends at Vcm 0.05 or 3.25 V with 40 mV of the
+       opposite sign.
+     - A correct decision, with exactly one transition of q and the new
+       level reached and kept within 1 us. The delay is printed against a
+       goal of 150 ns, which is not a gate.
+   * - ``rrcomp:spec:supply_any_state``
+     - vd of +0.4 and -0.4 V, and both opposite-rail states
+     - Supply current (iq_any_ua) of 12 uA or less
 
-The rule is tested by the row ``rrcomp:spec:full_swing_reversal``. It applies
-vd of +3.2 V, then -40 mV, and vd of -3.2 V, then +40 mV, with the 40 mV
-reversal placed near each rail (Vcm 0.05 V and 3.25 V). Every reversal must
-give a correct decision, with exactly one transition of q, within the
-recovery limit of the specification, and ``rrcomp:spec:min_headroom`` is read
-during the same transient and must stay above zero.
+The comparator adds its own 50 to 100 ns to the summer's delay, so the
+150 ns goal is expected to stay unmet with the plain summer. If either row
+or the goal needs more, the measures held in reserve are, in order of their
+effect:
+
+* A reverse blocker inside rrin (a pfet in series with the drains of the n
+  diversion pair, gate on ns1, and an nfet in series with the drains of the
+  p diversion pair, gate on ps1), together with catch devices that limit the
+  rise of fn1 and fn2 and the fall of fp1 and fp2. In the study this pair
+  reached the sign change in 35 to 74 ns and drew 0.41 uA, only at full
+  swing.
+* A keep-alive current into the diode node of the mirror, which alone gains
+  under 10 ns.
+
+The blocker needs no bias, and it is also the first measure if the supply
+row fails. Alone it lets fn2 reach 3.2 V and slows one reversal to about
+500 ns, and catches without it reopen the reverse path. The catch gates need
+levels near or beyond the rails. An n catch on fp1 needs a gate above vdd
+unless it sits in an isolated p-well, and the p catch on fn1 needs a gate
+near vss (below it at ss_cold), so the catches must be biased from levels
+that exist on the chip.
+
+This change of the summer has had its fresh review. Its findings are in the
+design review, in the sections Second review and Review of the changed plan.
 
 Feedback current comparator of rrcomp
 -------------------------------------
 
 In a clamped state the starved inverter MD1, MD2 balances at the current I_s
-of MD7. MD8 offers 1.5 I_s, so it sits in triode, and with about 0.1 V across it
-(the level the deck assumes) the trip point is set by MD2 alone at
-x = 3.2 V - Vsg(MD2). The clamp on the
+of MD7. MD8 can carry three times I_s or more (finding 17 of the design
+review), so it sits in triode, and with about 0.1 V across it (the level the
+deck assumes) the trip point is set by MD2 alone at x = 3.2 V - Vsg(MD2). The
+deck ran with MD8 at 1.5 I_s, which places the trip point in the same way
+because MD8 is in triode in both cases. The clamp on the
 low side of x is MD3, which holds x just below the trip point with y a gate
 voltage above it. y can never rise above the source of MD2, so the trip point
 must sit low enough for MD3 to have headroom.

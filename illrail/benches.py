@@ -67,3 +67,48 @@ def prediction_error_pct(vcm, values, predicted):
             raise IllrailError(f"at Vcm = {level:g} V the simulated value is {simulated:g} and the predicted {expected:g}")
         worst = max(worst, 100.0 * abs(expected - simulated) / simulated)
     return worst
+
+
+def slew_variation_pct(vcm, positive, negative, window=WINDOW):
+    """100 (max - min) / (max + min) of the slewing current magnitude, both signs of vd, over the window."""
+    vcm = np.asarray(vcm)
+    positive, negative = np.asarray(positive), np.asarray(negative)
+    if np.any(inside(vcm, positive, *window) <= 0) or np.any(inside(vcm, negative, *window) >= 0):
+        raise IllrailError("the output current has the wrong sign for its vd inside the window")
+    magnitudes = np.concatenate([inside(vcm, positive, *window), -inside(vcm, negative, *window)])
+    high, low = float(magnitudes.max()), float(magnitudes.min())
+    return 100.0 * (high - low) / (high + low)
+
+
+def slew_prediction_error_pct(vcm, positive, negative, predicted):
+    """The greatest error of the predicted slewing current against either sign of vd."""
+    return max(prediction_error_pct(vcm, positive, predicted), prediction_error_pct(vcm, -np.asarray(negative), predicted))
+
+
+def relative_error_pct(expected, simulated):
+    if not simulated > 0 or not math.isfinite(expected):
+        raise IllrailError(f"the simulated value is {simulated:g} and the predicted {expected:g}")
+    return 100.0 * abs(expected - simulated) / simulated
+
+
+def read_point(path, names):
+    """One row of named values from a wrdata file of an operating point."""
+    path = Path(path)
+    if not path.exists():
+        raise IllrailError(f"testbench output {path} not found")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise IllrailError(f"testbench output {path} holds {len(lines)} lines, not a header and one row")
+    header, words = lines[0].split(), lines[1].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise IllrailError(f"testbench output {path} lacks the columns {', '.join(missing)}")
+    if len(words) != len(header):
+        raise IllrailError(f"testbench output {path}: the row has {len(words)} columns, not {len(header)}")
+    try:
+        values = {name: float(words[header.index(name)]) for name in names}
+    except ValueError:
+        raise IllrailError(f"testbench output {path}: the row is not numeric: {lines[1][:60]!r}") from None
+    if not all(math.isfinite(value) for value in values.values()):
+        raise IllrailError(f"testbench output {path} holds a value that is not finite")
+    return values

@@ -9,7 +9,7 @@ from pathlib import Path
 from illrail import kit as kits
 from illrail import predict as predictor
 from illrail import ratio as ratios
-from illrail import sizing, tables, views
+from illrail import resistors, sizing, tables, views
 from illrail.errors import IllrailError
 
 
@@ -33,6 +33,7 @@ def table_folder(args, kit):
 
 def command_tables(args, kit):
     folder = tables.build(kit, args.root, table_folder(args, kit), workers=args.jobs, force=args.force)
+    resistors.build(kit, args.root, table_folder(args, kit), force=args.force)
     print(f"tables in {folder}")
 
 
@@ -46,10 +47,23 @@ def command_ratio(args, kit):
 def command_size(args, kit):
     folder = design_folder(args, kit)
     design = sizing.size(kit, args.root, args.targets, args.ratio or folder / "ratio.json", table_folder(args, kit))
-    for warning in design["rrin"]["warnings"]:
-        print(f"warning: {warning}")
-    for name, device in design["rrin"]["devices"].items():
-        print(f"size: {name:9s} W = {device['w']:g} um, L = {device['l']:g} um, gm/ID = {device['gm_id']:g} S/A")
+    for cell in ("rrin", "rrgm"):
+        for warning in design[cell]["warnings"]:
+            print(f"warning: {cell}: {warning}")
+        for name, device in design[cell]["devices"].items():
+            series = f" x {device['series']} in series" if device.get("series", 1) > 1 else ""
+            bias = f", gm/ID = {device['gm_id']:g} S/A" if "gm_id" in device else ", off in operation"
+            print(f"size: {cell} {name:12s} W = {device['w']:g} um, L = {device['l']:g} um{series}{bias}")
+    cell = design["rrgm"]
+    print(f"size: rrgm reference resistor {cell['resistor']['segments']} x {cell['resistor']['model']} "
+          f"L = {cell['resistor']['segment_l']:g} um, {cell['resistor']['r_kohm']:g} kohm at the nominal corner")
+    for name, entry in cell["table_i"].items():
+        print(f"table I: {name:4s} {entry['table']:9s} ratio {entry['table_ratio']:.4f}, recomputed "
+              f"{entry['recomputed_ratio']:.4f}, drawn {entry['drawn_ratio']:.4f}")
+    for corner, entry in cell["corners"].items():
+        print(f"window: {corner:8s} Bias2 {entry['bias2_lower_v']:.3f} to {entry['bias2_upper_v']:.3f} V "
+              f"({entry['bias2_window_mv']:.0f} mV), set at {entry['bias2_v']:.3f} V; Bias1 {entry['bias1_lower_v']:.3f} "
+              f"to {entry['bias1_upper_v']:.3f} V, set at {entry['bias1_v']:.3f} V")
     write_json(args.output or folder / f"{kit.design}.json", design)
 
 
@@ -67,17 +81,20 @@ def command_symbols(args, kit):
     source = args.design or design_folder(args, kit) / f"{kit.design}.json"
     design = sizing.load(source)
     folder = Path(args.output or Path(args.root) / "xschem" / kit.name)
-    views.write({"rrin.sym": views.symbol(design, display(source, args.root))}, folder)
-    print(f"wrote {folder / 'rrin.sym'}")
+    for cell in ("rrin", "rrgm"):
+        views.write({f"{cell}.sym": views.symbol(design, display(source, args.root), cell)}, folder)
+        print(f"wrote {folder / f'{cell}.sym'}")
 
 
 def command_predict(args, kit):
     source = args.design or design_folder(args, kit) / f"{kit.design}.json"
     design = sizing.load(source)
     result = predictor.predict(kit, design, args.root, table_folder(args, kit))
-    for corner, entry in result["corners"].items():
-        values = "  ".join(f"{vcm} V: {entry[f'{vcm:g}']['gm_us']:.3f} uS" for vcm in result["vcm_v"])
-        print(f"predict: {corner:8s} {values}  variation {entry['var_pct']:.2f}%")
+    for cell in ("rrin", "rrgm"):
+        for corner, entry in result[cell]["corners"].items():
+            values = "  ".join(f"{vcm} V: {entry[f'{vcm:g}']['gm_us']:.3f} uS" for vcm in result["vcm_v"])
+            extra = f"  I_ref {entry['i_ref_ua']:.4f} uA" if cell == "rrgm" else ""
+            print(f"predict: {cell} {corner:8s} {values}  variation {entry['var_pct']:.2f}%{extra}")
     write_json(args.output or design_folder(args, kit) / "prediction.json", result)
 
 
@@ -88,10 +105,10 @@ def display(path, root):
 COMMANDS = {
     "tables": (command_tables, "sweep the thick-oxide devices at every corner into build/tables"),
     "ratio": (command_ratio, "measure uCox(p):uCox(n) at every corner"),
-    "size": (command_size, "size the input stage into the design file"),
+    "size": (command_size, "size rrin and rrgm into the design file"),
     "netlist": (command_netlist, "write the cell netlists from the design file"),
     "symbols": (command_symbols, "write the xschem symbols from the design file"),
-    "predict": (command_predict, "predict the input stage's gm at three common-mode levels"),
+    "predict": (command_predict, "predict gm, slewing and reference currents at three common-mode levels"),
 }
 
 

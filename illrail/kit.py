@@ -1,6 +1,7 @@
 # Process kits
 
 import os
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -22,6 +23,8 @@ class Corner:
     process: str
     temp: float
     vdd: float
+    res: str = "typ"
+    cap: str = "typ"
 
 
 @dataclass(frozen=True)
@@ -38,6 +41,8 @@ class Kit:
     table_width: float
     table_vds: float
     limits: str
+    resistor: str = ""
+    resistor_width: float = 0.0
     vdd: float = 3.3
     design: str = "rrcomp"
     extra: dict = field(default_factory=dict)
@@ -51,6 +56,32 @@ class Kit:
         if not path.exists():
             raise IllrailError(f"kit {self.name}: model library {path} not found (is PDK_ROOT set?)")
         return path
+
+    def model_lines(self, corner):
+        """The library call for a corner, with the passive corner written out where it is not typical."""
+        path = self.model_path()
+        if corner.res == "typ" and corner.cap == "typ":
+            return [f".lib {path} {corner.process}"]
+        # The kit pairs its res and cap corners with typical transistors only, so the section is unrolled here.
+        match = re.search(rf"^\.lib {corner.process}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+        if match is None:
+            raise IllrailError(f"kit {self.name}: {path} has no section {corner.process}")
+        lines = []
+        for line in match.group(1).splitlines():
+            words = line.split()
+            if not words or not line.startswith("."):
+                continue
+            if words[0] == ".include":
+                name = words[1].strip("\"'")
+                name = name.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
+                name = name.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}")
+                target = path.parent / name
+                if not target.exists():
+                    raise IllrailError(f"kit {self.name}: {target} not found for corner {corner.name}")
+                lines.append(f".include {target}")
+            else:
+                lines.append(line)
+        return lines
 
 
 SKY130 = Kit(
@@ -69,6 +100,8 @@ SKY130 = Kit(
     table_width=4.0,
     table_vds=1.0,
     limits="signoff/rrcomp_sky130.limits.toml",
+    resistor="sky130_fd_pr__res_high_po_0p35",
+    resistor_width=0.35,
 )
 
 KITS = {"sky130": SKY130}
@@ -95,7 +128,10 @@ def corners(kit, root="."):
     found = []
     for entry in data.get("corner", []):
         try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"])))
+            passives = (entry.get("res", "typ"), entry.get("cap", "typ"))
+            if any(value not in ("typ", "high", "low") for value in passives):
+                raise ValueError(f"res and cap must be typ, high or low, not {passives}")
+            found.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]), *passives))
         except (KeyError, TypeError, ValueError) as error:
             raise IllrailError(f"limits file {path}: corner entry {entry} lacks {error}") from None
     if not found:

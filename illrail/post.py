@@ -10,18 +10,45 @@ from illrail import predict as predictor
 from illrail.errors import IllrailError
 
 
+def predicted(prediction_path, cell, corner, quantity):
+    """The tool's values of one quantity at the predicted common-mode levels."""
+    prediction = predictor.load(prediction_path)
+    if corner not in prediction[cell]["corners"]:
+        raise IllrailError(f"{prediction_path} has no {cell} prediction at corner {corner}")
+    entry = prediction[cell]["corners"][corner]
+    return {float(level): float(entry[f"{level:g}"][quantity]) for level in prediction["vcm_v"]}
+
+
 def rrin(folder, corner, prediction_path):
     vcm, gm = benches.read_curve(Path(folder) / "rrin_gm.txt")
+    expected = predicted(prediction_path, "rrin", corner, "gm_us")
+    return {"var_pct": benches.variation_pct(vcm, gm), "pred_err_pct": benches.prediction_error_pct(vcm, gm, expected)}
+
+
+def gm(folder, corner, prediction_path):
+    vcm, values = benches.read_curve(Path(folder) / "gm.txt")
+    expected = predicted(prediction_path, "rrgm", corner, "gm_us")
+    return {"var_pct": benches.variation_pct(vcm, values),
+            "pred_err_pct": benches.prediction_error_pct(vcm, values, expected)}
+
+
+def slew(folder, corner, prediction_path):
+    vcm, positive, negative = benches.read_curve(Path(folder) / "slew.txt", ("vcm_v", "slew_pos_ua", "slew_neg_ua"))
+    expected = predicted(prediction_path, "rrgm", corner, "slew_ua")
+    return {"var_pct": benches.slew_variation_pct(vcm, positive, negative),
+            "pred_err_pct": benches.slew_prediction_error_pct(vcm, positive, negative, expected)}
+
+
+def reference(folder, corner, prediction_path):
+    values = benches.read_point(Path(folder) / "reference.txt", ("i_ref_ua", "iq_ua", "r_ref_kohm"))
     prediction = predictor.load(prediction_path)
-    if corner not in prediction["corners"]:
-        raise IllrailError(f"{prediction_path} has no prediction at corner {corner}")
-    entry = prediction["corners"][corner]
-    predicted = {float(level): float(entry[f"{level:g}"]["gm_us"]) for level in prediction["vcm_v"]}
-    return {"var_pct": benches.variation_pct(vcm, gm),
-            "pred_err_pct": benches.prediction_error_pct(vcm, gm, predicted)}
+    if corner not in prediction["rrgm"]["corners"]:
+        raise IllrailError(f"{prediction_path} has no rrgm prediction at corner {corner}")
+    expected = float(prediction["rrgm"]["corners"][corner]["i_ref_ua"])
+    return {"i_ref_pred_ua": expected, "i_ref_err_pct": benches.relative_error_pct(expected, values["i_ref_ua"])}
 
 
-BENCHES = {"rrin": rrin}
+BENCHES = {"rrin": rrin, "gm": gm, "slew": slew, "reference": reference}
 
 
 def main(argv=None):

@@ -40,6 +40,16 @@ def mobility(table, length=RATIO_LENGTH):
     return 2 * slope**2 / (table.width / length), (float(gate[0]), float(gate[-1]))
 
 
+def square_law(table, length):
+    """uCox in A/V^2 and threshold in V of the square-law line through sqrt(ID) at one length."""
+    points = fit_band(table, length)
+    gate = table.vgs[points]
+    slope, intercept = np.polyfit(gate, np.sqrt(table.curve("id", length)[points]), 1)
+    if slope <= 0:
+        raise IllrailError(f"{table.device} at {table.corner}: sqrt(ID) does not rise in the fit band")
+    return 2 * slope**2 / (table.width / length), float(-intercept / slope)
+
+
 def measure(kit, root=".", table_folder=None):
     found = tables.load_all(kit, root, table_folder)
     result = {"kit": kit.name, "method": METHOD,

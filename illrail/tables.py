@@ -224,6 +224,27 @@ class Table:
         second = self._at_density(quantity, density, length, high)
         return first + share * (second - first)
 
+    def _density_at_vgs(self, vgs, length, bias):
+        usable = self._rising(length, bias)
+        gates = self.vgs[usable]
+        if vgs < gates[0] or vgs > gates[-1]:
+            raise IllrailError(f"{self.device} at {self.corner}, L = {length:g}: gate voltage {vgs:.3f} V "
+                               f"lies outside the table")
+        return float(np.exp(np.interp(vgs, gates, np.log(self.density(length, bias)[usable]))))
+
+    def density_at_vgs(self, vgs, length, bias=0.0):
+        """The current per square at a gate voltage, interpolated in log current and in body bias."""
+        if bias <= self.body_biases[0]:
+            return self._density_at_vgs(vgs, length, self.body_biases[0])
+        if bias >= self.body_biases[-1]:
+            return self._density_at_vgs(vgs, length, self.body_biases[-1])
+        upper = next(k for k, value in enumerate(self.body_biases) if value >= bias)
+        low, high = self.body_biases[upper - 1], self.body_biases[upper]
+        share = (bias - low) / (high - low)
+        first = math.log(self._density_at_vgs(vgs, length, low))
+        second = math.log(self._density_at_vgs(vgs, length, high))
+        return math.exp(first + share * (second - first))
+
     def density_for_gm_id(self, target, length, bias=0.0):
         """The current per square at which gm/ID falls through a target on the strong-inversion side."""
         usable = self._rising(length, bias)

@@ -10,10 +10,13 @@ from illrail.sizing import check_bins
 TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("illrail", "templates"),
                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
-# pin direction for each port name
-DIRECTIONS = {"vdd": "inout", "vss": "inout", "inp": "in", "inn": "in", "biasn": "in", "biasp": "in",
-              "fp1": "inout", "fp2": "inout", "fn1": "inout", "fn2": "inout"}
-LEFT = ("inp", "inn", "biasn", "biasp", "vdd", "vss")
+# pin directions of each cell
+DIRECTIONS = {
+    "rrin": {"vdd": "inout", "vss": "inout", "inp": "in", "inn": "in", "biasn": "in", "biasp": "in",
+             "fp1": "inout", "fp2": "inout", "fn1": "inout", "fn2": "inout"},
+    "rrgm": {"vdd": "inout", "vss": "inout", "inp": "in", "inn": "in", "out": "out", "biasn": "out", "biasp": "out"},
+}
+LEFT = {"rrin": ("inp", "inn", "biasn", "biasp", "vdd", "vss"), "rrgm": ("inp", "inn", "vdd", "vss")}
 
 
 def models(kit):
@@ -21,12 +24,13 @@ def models(kit):
 
 
 def check(kit, design):
-    for name, device in design["rrin"]["devices"].items():
-        check_bins(kit, name, device["w"] / device["units"], device["l"])
-    known = set(design["rrin"]["devices"])
-    for row in design["rrin"]["instances"]:
-        if row["device"] not in known:
-            raise IllrailError(f"instance {row['name']} names an unknown device {row['device']}")
+    for cell in ("rrin", "rrgm"):
+        for name, device in design[cell]["devices"].items():
+            check_bins(kit, f"{cell} {name}", device["w"] / device["units"], device["l"])
+        known = set(design[cell]["devices"])
+        for row in design[cell]["instances"]:
+            if row.get("kind", "mos") == "mos" and row["device"] not in known:
+                raise IllrailError(f"{cell} instance {row['name']} names an unknown device {row['device']}")
 
 
 def render(name, **values):
@@ -41,22 +45,27 @@ def netlist(kit, design, source):
     cell = design["rrin"]
     rrin = render("rrin.spice.j2", source=source, ports=cell["ports"], instances=cell["instances"],
                   devices=cell["devices"], models=models(kit))
-    params = render("params.spice.j2", source=source, unit_current_ua=design["unit_current_ua"], devices=cell["devices"])
-    return {"rrin.spice": rrin, "rrcomp.params.spice": params}
+    transconductor = design["rrgm"]
+    rrgm = render("rrgm.spice.j2", source=source, ports=transconductor["ports"], instances=transconductor["instances"],
+                  devices=transconductor["devices"], resistor=transconductor["resistor"], models=models(kit))
+    params = render("params.spice.j2", source=source, unit_current_ua=design["unit_current_ua"], devices=cell["devices"],
+                    resistor=transconductor["resistor"])
+    return {"rrin.spice": rrin, "rrgm.spice": rrgm, "rrcomp.params.spice": params}
 
 
 def symbol(design, source, cell="rrin"):
     ports = design[cell]["ports"]
-    unknown = [port for port in ports if port not in DIRECTIONS]
+    directions, sides = DIRECTIONS[cell], LEFT[cell]
+    unknown = [port for port in ports if port not in directions]
     if unknown:
         raise IllrailError(f"{cell}: no pin direction for {', '.join(unknown)}")
-    left = [port for port in ports if port in LEFT]
-    right = [port for port in ports if port not in LEFT]
+    left = [port for port in ports if port in sides]
+    right = [port for port in ports if port not in sides]
     height = 20 * (max(len(left), len(right)) + 1)
 
     # keep the port order of the netlist, because xschem lists the pins in file order
-    pins = [{"name": port, "dir": DIRECTIONS[port], "left": port in LEFT,
-             "y": -height // 2 + 20 * ((left if port in LEFT else right).index(port) + 1)} for port in ports]
+    pins = [{"name": port, "dir": directions[port], "left": port in sides,
+             "y": -height // 2 + 20 * ((left if port in sides else right).index(port) + 1)} for port in ports]
     return render("symbol.sym.j2", source=source, half_width=80, height=height, pins=pins)
 
 

@@ -69,30 +69,35 @@ if {[catch {
         return [list rail $ab segments [list [list [list $ad $as $ab] [list $ag $ab]]]]
     }
 
+    # Take a row's device from its instances, which must agree
+    proc device_of {devices nets units args} {
+        set names [lsort -unique [lmap name $args {dict get [dict get $nets $name] device}]]
+        if {[llength $names] != 1} {
+            error "[join $args {, }] use different devices ($names) in one row"
+        }
+        return [unit $devices [lindex $names 0] $units]
+    }
+
     # List rows bottom up, with tap strips between
-    set input_n [unit $devices input_n 2]
-    set input_p [unit $devices input_p 2]
-    set source_n [unit $devices source_n 1]
-    set source_p [unit $devices source_p 1]
     set lower [list strip \
-        [concat $source_n [single $nets MTN3]] \
-        [concat $source_n [pair $nets MTN1 MTN2]] \
+        [concat [device_of $devices $nets 1 MTN3] [single $nets MTN3]] \
+        [concat [device_of $devices $nets 1 MTN1 MTN2] [pair $nets MTN1 MTN2]] \
         strip \
-        [concat $input_n [quad $nets MN5 MN6]] \
-        [concat $input_n [quad $nets MN3 MN4]] \
-        [concat $input_n [quad $nets MN1 MN2]] \
+        [concat [device_of $devices $nets 2 MN5 MN6] [quad $nets MN5 MN6]] \
+        [concat [device_of $devices $nets 2 MN3 MN4] [quad $nets MN3 MN4]] \
+        [concat [device_of $devices $nets 2 MN1 MN2] [quad $nets MN1 MN2]] \
         strip]
     # Ring each p quad on its own, because the middle one would otherwise sit
     # more than 15 um from an n-tap (LU.3).
     set upper [list strip \
-        [concat $input_p [quad $nets MP5 MP6]] \
+        [concat [device_of $devices $nets 2 MP5 MP6] [quad $nets MP5 MP6]] \
         strip \
-        [concat $input_p [quad $nets MP3 MP4]] \
+        [concat [device_of $devices $nets 2 MP3 MP4] [quad $nets MP3 MP4]] \
         strip \
-        [concat $input_p [quad $nets MP1 MP2]] \
+        [concat [device_of $devices $nets 2 MP1 MP2] [quad $nets MP1 MP2]] \
         strip \
-        [concat $source_p [pair $nets MTP1 MTP2]] \
-        [concat $source_p [single $nets MTP3]] \
+        [concat [device_of $devices $nets 1 MTP1 MTP2] [pair $nets MTP1 MTP2]] \
+        [concat [device_of $devices $nets 1 MTP3] [single $nets MTP3]] \
         strip]
 
     # Stack items from a bottom edge, returning their centres

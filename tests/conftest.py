@@ -1,6 +1,8 @@
 # Shared test set-up
 
+import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -23,3 +25,15 @@ def project(tmp_path):
 
 def listing(folder):
     return sorted(str(path.relative_to(folder)) for path in Path(folder).rglob("*"))
+
+
+def run_bench(name, cells, folder):
+    """Run one testbench at tt on the committed netlists, with the kit's models in place of signoff's header."""
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    deck = (ROOT / "benches" / f"{name}.sp").read_text().replace("../cells/", f"{ROOT}/cells/")
+    title, body = deck.split("\n", 1)
+    includes = "".join(f".include {ROOT}/cells/sky130/{cell}.spice\n" for cell in cells)
+    (Path(folder) / "run.sp").write_text(f"{title}\n.lib {models} tt\n{includes}{body}")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]

@@ -1,16 +1,12 @@
 # Testbench figures
 
-import os
-import shutil
-import subprocess
-
 import numpy as np
 import pytest
 
 from illrail import benches, post
 from illrail.errors import IllrailError
 
-from conftest import ROOT
+from conftest import ROOT, run_bench
 
 VCM = np.round(np.arange(0, 3.301, 0.01), 6)
 
@@ -93,15 +89,92 @@ def test_post_fails_without_its_run(tmp_path, capsys, monkeypatch):
 
 def test_bench_gm_against_prediction_on_the_schematic(tmp_path):
     print("running the rrin testbench at tt and comparing its gm with the design's prediction")
-    assert shutil.which("ngspice"), "ngspice is needed for this test"
-    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
-    deck = (ROOT / "benches" / "rrin.sp").read_text().replace("../cells/", f"{ROOT}/cells/")
-    title, body = deck.split("\n", 1)
-    (tmp_path / "run.sp").write_text(f"{title}\n.lib {models} tt\n.include {ROOT}/cells/sky130/rrin.spice\n{body}")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-2000:]
+    run_bench("rrin", ("rrin",), tmp_path)
     vcm, gm = benches.read_curve(tmp_path / "rrin_gm.txt")
     figures = post.rrin(tmp_path, "tt", ROOT / "designs" / "sky130" / "prediction.json")
     print(f"simulated {np.interp(1.65, vcm, gm):.3f} uS at 1.65 V, figures {figures}")
     assert figures["pred_err_pct"] < 15
     assert 6 < np.interp(1.65, vcm, gm) < 12
+
+
+def slew_curves(positive, negative):
+    return np.full_like(VCM, positive), np.full_like(VCM, negative)
+
+
+@pytest.mark.parametrize("low, high, over", [(0.9499, 1.0501, True), (0.9501, 1.0499, False)])
+def test_slew_variation_just_past_and_inside_the_stretch_limit(low, high, over):
+    print(f"slewing current from {low} to {high} uA: variation {'over' if over else 'under'} 5%")
+    positive, negative = slew_curves(1.0, -1.0)
+    positive[np.argmin(abs(VCM - 1.0))] = high
+    negative[np.argmin(abs(VCM - 2.0))] = -low
+    figure = benches.slew_variation_pct(VCM, positive, negative)
+    assert (figure > 5) == over
+    assert figure == pytest.approx(100 * (high - low) / (high + low))
+
+
+@pytest.mark.parametrize("positive, negative", [(1.0, -0.9), (0.9, -1.0)])
+def test_slew_variation_takes_both_signs_in_both_orders(positive, negative):
+    print(f"slewing currents of {positive} and {negative} uA")
+    assert benches.slew_variation_pct(VCM, *slew_curves(positive, negative)) == pytest.approx(100 * 0.1 / 1.9)
+
+
+def test_slew_with_the_wrong_sign_fails():
+    print("a positive vd that gives a negative output current cannot be a slewing current")
+    with pytest.raises(IllrailError, match="wrong sign"):
+        benches.slew_variation_pct(VCM, *slew_curves(-1.0, -1.0))
+
+
+@pytest.mark.parametrize("ratio, over", [(1.151, True), (1.149, False), (0.849, True), (0.851, False)])
+@pytest.mark.parametrize("side", ["positive", "negative"])
+def test_slew_prediction_just_past_and_inside_the_limit(ratio, over, side):
+    print(f"predicted slewing current {ratio} times the simulated one on the {side} side")
+    positive, negative = slew_curves(1.0, -1.0)
+    if side == "positive":
+        positive *= 1 / ratio
+    else:
+        negative *= 1 / ratio
+    figure = benches.slew_prediction_error_pct(VCM, positive, negative, {0.5: 1.0, 1.65: 1.0, 2.8: 1.0})
+    assert (figure > 15) == over
+
+
+@pytest.mark.parametrize("expected, simulated, over", [(1.151, 1.0, True), (1.149, 1.0, False), (0.849, 1.0, True),
+                                                       (0.851, 1.0, False)])
+def test_reference_error_just_past_and_inside_the_limit(expected, simulated, over):
+    print(f"predicted reference current {expected} uA against {simulated} uA simulated")
+    assert (benches.relative_error_pct(expected, simulated) > 15) == over
+
+
+def test_reference_output_missing_and_garbled(tmp_path):
+    print("reference testbench output that is missing, garbled or short")
+    names = ("i_ref_ua", "iq_ua", "r_ref_kohm")
+    path = tmp_path / "reference.txt"
+    with pytest.raises(IllrailError, match="not found"):
+        benches.read_point(path, names)
+    path.write_text(" vdd i_ref_ua iq_ua r_ref_kohm\n 3.3 0.49 5.3 120.8\n")
+    assert benches.read_point(path, names)["i_ref_ua"] == pytest.approx(0.49)
+    path.write_text(" vdd i_ref_ua iq_ua r_ref_kohm\n 3.3 0.49 x 120.8\n")
+    with pytest.raises(IllrailError, match="not numeric"):
+        benches.read_point(path, names)
+    path.write_text(" 3.3 0.49 5.3 120.8\n")
+    with pytest.raises(IllrailError, match="not a header and one row"):
+        benches.read_point(path, names)
+    path.write_text(" vdd i_ref_ua iq_ua\n 3.3 0.49 5.3\n")
+    with pytest.raises(IllrailError, match="lacks the columns r_ref_kohm"):
+        benches.read_point(path, names)
+    path.write_text(" vdd i_ref_ua iq_ua r_ref_kohm\n 3.3 nan 5.3 120.8\n")
+    with pytest.raises(IllrailError, match="not finite"):
+        benches.read_point(path, names)
+
+
+@pytest.mark.parametrize("bench, name, text", [
+    ("gm", "gm.txt", "v-sweep vcm_v gm_us\n0 0 9.0\n0.01 0.01\n"),
+    ("slew", "slew.txt", "v-sweep vcm_v slew_pos_ua\n0 0 1.0\n0.01 0.01 1.0\n0.02 0.02 1.0\n"),
+    ("reference", "reference.txt", "vdd i_ref_ua iq_ua r_ref_kohm\n3.3 0.49 5.3\n"),
+])
+def test_rrgm_post_fails_on_missing_and_garbled_output(tmp_path, capsys, bench, name, text):
+    print(f"post-processing {bench} with its output missing, then garbled")
+    assert post.main([bench, "--folder", str(tmp_path), "--corner", "tt"]) == 1
+    assert "not found" in capsys.readouterr().err
+    (tmp_path / name).write_text(text)
+    assert post.main([bench, "--folder", str(tmp_path), "--corner", "tt"]) == 1
+    assert f"post {bench}:" in capsys.readouterr().err

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from illrail import kit as kits
-from illrail import predict, sizing, tables
+from illrail import predict, rrin, sizing, tables
 from illrail.errors import IllrailError
 
 from test_sizing import measured_ratio
@@ -42,7 +42,7 @@ def test_gm_at_mid_supply_against_hand_calculation(project):
     print("predicted Gm at Vcm 1.65 V against gm(n) + gm(p) worked out step by step")
     design = sizing.size(KIT, project, ratio_path=measured_ratio(project))
     found = tables.load_all(KIT, project)
-    gm, n_side, p_side = predict.rrin_gm(design, found, "tt", 1.65, 3.3)
+    gm, n_side, p_side = rrin.gm(design, found, "tt", 1.65, 3.3)
     current = design["unit_current_ua"] * 1e-6
     devices = design["rrin"]["devices"]
     expected = (hand_calculation(found[("n", "tt")], devices["input_n"], current, 1.65, "n")
@@ -57,8 +57,8 @@ def test_one_polarity_near_each_rail(project):
     print("only the p pairs near vss and only the n pairs near vdd")
     design = sizing.size(KIT, project, ratio_path=measured_ratio(project))
     found = tables.load_all(KIT, project)
-    _, n_low, p_low = predict.rrin_gm(design, found, "tt", 0.5, 3.3)
-    _, n_high, p_high = predict.rrin_gm(design, found, "tt", 2.8, 3.3)
+    _, n_low, p_low = rrin.gm(design, found, "tt", 0.5, 3.3)
+    _, n_high, p_high = rrin.gm(design, found, "tt", 2.8, 3.3)
     assert (n_low["active"], p_low["active"]) == (False, True)
     assert (n_high["active"], p_high["active"]) == (True, False)
 

@@ -1,0 +1,170 @@
+# Transconductor sizing and prediction
+
+import math
+import re
+
+import pytest
+
+from illrail import kit as kits
+from illrail import post, predict, ratio, resistors, rrgm, sizing, tables
+from illrail.errors import IllrailError
+
+from conftest import ROOT, run_bench
+from test_sizing import measured_ratio
+
+KIT = kits.get("sky130")
+
+
+@pytest.fixture
+def design(project):
+    return sizing.size(KIT, project, ratio_path=measured_ratio(project))
+
+
+def test_window_hand_calculation(project, design):
+    print("Bias2 window at tt: table lookups worked out state by state, and the square law")
+    table = tables.load_all(KIT, project)[("n", "tt")]
+    cell = design["rrgm"]
+    mirror, cascode = cell["devices"]["mirror"], cell["devices"]["cascode_n"]
+    unit = design["unit_current_ua"] * 1e-6
+    floor = unit * cell["fold_floor"]
+    most = 4 * unit + floor
+
+    # upper bound: MCN1 at the edge of saturation with the whole mirror at d
+    md = table.at_density("vgs", floor / (mirror["w"] / mirror["l"]), mirror["l"])
+    fn = md - table.at_density("vdsat", floor / (cascode["w"] / cascode["l"]), cascode["l"], 0.5)
+    fn = md - table.at_density("vdsat", floor / (cascode["w"] / cascode["l"]), cascode["l"], fn)
+    upper = fn + table.at_density("vgs", floor / (cascode["w"] / cascode["l"]), cascode["l"], fn)
+
+    # lower bound: MSN2 at the edge of saturation with the output side at 4I + d
+    fn = table.at_density("vdsat", most / (mirror["w"] / mirror["l"]), mirror["l"])
+    lower = fn + table.at_density("vgs", most / (cascode["w"] / cascode["l"]), cascode["l"], fn)
+
+    found_lower, found_upper = rrgm.window(table, mirror, cascode, unit, floor)
+    print(f"by hand {lower:.3f} to {upper:.3f} V, solver {found_lower:.3f} to {found_upper:.3f} V")
+    assert found_lower == pytest.approx(lower, abs=2e-3)
+    assert found_upper == pytest.approx(upper, abs=2e-3)
+    assert cell["corners"]["tt"]["bias2_lower_v"] == pytest.approx(lower, abs=2e-3)
+
+    # inequalities (1) and (2) with the square-law fits written out
+    mobility_s, threshold_s = ratio.square_law(table, mirror["l"])
+    mobility_c, threshold_c = ratio.square_law(table, cascode["l"])
+    upper_law = threshold_s + math.sqrt(2 * floor / (mobility_s * mirror["w"] / mirror["l"])) + threshold_c
+    lower_law = (threshold_c + math.sqrt(2 * most / (mobility_c * cascode["w"] / cascode["l"]))
+                 + math.sqrt(2 * most / (mobility_s * mirror["w"] / mirror["l"])))
+    law = rrgm.square_law_window((mobility_s, threshold_s), (mobility_c, threshold_c), mirror, cascode, unit, floor)
+    print(f"square law {lower_law:.3f} to {upper_law:.3f} V")
+    assert law == pytest.approx((lower_law, upper_law), abs=1e-9)
+
+    # both methods put the lower bound, where every device is in strong inversion, within 50 mV
+    assert abs(lower_law - lower) < 0.05
+    assert cell["devices"]["mirror"]["w"] > 0
+
+
+def test_bias2_set_near_the_upper_bound(design):
+    print("Bias2 inside its window at tt, and within the margin of the upper bound")
+    entry = design["rrgm"]["corners"]["tt"]
+    assert entry["bias2_lower_v"] < entry["bias2_v"] < entry["bias2_upper_v"]
+    assert entry["bias2_upper_v"] - entry["bias2_v"] == pytest.approx(0.04, abs=0.005)
+    assert entry["bias1_lower_v"] < entry["bias1_v"] < entry["bias1_upper_v"]
+
+
+def test_closed_window_fails(project):
+    print("a mirror at gm/ID 3 with d of I/20 leaves no Bias2 window at tt, and the sizing must say so")
+    path = project / "designs" / "sky130" / "rrcomp.targets.toml"
+    text = path.read_text()
+    text = re.sub(r"mirror_gm_id = [0-9.]+", "mirror_gm_id = 3.0", text)
+    text = re.sub(r"fold_floor = [0-9.]+", "fold_floor = 0.05", text)
+    path.write_text(text)
+    with pytest.raises(IllrailError, match="window is closed at tt"):
+        sizing.size(KIT, project, ratio_path=measured_ratio(project))
+
+    # the same check names whichever corner it is given
+    table = tables.load_all(KIT, project)[("n", "tt")]
+    mirror = {"w": 0.55, "l": 10.0}
+    cascode = {"w": 5.09, "l": 1.0}
+    with pytest.raises(IllrailError, match="window is closed at ff_hot"):
+        rrgm.open_window(table, mirror, cascode, 0.5e-6, 0.025e-6, "ff_hot")
+    lower, upper = rrgm.open_window(table, {"w": 1.33, "l": 10.0}, cascode, 0.5e-6, 0.125e-6, "ff_hot")
+    assert upper > lower
+
+
+def test_narrow_bias_device_drawn_long():
+    print("design-review finding 14: a W/L under the minimum width is drawn long, then in series")
+    assert sizing.draw(KIT, "wide", 5.0, 1.0) == (5.0, 1.0, 1)
+    width, length, series = sizing.draw(KIT, "long", 0.042, 1.0)
+    assert (width, series) == (0.42, 1) and length == pytest.approx(10.0)
+    width, length, series = sizing.draw(KIT, "stacked", 0.0084, 1.0)
+    assert (width, series) == (0.42, 3) and length == pytest.approx(50.0 / 3, abs=0.01)
+    assert width / (length * series) == pytest.approx(0.0084, rel=0.01)
+    with pytest.raises(IllrailError, match="cannot be drawn"):
+        sizing.draw(KIT, "none", 0.0, 1.0)
+
+
+def test_reference_current_hand_calculation(project, design):
+    print("reference current at tt against n UT ln(K) / R, with n and R from the fixture tables")
+    table = tables.load_all(KIT, project)[("n", "tt")]
+    resistor = resistors.load_all(KIT, project)["tt"]
+    cell = design["rrgm"]
+    reference = cell["devices"]["reference_n"]
+    resistance = cell["resistor"]["segments"] * (resistor.head + resistor.per_um * cell["resistor"]["segment_l"])
+    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
+    slope = 1 / (thermal * table.plateau(reference["l"]))
+    by_hand = slope * thermal * math.log(cell["reference_units"]) / resistance
+    result = predict.predict(KIT, design, project)["rrgm"]["corners"]["tt"]
+    print(f"n = {slope:.3f}, R = {resistance / 1e3:.1f} kohm, by hand {by_hand * 1e6:.3f} uA, "
+          f"weak-inversion model {result['i_ref_ua']:.3f} and {result['i_ref_weak_ua']:.3f} uA from the tables")
+    assert result["i_ref_weak_ua"] == pytest.approx(by_hand * 1e6, rel=1e-3)
+
+    # moderate inversion lowers the current below the weak-inversion value, by well under a factor of 2
+    assert 0.7 < result["i_ref_ua"] / (by_hand * 1e6) < 1.0
+    assert result["i_ref_ua"] == pytest.approx(design["unit_current_ua"], rel=0.02)
+
+
+def test_slewing_current_hand_calculation(project, design):
+    print("slewing current at Vcm 1.65 V: two tails of the reference current")
+    result = predict.predict(KIT, design, project)["rrgm"]["corners"]["tt"]
+    assert result["1.65"]["slew_ua"] == pytest.approx(2 * result["i_ref_ua"], rel=1e-3)
+    assert result["1.65"]["slew_ua"] == pytest.approx(1.0, rel=0.05)
+
+
+def test_reference_bench_against_prediction(tmp_path):
+    print("running the reference testbench at tt and comparing i_ref_ua with the committed prediction")
+    run_bench("reference", ("rrin", "rrgm"), tmp_path)
+    figures = post.reference(tmp_path, "tt", ROOT / "designs" / "sky130" / "prediction.json")
+    print(f"figures {figures}")
+    assert figures["i_ref_err_pct"] < 5
+    assert 0.4 < figures["i_ref_pred_ua"] < 0.6
+
+
+def test_bias1_upper_bound_hand_calculation(project, design):
+    print("Bias1 upper bound at tt: vdd less the folding source's Vdsat and the cascode's Vsg at 2I + d")
+    table_p = tables.load_all(KIT, project)[("p", "tt")]
+    cell = design["rrgm"]
+    fold, cascode = cell["devices"]["fold"], cell["devices"]["cascode_p"]
+    most = design["unit_current_ua"] * 1e-6 * (2 + cell["fold_floor"])
+    drop = table_p.at_density("vdsat", most / (fold["w"] / fold["l"]), fold["l"])
+    upper = 3.3 - drop - table_p.at_density("vgs", most / (cascode["w"] / cascode["l"]), cascode["l"], drop)
+    print(f"by hand {upper:.3f} V, sizing {cell['corners']['tt']['bias1_upper_v']:.3f} V")
+    assert cell["corners"]["tt"]["bias1_upper_v"] == pytest.approx(upper, abs=2e-3)
+    assert cell["corners"]["tt"]["bias1_v"] == pytest.approx(upper - 0.25, abs=0.02)
+
+
+def test_startup_drive_hand_calculation(project, design):
+    print("MSU2 in operation at tt: biasp less Bias2, both worked out from the tables")
+    found = tables.load_all(KIT, project)
+    table_n, table_p = found[("n", "tt")], found[("p", "tt")]
+    cell = design["rrgm"]
+    devices = cell["devices"]
+    unit = design["unit_current_ua"] * 1e-6
+    tail = devices["tail_p"]
+    biasp = 3.3 - table_p.at_density("vgs", unit / (tail["w"] / tail["l"]), tail["l"])
+    branch = unit * cell["bias2_current"]
+    bottom, top = devices["bias2_bottom"], devices["bias2_top"]
+    node = table_n.at_density("vgs", branch / (bottom["w"] / bottom["l"]), bottom["l"])
+    bias2 = node + table_n.at_density("vgs", branch / (top["w"] / top["l"]), top["l"], node)
+    entry = cell["corners"]["tt"]
+    print(f"biasp {biasp:.3f} V, Bias2 {bias2:.3f} V, drive {biasp - bias2:.3f} V, "
+          f"bounded current {entry['startup_current_na']:.4f} nA")
+    assert entry["startup_drive_v"] == pytest.approx(biasp - bias2, abs=0.01)
+    assert entry["bias2_v"] == pytest.approx(bias2, abs=0.01)
+    assert entry["startup_current_na"] < 0.01
