@@ -342,3 +342,79 @@ longer.
        (0.05, 3.25) V and then moves only the crossing input, in 1 ns, so the
        pair ends at Vcm 0.05 or 3.25 V with 40 mV of the opposite sign.
      - ``rrcomp:spec:full_swing_reversal`` on the fullswing bench
+
+Review of the rrgm bias networks and reference
+----------------------------------------------
+
+rrgm replaced the five-device Bias2 network and the three-device Bias1
+network of Table I with smaller networks, added a start-up branch and put
+biasp on the diode of the reference. Those changes went to one fresh
+reviewer with the requirements, the plan and the netlist only. The reviewer
+ran operating points, mismatch samples and transients of the schematic and
+found the three cases below against the first sizing. The reviewer found no
+fault in the start-up (it started on 1 us and 1 ms ramps at all seven
+corners), the reference current or its supply sensitivity (2.3%/V), the gm
+and slew rows, or the PSRR of the transconductor (98 to 106 dB at 10 kHz
+nominal, 77 dB or more over 12 mismatch samples at ss_cold and ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - The floor d was mostly lost. With Vcm at 3.25 V and vd of +400 mV,
+       MCP1 carried 58 nA at tt and 28 nA at ss_cold against the 125 nA and
+       95 nA planned, because the folding sources sat at 0.3 to 0.7 V against
+       1.3 V on the diode that they mirror, Bias1 left them only 67 to
+       210 mV above saturation, and the n tails drew 2.06I at that Vcm. In 7
+       of 70 mismatch samples at ss_cold the floor was zero, and the
+       summer's output current then took 113 to 187 ns to change sign after
+       the 400 mV test near vdd, against 43 to 45 ns nominal.
+     - High
+     - The tool now computes the floor from the tables with the drain
+       voltages and widths of the folding sources, the n tails and the p
+       tail of ps2, and sizes the folding sources for d at tt. The device
+       tables gained a width sweep, because the thick-oxide models carry up
+       to 1.6 times the current per square at a width of 1 um (p) and
+       differ by 15% (n), which the first sizing had not seen. Bias1 comes
+       from MB10, which sets a drop of 1.1 V on the folding sources, and
+       MB11, a copy of the p cascode that cancels its Vsg. d is 0.45I
+       nominal, so that the floor stays near 0.3I or more at every corner.
+     - ``tests/test_rrgm.py::test_floor_hand_calculation``,
+       ``benches/review/rrgm_states.py`` (floor at every corner, and 30
+       fixed-seed mismatch samples at each cold corner)
+   * - 22
+     - The quiescent ledger of the plan counts about 1I for the reference,
+       but it takes 2I, and the biasn branch adds another 1I. With a
+       starving copy at 2I for rrcomp, the quiescent row reaches about
+       9.1 uA at ff_hot and the opposite-rail state 11.6 to 12.0 uA, with
+       nothing left for the leakage of MD5 and MD6.
+     - Medium
+     - No change in rrgm. Copies at half the width were tried for the
+       reference and biasn branches, but the narrow-width effect put the n
+       tails 14% above the unit current, so the branches keep the tail
+       geometry. The supply rows of rrcomp judge the total, and I_s at 1I is
+       the first measure, the reverse blocker the second.
+     - ``rrcomp_sky130:spec:quiescent``, ``rrcomp:spec:supply_any_state``
+   * - 23
+     - Bias2 sat above the upper edge of its window at every corner: with
+       Vcm at 3.25 V and vd of +400 mV MCN1 ran at a Vds 2 to 20 mV against
+       a Vdsat of 51 to 62 mV. The window was only 16 mV wide at ff_hot.
+     - Low
+     - The window is solved at the floor that each corner really has, and
+       MB1 and MB4 are chosen for the most room to both bounds over all
+       corners, because the stack falls faster with temperature than the
+       upper bound. A sizing that keeps less than 30 mV stops with an error.
+     - ``tests/test_rrgm.py::test_bias2_inside_its_window``,
+       ``benches/review/rrgm_states.py`` (Vds less Vdsat of MCN1, MCN2,
+       MSN1 and MSN2 in seven input states at every corner)
+
+The reviewer also noted, without showing it as a fault, that a swing of
+0.3 to 0.7 V on the drain of MD8 in 20 ns could pull biasp by 27 to 48 mV
+and reverse the summer's output for about 10 ns. That is listed for the
+decision bench of rrcomp under ``rrcomp:test:bias_kick``.

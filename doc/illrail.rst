@@ -41,6 +41,8 @@ Device tables
 
 For each thick-oxide device and each corner of the locked table, one deck sweeps the gate from 0 to 3.3 V in 10 mV steps at a drain-source voltage of 1 V, for a 4 um wide device at lengths from 0.5 to 20 um and source-body voltages from 0 to 2.5 V. The table holds the drain current, the model's gm, gds and Vdsat at each point. Lookups are made against the current per square, ID/(W/L), interpolated in log current, and between body biases. Only the part of the sweep above the leakage floor, where the current rises at every step, is used.
 
+A second deck sweeps each device at widths of 0.42 to 16 um and lengths of 1, 4, 10 and 20 um, with its body at its source. The models carry a different current per square at a different width (at a Vsg of 1.2 V a p device of 1 um carries 1.6 times the current per square of one of 4 um), so a lookup for a device of another width scales the 4 um table by the ratio at the nearest length, at the device's own gate voltage.
+
 The same command measures the reference resistor, res_high_po_0p35, at every corner. One deck drives 1 uA through segments of 10 and 40 um at the corner's temperature and res setting, and the two voltages give the resistance of the head and the resistance per um. For a res or cap corner other than typical, the transistor section of the kit's library is written out with the passive corner's parameter files in place of the typical ones, because the kit pairs its passive corners with typical transistors only.
 
 Mobility ratio
@@ -58,7 +60,7 @@ The input stage is sized at the typical corner from ``designs/sky130/rrcomp.targ
 3. The unit sources are drawn at the longest channel (20 um) and the width that gives the target gm/ID of the sources, which sets their Vdsat and their matching.
 4. Every size is checked against the model bins of the PDK (at least 0.42 um per unit, a channel from 0.5 to 20 um) before the design file is written.
 
-The transconductor rrgm is sized next, from the ``[rrgm]`` section of the same targets file. The reference devices run at a fixed share of the weak-inversion peak of gm/ID, and the reference resistor is chosen so that the loop, solved from the tables, gives the unit current at tt. The folding sources are copies of the p tail sources at 2I + d. The mirror sources take the table length whose gate area lies nearest the area target at the mirror's gm/ID target, and the cascodes run at their own gm/ID target at their greatest currents. The Bias2 window is then solved at every corner at the corner's own predicted reference current, and the Bias2 and Bias1 diodes are sized from the tables to sit a set margin under the upper bound of their windows at tt. A W/L under the minimum width is drawn at 0.42 um with a longer channel, and in series units once the channel would pass 20 um. A closed Bias2 window at any corner stops the sizing with an error that names the corner. ``illrail size`` prints every device, the reference resistor, the three ratios of Table I of the paper beside the tool's own, and the two windows at every corner. The rrgm guide (section Bias2 window) gives the derivation of the window.
+The transconductor rrgm is sized next, from the ``[rrgm]`` section of the same targets file. The reference devices run at a fixed share of the weak-inversion peak of gm/ID, and the reference resistor is chosen so that the loop, solved from the tables, gives the unit current at tt. The mirror sources take the table length whose gate area lies nearest the area target at the mirror's gm/ID target, and the cascodes run at their own gm/ID target at their greatest currents. The Bias1 stack (MB10, MB11) is sized for a set drop on the folding sources. The folding sources are then widened until the floor that the n pairs leave in MCP1, computed with the drain voltages and widths of the devices involved, equals d at tt. The Bias2 window is solved at every corner at the corner's own reference current and floor, and the Bias2 stack (MB1, MB4) is chosen for the most room to both bounds over all corners. Every diode and every copy is sized at the width that it is drawn with. A W/L under the minimum width is drawn at 0.42 um with a longer channel, and in series units once the channel would pass 20 um. A closed Bias2 window at any corner stops the sizing with an error that names the corner, and so does a Bias2 that cannot keep the set room. ``illrail size`` prints every device, the reference resistor, the entries of Table I of the paper beside the tool's own, and the floor and the two windows at every corner. The rrgm guide (section Bias2 window) gives the derivation of the window.
 
 The inversion coefficient of each input device is reported, as ID over 2 n uCox UT^2 W/L, with n taken from the weak-inversion value of gm/ID (its greatest value above 1 nA per square). A value outside the target range is written into the design file as a warning and printed, and sizing goes on, so that a wrong ratio still reaches the gm rows.
 

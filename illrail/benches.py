@@ -112,3 +112,25 @@ def read_point(path, names):
     if not all(math.isfinite(value) for value in values.values()):
         raise IllrailError(f"testbench output {path} holds a value that is not finite")
     return values
+
+
+def read_values(text, names):
+    """Values printed as 'name = number', one per line; every name must appear once and be finite."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, rest = line.partition(" = ")
+        if not equals or name.strip() not in names:
+            continue
+        try:
+            value = float(rest.split()[0])
+        except (ValueError, IndexError):
+            raise IllrailError(f"cannot read a number in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise IllrailError(f"{name.strip()} is not finite")
+        if name.strip() in found:
+            raise IllrailError(f"{name.strip()} is printed twice")
+        found[name.strip()] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise IllrailError(f"{len(missing)} values are missing, the first {missing[0]}")
+    return found

@@ -58,9 +58,12 @@ def command_size(args, kit):
     print(f"size: rrgm reference resistor {cell['resistor']['segments']} x {cell['resistor']['model']} "
           f"L = {cell['resistor']['segment_l']:g} um, {cell['resistor']['r_kohm']:g} kohm at the nominal corner")
     for name, entry in cell["table_i"].items():
+        drawn = "not drawn" if entry["drawn_ratio"] is None else f"drawn {entry['drawn_ratio']:.4f}"
         print(f"table I: {name:4s} {entry['table']:9s} ratio {entry['table_ratio']:.4f}, recomputed "
-              f"{entry['recomputed_ratio']:.4f}, drawn {entry['drawn_ratio']:.4f}")
+              f"{entry['recomputed_ratio']:.4f}, {drawn}")
     for corner, entry in cell["corners"].items():
+        print(f"floor: {corner:8s} d = {entry['floor_ua']:.4f} uA at I = {entry['unit_ua']:.4f} uA, "
+              f"folding-source drop {entry['fold_drop_v']:.3f} V")
         print(f"window: {corner:8s} Bias2 {entry['bias2_lower_v']:.3f} to {entry['bias2_upper_v']:.3f} V "
               f"({entry['bias2_window_mv']:.0f} mV), set at {entry['bias2_v']:.3f} V; Bias1 {entry['bias1_lower_v']:.3f} "
               f"to {entry['bias1_upper_v']:.3f} V, set at {entry['bias1_v']:.3f} V")

@@ -40,6 +40,8 @@ class Kit:
     body_biases: tuple
     table_width: float
     table_vds: float
+    widths: tuple
+    width_lengths: tuple
     limits: str
     resistor: str = ""
     resistor_width: float = 0.0
@@ -57,15 +59,16 @@ class Kit:
             raise IllrailError(f"kit {self.name}: model library {path} not found (is PDK_ROOT set?)")
         return path
 
-    def model_lines(self, corner):
+    def model_lines(self, corner, mismatch=False):
         """The library call for a corner, with the passive corner written out where it is not typical."""
         path = self.model_path()
+        section = corner.process + ("_mm" if mismatch else "")
         if corner.res == "typ" and corner.cap == "typ":
-            return [f".lib {path} {corner.process}"]
+            return [f".lib {path} {section}"]
         # The kit pairs its res and cap corners with typical transistors only, so the section is unrolled here.
-        match = re.search(rf"^\.lib {corner.process}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+        match = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
         if match is None:
-            raise IllrailError(f"kit {self.name}: {path} has no section {corner.process}")
+            raise IllrailError(f"kit {self.name}: {path} has no section {section}")
         lines = []
         for line in match.group(1).splitlines():
             words = line.split()
@@ -99,6 +102,8 @@ SKY130 = Kit(
     body_biases=(0.0, 0.5, 1.0, 1.5, 2.0, 2.5),
     table_width=4.0,
     table_vds=1.0,
+    widths=(0.42, 1.0, 2.0, 4.0, 8.0, 16.0),
+    width_lengths=(1.0, 4.0, 10.0, 20.0),
     limits="signoff/rrcomp_sky130.limits.toml",
     resistor="sky130_fd_pr__res_high_po_0p35",
     resistor_width=0.35,

@@ -25,22 +25,25 @@ SUMMER = [
 ]
 REFERENCE = [
     ("MR1", "reference_n", "nr", "nr", "vss", "vss"),
-    ("MR3", "tail_p", "biasp", "biasp", "vdd", "vdd"),
-    ("MR4", "tail_p", "nr", "biasp", "vdd", "vdd"),
+    ("MR3", "copy_p", "biasp", "biasp", "vdd", "vdd"),
+    ("MR4", "copy_p", "nr", "biasp", "vdd", "vdd"),
     ("MSU1", "startup_pull", "biasp", "su", "vss", "vss"),
     ("MSU2", "startup_p", "su", "bias2", "biasp", "vdd"),
     ("MSU3", "startup_sink", "su", "nr", "vss", "vss"),
 ]
 BIAS = [
-    ("MFN", "tail_p", "biasn", "biasp", "vdd", "vdd"),
-    ("MBN", "tail_n", "biasn", "biasn", "vss", "vss"),
+    ("MFN", "copy_p", "biasn", "biasp", "vdd", "vdd"),
+    ("MBN", "copy_n", "biasn", "biasn", "vss", "vss"),
     ("MF2", "feed2", "bias2", "biasp", "vdd", "vdd"),
     ("MB4", "bias2_top", "bias2", "bias2", "nb1", "vss"),
     ("MB1", "bias2_bottom", "nb1", "nb1", "vss", "vss"),
     ("MF1", "feed1", "bias1", "biasn", "vss", "vss"),
-    ("MB12", "bias1_diode", "bias1", "bias1", "vdd", "vdd"),
+    ("MB11", "bias1_cascode", "bias1", "bias1", "nb10", "vdd"),
+    ("MB10", "bias1_source", "nb10", "nb10", "vdd", "vdd"),
 ]
-TABLE_I = {"MB1": ("Ws(n)/2", 1 / 2), "MB4": ("Wc(n)/18", 1 / 18), "MB12": ("Wc(p)/12", 1 / 12)}
+BIAS2_SHARES = (1.0, 0.7, 0.5, 0.35, 0.25)
+TABLE_I = {"MB1": ("Ws(n)/2", 1 / 2), "MB4": ("Wc(n)/18", 1 / 18), "MB10": ("Ws(p)/2", 1 / 2),
+           "MB11": ("Wc(p)/2", 1 / 2), "MB12": ("Wc(p)/12", 1 / 12)}
 
 
 def nearest(table, length):
@@ -50,11 +53,10 @@ def nearest(table, length):
 
 def device(kit, polarity, width, length, current, table, series=1):
     total = length * series
-    density = current / (width / total)
     entry = {"model": kit.device(polarity).name, "w": width, "l": length, "units": 1, "series": series,
              "current_ua": round(current * 1e6, 4),
-             "gm_id": round(table.at_density("gm_id", density, nearest(table, total)), 3),
-             "vdsat_v": round(table.at_density("vdsat", density, nearest(table, total)), 3)}
+             "gm_id": round(table.at_current("gm_id", current, width, total), 3),
+             "vdsat_v": round(table.at_current("vdsat", current, width, total), 3)}
     entry["area_um2"] = round(width * length * series, 2)
     return entry
 
@@ -69,11 +71,64 @@ def mos_rows(name, kind, drain, gate, source, body, series):
 
 
 def vgs_at(table, current, width, length, bias=0.0):
-    return table.at_density("vgs", current / (width / length), nearest(table, length), bias)
+    return table.at_current("vgs", current, width, length, bias)
+
+
+def current_at(table, cell, vgs, bias=0.0):
+    """Drain current of a device at a gate voltage, with the width sweep's correction."""
+    length = cell["l"] * cell["series"]
+    density = table.density_at_vgs(vgs, nearest(table, length), bias) * table.width_factor(cell["w"], length, vgs)
+    return density * cell["w"] / length
 
 
 def vdsat_at(table, current, width, length, bias=0.0):
-    return table.at_density("vdsat", current / (width / length), nearest(table, length), bias)
+    return table.at_current("vdsat", current, width, length, bias)
+
+
+def conductance_share(table, current, width, length):
+    """gds/ID of a device at its current, from the table taken at a drain-source voltage of 1 V."""
+    gate = vgs_at(table, current, width, length)
+    density = current / (width / length) / table.width_factor(width, length, gate)
+    scale = table.width / nearest(table, length)
+    return table.at_density("gds", density, nearest(table, length)) / (density * scale)
+
+
+def copy_factor(table, current, width, length, voltage):
+    """Current at a drain-source voltage relative to that at 1 V, from the table's output conductance."""
+    return 1 + conductance_share(table, current, width, length) * (voltage - 1)
+
+
+def floor_current(tables, design, cells, unit, bias1, vdd):
+    """Folding current left in MCP1 with both n pairs drawing their most from fp1, inp at vdd."""
+    table_n, table_p = tables
+    tail_n, tail_p, fold, cascode = cells["tail_n"], cells["tail_p"], cells["fold"], cells["cascode_p"]
+
+    # n tails at the source level that inp at vdd gives them, against the diode MBN
+    device = design["rrin"]["devices"]["input_n"]
+    source, _, _ = rrin.operating_point(table_n, "n", unit / (device["w"] / device["l"]), device["l"], vdd, vdd)
+    diode_n = vgs_at(table_n, unit, tail_n["w"], tail_n["l"])
+    tail = unit * (copy_factor(table_n, unit, tail_n["w"], tail_n["l"], source)
+                   / copy_factor(table_n, unit, tail_n["w"], tail_n["l"], diode_n))
+
+    # MN3 returns only what the p tail of ps2 supplies, so MN1 takes the rest of its two tails
+    diode_p = vgs_at(table_p, unit, tail_p["w"], tail_p["l"])
+    returned = unit * (copy_factor(table_p, unit, tail_p["w"], tail_p["l"], vdd - source)
+                       / copy_factor(table_p, unit, tail_p["w"], tail_p["l"], diode_p))
+    drawn = 3 * tail - returned
+
+    # folding source at the drop that Bias1 leaves it, against the diode MR3 of another width
+    nominal = unit * (fold["w"] * table_p.width_factor(fold["w"], fold["l"], diode_p)
+                      / (tail_p["w"] * table_p.width_factor(tail_p["w"], tail_p["l"], diode_p)))
+    floor = nominal - drawn
+    for _ in range(10):
+        current = max(floor, nominal * 0.01)
+        drop = vdd - bias1
+        for _ in range(10):
+            drop = vdd - bias1 - vgs_at(table_p, current, cascode["w"], cascode["l"], drop)
+        supplied = nominal * (copy_factor(table_p, unit, tail_p["w"], tail_p["l"], drop)
+                              / copy_factor(table_p, unit, tail_p["w"], tail_p["l"], diode_p))
+        floor = supplied - drawn
+    return floor, drop
 
 
 def upper_bound(table, mirror, cascode, source_current, cascode_current):
@@ -132,8 +187,11 @@ def bias2_level(table, bottom, top, current):
     return node + vgs_at(table, current, top["w"], top["l"] * top["series"], node)
 
 
-def bias1_level(table, diode, current, vdd):
-    return vdd - vgs_at(table, current, diode["w"], diode["l"] * diode["series"])
+def bias1_level(table, cells, current, vdd):
+    """Bias1 from the stack of MB10 and MB11, each diode-connected, with MB11's body at vdd."""
+    source, cascode = cells["bias1_source"], cells["bias1_cascode"]
+    drop = vgs_at(table, current, source["w"], source["l"] * source["series"])
+    return vdd - drop - vgs_at(table, current, cascode["w"], cascode["l"] * cascode["series"], drop)
 
 
 def bias1_window(tables, design, cells, unit, floor, vdd):
@@ -158,7 +216,7 @@ def reference_current(table, reference, units, resistance, guess):
 
     def loop(current):
         drop = current * resistance
-        return vgs_at(table, current, width, length) - vgs_at(table, current, units * width, length, drop) - drop
+        return vgs_at(table, current, width, length) - vgs_at(table, current / units, width, length, drop) - drop
 
     low, high = guess / 20, guess * 20
     if not loop(low) > 0 > loop(high):
@@ -176,8 +234,8 @@ def startup_current(tables, cells, current, vdd):
     """Current left in MSU2 once the reference runs, with Bias2 holding its gate near its source."""
     table_n, table_p = tables
     biasp = vdd - vgs_at(table_p, current, cells["tail_p"]["w"], cells["tail_p"]["l"])
-    bias2 = bias2_level(table_n, cells["bias2_bottom"], cells["bias2_top"], current * cells["feed2"]["current_ua"]
-                        / cells["tail_p"]["current_ua"])
+    bias2 = bias2_level(table_n, cells["bias2_bottom"], cells["bias2_top"],
+                        current_at(table_p, cells["feed2"], vdd - biasp))
     device = cells["startup_p"]
     drive = biasp - bias2
     length = nearest(table_p, device["l"])
@@ -190,15 +248,20 @@ def startup_current(tables, cells, current, vdd):
 
 
 def drawn_diode(kit, table, name, vgs, bias, current, length):
-    """A diode-connected device for a gate voltage, looked up at the channel that it is finally drawn with."""
-    total = length
-    for _ in range(5):
-        density = table.density_at_vgs(vgs, nearest(table, total), bias)
+    """A diode-connected device for a gate voltage, looked up at the width and channel that it is drawn with."""
+    width, total, best = table.width, length, None
+    for _ in range(8):
+        density = table.density_at_vgs(vgs, nearest(table, total), bias) * table.width_factor(width, total, vgs)
         width, drawn, series = draw(kit, name, current / density, length)
-        if nearest(table, drawn * series) == nearest(table, total):
-            return width, drawn, series
+        error = abs(vgs_at(table, current, width, drawn * series, bias) - vgs)
+        if best is None or error < best[0]:
+            best = (error, (width, drawn, series))
         total = drawn * series
-    raise IllrailError(f"{name}: the drawn channel does not settle on one table length")
+
+    # the 10 nm grid leaves a few mV on narrow devices
+    if best[0] > 0.01:
+        raise IllrailError(f"{name}: the drawn size misses {vgs:.3f} V by {best[0] * 1e3:.0f} mV")
+    return best[1]
 
 
 def size(kit, targets, found, resistors, corners, nominal, design):
@@ -210,11 +273,12 @@ def size(kit, targets, found, resistors, corners, nominal, design):
     cells = {}
     notes = []
 
-    # tail copies, shared by the reference, biasn and the folding sources
+    # the reference and biasn branches run at a share of I, at the tails' current density
+    share = settings["reference_share"]
     cells["tail_p"] = dict(tail_p, series=1)
     cells["tail_n"] = dict(tail_n, series=1)
-    fold_width = snap(tail_p["w"] * (2 * unit + floor) / unit, kit.grid)
-    cells["fold"] = device(kit, "p", fold_width, tail_p["l"], 2 * unit + floor, table_p)
+    cells["copy_p"] = device(kit, "p", snap(tail_p["w"] * share, kit.grid), tail_p["l"], share * unit, table_p)
+    cells["copy_n"] = device(kit, "n", snap(tail_n["w"] * share, kit.grid), tail_n["l"], share * unit, table_n)
 
     # mirror sources near the area target at the gm/ID target, at 2I + d
     density = lambda length: table_n.density_for_gm_id(settings["mirror_gm_id"], length)
@@ -230,17 +294,18 @@ def size(kit, targets, found, resistors, corners, nominal, design):
         width, length, series = draw(kit, f"cascode_{polarity}", most / density / cascode_length, cascode_length)
         cells[f"cascode_{polarity}"] = device(kit, polarity, width, length, most, table, series)
 
-    # reference devices in moderate inversion, and the resistor that gives the unit current at tt
+    # reference devices in moderate inversion, and the resistor that gives its share of I at tt
     units = int(settings["reference_k"])
     reference_length = settings["reference_length_um"]
+    branch = share * unit
     target = settings["reference_gm_id_share"] * table_n.plateau(reference_length)
     density = table_n.density_for_gm_id(target, reference_length)
-    width = snap(unit / density * reference_length, kit.grid)
-    cells["reference_n"] = device(kit, "n", width, reference_length, unit, table_n)
-    first, drop = vgs_at(table_n, unit, width, reference_length), 0.0
+    width = snap(branch / density * reference_length, kit.grid)
+    cells["reference_n"] = device(kit, "n", width, reference_length, branch, table_n)
+    first, drop = vgs_at(table_n, branch, width, reference_length), 0.0
     for _ in range(30):
-        drop = first - vgs_at(table_n, unit, units * width, reference_length, drop)
-    resistor = _segments(kit, resistors, nominal.name, drop / unit, settings["resistor_segment_um"])
+        drop = first - vgs_at(table_n, branch / units, width, reference_length, drop)
+    resistor = _segments(kit, resistors, nominal.name, drop / branch, settings["resistor_segment_um"])
 
     # start-up: MSU1 pulls biasp down until Bias2 turns MSU2 off, and MSU3 then holds su low
     width, length = settings["startup_width_um"], settings["startup_length_um"]
@@ -250,57 +315,108 @@ def size(kit, targets, found, resistors, corners, nominal, design):
         cells[name] = {"model": kit.device(polarity).name, "w": width, "l": channel, "units": 1, "series": 1,
                        "current_ua": 0.0, "area_um2": round(width * channel, 2)}
 
-    # Bias2: MB1 at the mirror's density at d, MB4 on top for a level just under the upper bound
+    # Bias2: MB1 at the mirror's density at d, MB4 on top sized once the windows are known
     bias2_current = floor / 2
-    cells["feed2"] = device(kit, "p", snap(tail_p["w"] * bias2_current / unit, kit.grid), tail_p["l"], bias2_current, table_p)
+    biasp = vgs_at(table_p, unit, tail_p["w"], tail_p["l"])
+    width, length, series = drawn_diode(kit, table_p, "feed2", biasp, 0.0, bias2_current, tail_p["l"])
+    cells["feed2"] = device(kit, "p", width, length, bias2_current, table_p, series)
     mirror, cascode = cells["mirror"], cells["cascode_n"]
-    bottom_width = snap(mirror["w"] * bias2_current / floor, kit.grid)
-    cells["bias2_bottom"] = device(kit, "n", bottom_width, mirror["l"], bias2_current, table_n)
-    lower, upper = open_window(table_n, mirror, cascode, unit, floor, nominal.name)
-    level = upper - settings["bias2_margin_v"]
-    if level <= lower:
-        raise IllrailError(f"Bias2 margin of {settings['bias2_margin_v']:g} V leaves no room in the window "
-                           f"{lower:.3f} to {upper:.3f} V at {nominal.name}")
-    node = vgs_at(table_n, bias2_current, bottom_width, mirror["l"])
-    width, length, series = drawn_diode(kit, table_n, "bias2_top", level - node, node, bias2_current, cascode_length)
-    cells["bias2_top"] = device(kit, "n", width, length, bias2_current, table_n, series)
 
-    # Bias1: MB12 sets the p cascode gate just under its upper bound
+    # Bias1: MB10 sets the drop of the folding sources and MB11 copies the p cascode at its quiescent
+    # density, so that the cascode's own Vsg and body effect cancel
     bias1_current = settings["bias1_current"] * unit
-    cells["feed1"] = device(kit, "n", snap(tail_n["w"] * bias1_current / unit, kit.grid), tail_n["l"], bias1_current, table_n)
+    biasn = vgs_at(table_n, unit, tail_n["w"], tail_n["l"])
+    width, length, series = drawn_diode(kit, table_n, "feed1", biasn, 0.0, bias1_current, tail_n["l"])
+    cells["feed1"] = device(kit, "n", width, length, bias1_current, table_n, series)
+    cells["fold"] = device(kit, "p", snap(tail_p["w"] * (2 * unit + floor) / unit, kit.grid), tail_p["l"], 2 * unit + floor, table_p)
+    quiet = 1.5 * unit + floor
+    width, length, series = drawn_diode(kit, table_p, "bias1_source", settings["fold_drop_v"], 0.0, bias1_current,
+                                        settings["bias1_length_um"])
+    cells["bias1_source"] = device(kit, "p", width, length, bias1_current, table_p, series)
+    cascode_p = cells["cascode_p"]
+    drop = settings["fold_drop_v"]
+    width, length, series = drawn_diode(kit, table_p, "bias1_cascode", vgs_at(table_p, quiet, cascode_p["w"], cascode_p["l"], drop),
+                                        drop, bias1_current, cascode_length)
+    cells["bias1_cascode"] = device(kit, "p", width, length, bias1_current, table_p, series)
+    level1 = bias1_level(table_p, cells, bias1_current, kit.vdd)
     lower1, upper1 = bias1_window((table_n, table_p), design, cells, unit, floor, kit.vdd)
-    level1 = upper1 - settings["bias1_margin_v"]
-    if level1 <= lower1:
-        raise IllrailError(f"Bias1 margin of {settings['bias1_margin_v']:g} V leaves no room in the window "
-                           f"{lower1:.3f} to {upper1:.3f} V at {nominal.name}")
-    width, length, series = drawn_diode(kit, table_p, "bias1_diode", kit.vdd - level1, 0.0, bias1_current, cascode_length)
-    cells["bias1_diode"] = device(kit, "p", width, length, bias1_current, table_p, series)
+    if not lower1 < level1 < upper1:
+        raise IllrailError(f"Bias1 of {level1:.3f} V lies outside its window {lower1:.3f} to {upper1:.3f} V at {nominal.name}")
+
+    # folding sources wide enough that the floor left in MCP1 is d at tt, drain voltages included
+    for _ in range(5):
+        found_floor, _ = floor_current((table_n, table_p), design, cells, unit, level1, kit.vdd)
+        width = snap(cells["fold"]["w"] * (2 * unit + floor) / (2 * unit + found_floor), kit.grid)
+        cells["fold"] = device(kit, "p", width, tail_p["l"], 2 * unit + floor, table_p)
+
+    # windows at every corner, at the corner's own reference current and floor
+    windows = {}
+    for corner in corners:
+        corner_n, corner_p = found[("n", corner.name)], found[("p", corner.name)]
+        current = reference_current(corner_n, cells["reference_n"], units, resistor["ohm"][corner.name], branch) / share
+        feed1 = current_at(corner_n, cells["feed1"], vgs_at(corner_n, current, tail_n["w"], tail_n["l"]))
+        feed2 = current_at(corner_p, cells["feed2"], vgs_at(corner_p, current, tail_p["w"], tail_p["l"]))
+        level1 = bias1_level(corner_p, cells, feed1, kit.vdd)
+        least, drop = floor_current((corner_n, corner_p), design, cells, current, level1, kit.vdd)
+        if not least > 0:
+            raise IllrailError(f"the n pairs draw more than the folding sources supply at {corner.name}, "
+                               f"so no floor is left in MCP1 ({least * 1e9:.1f} nA)")
+        lower, upper = open_window(corner_n, mirror, cascode, current, least, corner.name)
+        windows[corner.name] = {"current": current, "feed2": feed2, "level1": level1, "floor": least, "drop": drop,
+                                "lower": lower, "upper": upper}
+
+    # MB1 and MB4 for the Bias2 that keeps the most room to both bounds over all corners, with MB1 at or
+    # below the mirror's density at d, because the stack alone falls faster with temperature than the window
+    best = None
+    start, stop = windows[nominal.name]["lower"], windows[nominal.name]["upper"]
+    for density_share in BIAS2_SHARES:
+        bottom = drawn_diode(kit, table_n, "bias2_bottom", vgs_at(table_n, floor * density_share, mirror["w"], mirror["l"]),
+                             0.0, bias2_current, mirror["l"])
+        bottom = {"w": bottom[0], "l": bottom[1], "series": bottom[2]}
+        node = vgs_at(table_n, bias2_current, bottom["w"], bottom["l"] * bottom["series"])
+        for step in range(1, int((stop - start) / 0.005)):
+            target = start + 0.005 * step
+            top = drawn_diode(kit, table_n, "bias2_top", target - node, node, bias2_current, cascode_length)
+            trial = {"w": top[0], "l": top[1], "series": top[2]}
+            room = min(min(entry["upper"] - level, level - entry["lower"])
+                       for name, entry in windows.items()
+                       for level in [bias2_level(found[("n", name)], bottom, trial, entry["feed2"])])
+            if best is None or room > best[0]:
+                best = (room, top, bottom, density_share)
+    if best is None or best[0] < settings["bias2_margin_v"]:
+        found_room = "none" if best is None else f"{best[0] * 1e3:.0f} mV"
+        raise IllrailError(f"no Bias2 level keeps {settings['bias2_margin_v'] * 1e3:.0f} mV from both bounds of the "
+                           f"window at every corner (the best keeps {found_room})")
+    cells["bias2_bottom"] = device(kit, "n", best[2]["w"], best[2]["l"], bias2_current, table_n, best[2]["series"])
+    cells["bias2_top"] = device(kit, "n", *best[1][:2], bias2_current, table_n, best[1][2])
 
     # Table I ratios beside the drawn ones
     table_i = _table_i(found, nominal, cells, unit, floor, settings)
 
-    # windows and levels at every corner, at the corner's own reference current
+    # levels, square-law bounds and start-up at every corner
     checks = {}
     for corner in corners:
         corner_n, corner_p = found[("n", corner.name)], found[("p", corner.name)]
-        current = reference_current(corner_n, cells["reference_n"], units, resistor["ohm"][corner.name], unit)
-        lower, upper = open_window(corner_n, mirror, cascode, current, current * settings["fold_floor"], corner.name)
-        level = bias2_level(corner_n, cells["bias2_bottom"], cells["bias2_top"], current * settings["fold_floor"] / 2)
+        tables = (corner_n, corner_p)
+        entry = windows[corner.name]
+        current, least, lower, upper = entry["current"], entry["floor"], entry["lower"], entry["upper"]
+        level, level1 = bias2_level(corner_n, cells["bias2_bottom"], cells["bias2_top"], entry["feed2"]), entry["level1"]
         law = square_law_window(ratios.square_law(corner_n, mirror["l"]), ratios.square_law(corner_n, cascode_length),
-                                mirror, cascode, current, current * settings["fold_floor"])
-        lower1, upper1 = bias1_window((corner_n, corner_p), design, cells, current, current * settings["fold_floor"], kit.vdd)
-        level1 = bias1_level(corner_p, cells["bias1_diode"], current * settings["bias1_current"], kit.vdd)
-        leak, across = startup_current((corner_n, corner_p), cells, current, kit.vdd)
-        entry = {"i_ref_ua": round(current * 1e6, 4), "bias2_lower_v": round(lower, 3), "bias2_upper_v": round(upper, 3),
-                 "bias2_window_mv": round((upper - lower) * 1e3, 1), "bias2_v": round(level, 3),
-                 "bias2_square_law_v": [round(law[0], 3), round(law[1], 3)],
-                 "bias1_lower_v": round(lower1, 3), "bias1_upper_v": round(upper1, 3), "bias1_v": round(level1, 3),
-                 "startup_drive_v": round(across, 3), "startup_current_na": round(float(leak) * 1e9, 4)}
+                                mirror, cascode, current, least)
+        lower1, upper1 = bias1_window(tables, design, cells, current, least, kit.vdd)
+        leak, across = startup_current(tables, cells, current, kit.vdd)
+        checks[corner.name] = {"i_ref_ua": round(current * share * 1e6, 4), "unit_ua": round(current * 1e6, 4),
+                               "floor_ua": round(least * 1e6, 4), "fold_drop_v": round(entry["drop"], 3),
+                               "bias2_lower_v": round(lower, 3), "bias2_upper_v": round(upper, 3),
+                               "bias2_window_mv": round((upper - lower) * 1e3, 1), "bias2_v": round(level, 3),
+                               "bias2_square_law_v": [round(law[0], 3), round(law[1], 3)],
+                               "bias1_lower_v": round(lower1, 3), "bias1_upper_v": round(upper1, 3),
+                               "bias1_v": round(level1, 3), "startup_drive_v": round(across, 3),
+                               "startup_current_na": round(float(leak) * 1e9, 4)}
         if not lower <= level <= upper:
             notes.append(f"Bias2 of {level:.3f} V lies outside its window {lower:.3f} to {upper:.3f} V at {corner.name}")
         if not lower1 <= level1 <= upper1:
             notes.append(f"Bias1 of {level1:.3f} V lies outside its window {lower1:.3f} to {upper1:.3f} V at {corner.name}")
-        checks[corner.name] = entry
 
     # instances
     rows = [{"name": "XIN", "kind": "cell", "cell": "rrin", "nets": INPUT_NETS}]
@@ -316,7 +432,8 @@ def size(kit, targets, found, resistors, corners, nominal, design):
     for name, cell in cells.items():
         check_bins(kit, name, cell["w"], cell["l"])
     return {"ports": PORTS, "fold_floor": settings["fold_floor"], "bias1_current": settings["bias1_current"],
-            "bias2_current": settings["fold_floor"] / 2, "reference_units": units,
+            "bias2_current": settings["fold_floor"] / 2, "bias2_bottom_share": best[3], "reference_units": units, "reference_share": share,
+            "fold_ratio": round(cells["fold"]["w"] / tail_p["w"], 4),
             "resistor": {key: value for key, value in resistor.items() if key != "ohm"},
             "table_i": table_i, "corners": checks, "warnings": notes, "devices": cells, "instances": rows}
 
@@ -334,7 +451,7 @@ def _segments(kit, resistors, nominal, resistance, longest):
 
 
 def _table_i(found, nominal, cells, unit, floor, settings):
-    """Table I widths recomputed from the paper's conditions, beside the table's values and the drawn ones."""
+    """Table I widths recomputed from the paper's conditions at this design's currents, beside the drawn ones."""
     table_n, table_p = found[("n", nominal.name)], found[("p", nominal.name)]
     mirror, cascode_n, cascode_p, fold = cells["mirror"], cells["cascode_n"], cells["cascode_p"], cells["fold"]
     quiet = 1.5 * unit + floor
@@ -342,15 +459,19 @@ def _table_i(found, nominal, cells, unit, floor, settings):
     saturation_c = vdsat_at(table_n, quiet, cascode_n["w"], cascode_n["l"])
     saturation_sp = vdsat_at(table_p, 2 * unit + floor, fold["w"], fold["l"])
     saturation_cp = vdsat_at(table_p, quiet, cascode_p["w"], cascode_p["l"])
+    branch1 = settings["bias1_current"] * unit
 
-    # MB4 ON voltage of three saturation voltages and MB12 of the source's, the cascode's and the margin, square law
-    on4 = saturation_s + 2 * saturation_c
-    on12 = saturation_sp + saturation_cp + settings["bias1_margin_v"]
-    recomputed = {"MB1": 1 / 2, "MB4": 0.5 / (on4 / saturation_c) ** 2, "MB12": 0.5 / (on12 / saturation_cp) ** 2}
-    drawn = {"MB1": cells["bias2_bottom"]["w"] / mirror["w"],
-             "MB4": (cells["bias2_top"]["w"] / (cells["bias2_top"]["l"] * cells["bias2_top"]["series"]))
-             / (cascode_n["w"] / cascode_n["l"]),
-             "MB12": (cells["bias1_diode"]["w"] / (cells["bias1_diode"]["l"] * cells["bias1_diode"]["series"]))
-             / (cascode_p["w"] / cascode_p["l"])}
+    # square-law ON voltages: MB4 of three saturation voltages over MB3 at Wc/2, MB12 of two over MB11 at Wc/2
+    recomputed = {"MB1": (floor / 2) / floor, "MB4": 0.5 / ((saturation_s + 2 * saturation_c) / saturation_c) ** 2,
+                  "MB10": branch1 / (2 * unit + floor), "MB11": branch1 / quiet,
+                  "MB12": 0.5 / ((saturation_sp + saturation_cp) / saturation_cp) ** 2}
+
+    def aspect(name):
+        return cells[name]["w"] / (cells[name]["l"] * cells[name]["series"])
+
+    drawn = {"MB1": aspect("bias2_bottom") / aspect("mirror"), "MB4": aspect("bias2_top") / aspect("cascode_n"),
+             "MB10": aspect("bias1_source") / aspect("fold"), "MB11": aspect("bias1_cascode") / aspect("cascode_p"),
+             "MB12": None}
     return {name: {"table": text, "table_ratio": round(value, 4), "recomputed_ratio": round(recomputed[name], 4),
-                   "drawn_ratio": round(drawn[name], 4)} for name, (text, value) in TABLE_I.items()}
+                   "drawn_ratio": None if drawn[name] is None else round(drawn[name], 4)}
+            for name, (text, value) in TABLE_I.items()}

@@ -58,6 +58,46 @@ def sweep_deck(kit, device, corner):
     return "\n".join(lines)
 
 
+def width_deck(kit, device, corner):
+    """One deck per device and corner: every width at a few lengths, body at the source."""
+    sign = 1 if device.polarity == "n" else -1
+    lines = [f"* {device.name} width sweep at {corner.name}", f".lib {kit.model_path()} {corner.process}",
+             f".option temp={corner.temp:g}", "vg g 0 0", f"vd d 0 {sign * kit.table_vds:g}"]
+    names = []
+    for i, width in enumerate(kit.widths):
+        for j, length in enumerate(kit.width_lengths):
+            lines.append(f"vw{i}_{j} d dw{i}_{j} 0")
+            lines.append(f"xw{i}_{j} dw{i}_{j} g 0 0 {device.subckt} w={width:g} l={length:g} nf=1")
+            names.append(f"id_{i}_{j}")
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"dc vg 0 {sign * kit.vdd:g} {sign * STEP:g}"]
+    lines += [f"let id_{i}_{j} = {sign}*i(vw{i}_{j})" for i in range(len(kit.widths)) for j in range(len(kit.width_lengths))]
+    lines += ["wrdata widths.txt " + " ".join(names), "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_width_sweep(path, widths, lengths, stop=3.3):
+    """Parse the width sweep into an array[width, length, point] of drain current."""
+    path = Path(path)
+    if not path.exists():
+        raise IllrailError(f"width sweep output {path} not found")
+    lines = path.read_text().splitlines()
+    if len(lines) < 11:
+        raise IllrailError(f"width sweep output {path} holds only {len(lines)} lines")
+    expected = [f"id_{i}_{j}" for i in range(len(widths)) for j in range(len(lengths))]
+    if lines[0].split()[1:] != expected:
+        raise IllrailError(f"width sweep output {path}: header does not list the expected {len(expected)} columns")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise IllrailError(f"width sweep output {path} holds a line that is not numeric") from None
+    if data.ndim != 2 or data.shape[1] != len(expected) + 1 or not np.all(np.isfinite(data)):
+        raise IllrailError(f"width sweep output {path} has ragged or non-finite rows")
+    if abs(abs(data[-1, 0]) - stop) > STEP / 2:
+        raise IllrailError(f"width sweep output {path} stops at {abs(data[-1, 0]):g} V, not {stop:g} V")
+    return np.abs(data[:, 0]), data[:, 1:].T.reshape(len(widths), len(lengths), len(data))
+
+
 def read_sweep(path, lengths, biases, stop=3.3):
     """Parse wrdata output into {quantity: array[length, bias, point]} and the gate voltages."""
     path = Path(path)
@@ -101,7 +141,11 @@ def build_one(kit, device, corner, folder):
     run_folder = Path(folder) / f"{device.polarity}_{corner.name}"
     ngspice.run(sweep_deck(kit, device, corner), run_folder, "sweep")
     vgs, table = read_sweep(run_folder / "sweep.txt", kit.lengths, kit.body_biases, kit.vdd)
-    return {"device": device.name, "polarity": device.polarity, "corner": corner.name,
+    ngspice.run(width_deck(kit, device, corner), run_folder, "widths")
+    gates, currents = read_width_sweep(run_folder / "widths.txt", kit.widths, kit.width_lengths, kit.vdd)
+    if len(gates) != len(vgs) or np.max(np.abs(gates - vgs)) > 1e-6:
+        raise IllrailError(f"the width sweep of {device.name} at {corner.name} does not share the gate points")
+    return {"widths": list(kit.widths), "width_lengths": list(kit.width_lengths), "width_id": currents.tolist(),"device": device.name, "polarity": device.polarity, "corner": corner.name,
             "temp": corner.temp, "process": corner.process, "width": kit.table_width,
             "vds": kit.table_vds, "lengths": list(kit.lengths), "body_biases": list(kit.body_biases),
             "vgs": vgs.tolist(), **{quantity: table[quantity].tolist() for quantity in QUANTITIES}}
@@ -145,8 +189,13 @@ class Table:
             self.body_biases = [float(value) for value in data["body_biases"]]
             self.vgs = np.array(data["vgs"], dtype=float)
             self.data = {quantity: np.array(data[quantity], dtype=float) for quantity in QUANTITIES}
+            self.widths = [float(value) for value in data["widths"]]
+            self.width_lengths = [float(value) for value in data["width_lengths"]]
+            self.width_id = np.array(data["width_id"], dtype=float)
         except (KeyError, TypeError, ValueError) as error:
-            raise IllrailError(f"{source}: not a device table ({error})") from None
+            raise IllrailError(f"{source}: not a device table ({error!r}); run 'illrail tables --force'") from None
+        if self.width_id.shape != (len(self.widths), len(self.width_lengths), len(self.vgs)):
+            raise IllrailError(f"{source}: width sweep has shape {self.width_id.shape}")
         shape = (len(self.lengths), len(self.body_biases), len(self.vgs))
         for quantity, values in self.data.items():
             if values.shape != shape:
@@ -244,6 +293,38 @@ class Table:
         first = math.log(self._density_at_vgs(vgs, length, low))
         second = math.log(self._density_at_vgs(vgs, length, high))
         return math.exp(first + share * (second - first))
+
+    def width_factor(self, width, length, vgs):
+        """Current per square at a width, over that of the table width, at one gate voltage."""
+        if not self.widths[0] - 1e-9 <= width:
+            raise IllrailError(f"{self.device}: width {width:g} um lies below the width sweep")
+        column = min(range(len(self.width_lengths)), key=lambda k: abs(math.log(self.width_lengths[k] / length)))
+        reference = self.widths.index(self.width)
+        point = float(np.interp(vgs, self.vgs, np.arange(len(self.vgs))))
+        low = int(min(math.floor(point), len(self.vgs) - 2))
+        share = point - low
+
+        def density(index):
+            values = self.width_id[index, column, low:low + 2] / self.widths[index]
+            return values[0] + share * (values[1] - values[0])
+
+        base = density(reference)
+        if not base > 0:
+            raise IllrailError(f"{self.device}: no current at {vgs:.3f} V in the width sweep")
+        ratios = [density(index) / base for index in range(len(self.widths))]
+        if width >= self.widths[-1]:
+            return ratios[-1]
+        return float(np.interp(math.log(width), np.log(self.widths), ratios))
+
+    def at_current(self, quantity, current, width, length, bias=0.0):
+        """A quantity of a device of this width at a drain current, with the width sweep's correction."""
+        length_table = min(self.lengths, key=lambda value: abs(value - length))
+        target = current / (width / length)
+        density = target
+        for _ in range(6):
+            gate = self.at_density("vgs", density, length_table, bias)
+            density = target / self.width_factor(width, length, gate)
+        return self.at_density(quantity, density, length_table, bias)
 
     def density_for_gm_id(self, target, length, bias=0.0):
         """The current per square at which gm/ID falls through a target on the strong-inversion side."""

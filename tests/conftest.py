@@ -11,9 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-@pytest.fixture
-def project(tmp_path):
-    """A project folder with the typical-corner tables, targets and measured ratio."""
+def make_project(tmp_path):
     print("setting up a project copy with typical-corner tables")
     (tmp_path / "signoff").mkdir()
     shutil.copy(CASES / "limits_tt.toml", tmp_path / "signoff" / "rrcomp_sky130.limits.toml")
@@ -21,6 +19,12 @@ def project(tmp_path):
     (tmp_path / "designs" / "sky130").mkdir(parents=True)
     shutil.copy(ROOT / "designs" / "sky130" / "rrcomp.targets.toml", tmp_path / "designs" / "sky130")
     return tmp_path
+
+
+@pytest.fixture
+def project(tmp_path):
+    """A project folder with the typical-corner tables, targets and measured ratio."""
+    return make_project(tmp_path)
 
 
 def listing(folder):

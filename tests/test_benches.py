@@ -178,3 +178,40 @@ def test_rrgm_post_fails_on_missing_and_garbled_output(tmp_path, capsys, bench, 
     (tmp_path / name).write_text(text)
     assert post.main([bench, "--folder", str(tmp_path), "--corner", "tt"]) == 1
     assert f"post {bench}:" in capsys.readouterr().err
+
+
+def test_printed_values_read_and_refused():
+    print("values printed as 'name = number': complete, then missing, garbled, doubled and not finite")
+    text = "note = 1\ntt.supply = 4.5e-06\ntt.mcp1.id = -1.2e-07\n"
+    values = benches.read_values(text, ["tt.supply", "tt.mcp1.id"])
+    assert values == {"tt.supply": 4.5e-06, "tt.mcp1.id": -1.2e-07}
+    with pytest.raises(IllrailError, match="missing, the first tt.mcp2.id"):
+        benches.read_values(text, ["tt.supply", "tt.mcp2.id"])
+    with pytest.raises(IllrailError, match="cannot read"):
+        benches.read_values("tt.supply = abc\n", ["tt.supply"])
+    with pytest.raises(IllrailError, match="printed twice"):
+        benches.read_values("tt.supply = 1\ntt.supply = 2\n", ["tt.supply"])
+    with pytest.raises(IllrailError, match="not finite"):
+        benches.read_values("tt.supply = nan\n", ["tt.supply"])
+
+
+def test_state_margins_take_magnitudes():
+    print("the review script's margins: Vds less Vdsat of p and n devices by magnitude, currents in nA")
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("rrgm_states", ROOT / "benches" / "review" / "rrgm_states.py")
+    states = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(states)
+    values = {}
+    for state in states.STATES:
+        values[f"{state}.supply"] = 5e-6
+        for name, kind in states.DEVICES.items():
+            sign = -1 if kind == "pfet" else 1
+            values[f"{state}.{name}.id"] = sign * 2e-7
+            values[f"{state}.{name}.vds"] = sign * 0.5
+            values[f"{state}.{name}.vdsat"] = sign * 0.1
+    rows = states.margins(values)
+    assert rows["middle"]["mcp1_na"] == pytest.approx(200.0)
+    assert rows["middle"]["mcp1_mv"] == pytest.approx(400.0)
+    assert rows["middle"]["mcn1_mv"] == pytest.approx(400.0)
+    assert rows["middle"]["supply_ua"] == pytest.approx(5.0)

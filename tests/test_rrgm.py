@@ -9,41 +9,58 @@ from illrail import kit as kits
 from illrail import post, predict, ratio, resistors, rrgm, sizing, tables
 from illrail.errors import IllrailError
 
-from conftest import ROOT, run_bench
+from conftest import ROOT, make_project, run_bench
 from test_sizing import measured_ratio
 
 KIT = kits.get("sky130")
 
 
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    """One sized project for the tests that only read it, because a sizing takes several seconds."""
+    project = make_project(tmp_path_factory.mktemp("sized"))
+    return project, sizing.size(KIT, project, ratio_path=measured_ratio(project))
+
+
 @pytest.fixture
-def design(project):
-    return sizing.size(KIT, project, ratio_path=measured_ratio(project))
+def design(sized):
+    return sized[1]
 
 
-def test_window_hand_calculation(project, design):
-    print("Bias2 window at tt: table lookups worked out state by state, and the square law")
+@pytest.fixture
+def sized_project(sized):
+    return sized[0]
+
+
+def test_window_hand_calculation(sized_project, design):
+    project = sized_project
+    print("Bias2 window at tt: table lookups worked out state by state at the floor that the sizing found")
     table = tables.load_all(KIT, project)[("n", "tt")]
     cell = design["rrgm"]
     mirror, cascode = cell["devices"]["mirror"], cell["devices"]["cascode_n"]
     unit = design["unit_current_ua"] * 1e-6
-    floor = unit * cell["fold_floor"]
+    floor = cell["corners"]["tt"]["floor_ua"] * 1e-6
     most = 4 * unit + floor
 
+    def lookup(quantity, current, device, bias=0.0):
+        return table.at_current(quantity, current, device["w"], device["l"], bias)
+
     # upper bound: MCN1 at the edge of saturation with the whole mirror at d
-    md = table.at_density("vgs", floor / (mirror["w"] / mirror["l"]), mirror["l"])
-    fn = md - table.at_density("vdsat", floor / (cascode["w"] / cascode["l"]), cascode["l"], 0.5)
-    fn = md - table.at_density("vdsat", floor / (cascode["w"] / cascode["l"]), cascode["l"], fn)
-    upper = fn + table.at_density("vgs", floor / (cascode["w"] / cascode["l"]), cascode["l"], fn)
+    md = lookup("vgs", floor, mirror)
+    fn = md - lookup("vdsat", floor, cascode, 0.5)
+    fn = md - lookup("vdsat", floor, cascode, fn)
+    upper = fn + lookup("vgs", floor, cascode, fn)
 
     # lower bound: MSN2 at the edge of saturation with the output side at 4I + d
-    fn = table.at_density("vdsat", most / (mirror["w"] / mirror["l"]), mirror["l"])
-    lower = fn + table.at_density("vgs", most / (cascode["w"] / cascode["l"]), cascode["l"], fn)
+    fn = lookup("vdsat", most, mirror)
+    lower = fn + lookup("vgs", most, cascode, fn)
 
     found_lower, found_upper = rrgm.window(table, mirror, cascode, unit, floor)
     print(f"by hand {lower:.3f} to {upper:.3f} V, solver {found_lower:.3f} to {found_upper:.3f} V")
     assert found_lower == pytest.approx(lower, abs=2e-3)
     assert found_upper == pytest.approx(upper, abs=2e-3)
     assert cell["corners"]["tt"]["bias2_lower_v"] == pytest.approx(lower, abs=2e-3)
+    assert cell["corners"]["tt"]["bias2_upper_v"] == pytest.approx(upper, abs=2e-3)
 
     # inequalities (1) and (2) with the square-law fits written out
     mobility_s, threshold_s = ratio.square_law(table, mirror["l"])
@@ -57,14 +74,34 @@ def test_window_hand_calculation(project, design):
 
     # both methods put the lower bound, where every device is in strong inversion, within 50 mV
     assert abs(lower_law - lower) < 0.05
-    assert cell["devices"]["mirror"]["w"] > 0
 
 
-def test_bias2_set_near_the_upper_bound(design):
-    print("Bias2 inside its window at tt, and within the margin of the upper bound")
+def test_width_correction_hand_calculation(sized_project):
+    project = sized_project
+    print("width correction: 1 at the table width, and the width sweep's ratio read by hand elsewhere")
+    table = tables.load_all(KIT, project)[("p", "tt")]
+    assert table.width_factor(4.0, 20.0, 1.3) == pytest.approx(1.0)
+    column = table.width_lengths.index(20.0)
+    point = int(round(1.3 / 0.01))
+    by_hand = (table.width_id[table.widths.index(1.0), column, point] / 1.0) / (
+        table.width_id[table.widths.index(4.0), column, point] / 4.0)
+    print(f"p device, W 1 um against 4 um at Vsg 1.3 V: {by_hand:.3f}")
+    assert table.width_factor(1.0, 20.0, 1.3) == pytest.approx(by_hand, rel=1e-6)
+    assert by_hand > 1.2, "the narrow p device carries more per square than the table width"
+
+    # a current lookup at the table width equals the plain density lookup
+    assert table.at_current("vgs", 0.5e-6, 4.0, 20.0) == pytest.approx(table.at_density("vgs", 0.5e-6 / 0.2, 20.0))
+    narrow = table.at_current("vgs", 0.1e-6, 1.0, 20.0)
+    wide = table.at_density("vgs", 0.1e-6 / 0.05, 20.0)
+    print(f"Vsg at 0.1 uA for W 1 um L 20 um: {narrow:.3f} V, {wide:.3f} V without the correction")
+    assert narrow < wide
+
+
+def test_bias2_inside_its_window(design):
+    print("Bias2 inside its window at tt with the room that the sizing asks for, and Bias1 inside its own")
     entry = design["rrgm"]["corners"]["tt"]
-    assert entry["bias2_lower_v"] < entry["bias2_v"] < entry["bias2_upper_v"]
-    assert entry["bias2_upper_v"] - entry["bias2_v"] == pytest.approx(0.04, abs=0.005)
+    room = min(entry["bias2_upper_v"] - entry["bias2_v"], entry["bias2_v"] - entry["bias2_lower_v"])
+    assert room >= 0.03 - 1e-3
     assert entry["bias1_lower_v"] < entry["bias1_v"] < entry["bias1_upper_v"]
 
 
@@ -100,7 +137,8 @@ def test_narrow_bias_device_drawn_long():
         sizing.draw(KIT, "none", 0.0, 1.0)
 
 
-def test_reference_current_hand_calculation(project, design):
+def test_reference_current_hand_calculation(sized_project, design):
+    project = sized_project
     print("reference current at tt against n UT ln(K) / R, with n and R from the fixture tables")
     table = tables.load_all(KIT, project)[("n", "tt")]
     resistor = resistors.load_all(KIT, project)["tt"]
@@ -120,7 +158,8 @@ def test_reference_current_hand_calculation(project, design):
     assert result["i_ref_ua"] == pytest.approx(design["unit_current_ua"], rel=0.02)
 
 
-def test_slewing_current_hand_calculation(project, design):
+def test_slewing_current_hand_calculation(sized_project, design):
+    project = sized_project
     print("slewing current at Vcm 1.65 V: two tails of the reference current")
     result = predict.predict(KIT, design, project)["rrgm"]["corners"]["tt"]
     assert result["1.65"]["slew_ua"] == pytest.approx(2 * result["i_ref_ua"], rel=1e-3)
@@ -136,20 +175,50 @@ def test_reference_bench_against_prediction(tmp_path):
     assert 0.4 < figures["i_ref_pred_ua"] < 0.6
 
 
-def test_bias1_upper_bound_hand_calculation(project, design):
-    print("Bias1 upper bound at tt: vdd less the folding source's Vdsat and the cascode's Vsg at 2I + d")
+def test_bias1_hand_calculation(sized_project, design):
+    project = sized_project
+    print("Bias1 at tt: vdd less the Vsg of MB10 and of MB11 at the feed current, and its upper bound")
     table_p = tables.load_all(KIT, project)[("p", "tt")]
     cell = design["rrgm"]
-    fold, cascode = cell["devices"]["fold"], cell["devices"]["cascode_p"]
-    most = design["unit_current_ua"] * 1e-6 * (2 + cell["fold_floor"])
-    drop = table_p.at_density("vdsat", most / (fold["w"] / fold["l"]), fold["l"])
-    upper = 3.3 - drop - table_p.at_density("vgs", most / (cascode["w"] / cascode["l"]), cascode["l"], drop)
-    print(f"by hand {upper:.3f} V, sizing {cell['corners']['tt']['bias1_upper_v']:.3f} V")
-    assert cell["corners"]["tt"]["bias1_upper_v"] == pytest.approx(upper, abs=2e-3)
-    assert cell["corners"]["tt"]["bias1_v"] == pytest.approx(upper - 0.25, abs=0.02)
+    devices = cell["devices"]
+    fold, cascode = devices["fold"], devices["cascode_p"]
+    unit = design["unit_current_ua"] * 1e-6
+    most = unit * (2 + cell["fold_floor"])
+    drop = table_p.at_current("vdsat", most, fold["w"], fold["l"])
+    upper = 3.3 - drop - table_p.at_current("vgs", most, cascode["w"], cascode["l"], drop)
+    source, stacked = devices["bias1_source"], devices["bias1_cascode"]
+    feed = devices["feed1"]["current_ua"] * 1e-6
+    first = table_p.at_current("vgs", feed, source["w"], source["l"] * source["series"])
+    level = 3.3 - first - table_p.at_current("vgs", feed, stacked["w"], stacked["l"] * stacked["series"], first)
+    entry = cell["corners"]["tt"]
+    print(f"upper bound by hand {upper:.3f} V, sizing {entry['bias1_upper_v']:.3f} V; "
+          f"Bias1 by hand {level:.3f} V, sizing {entry['bias1_v']:.3f} V")
+    assert entry["bias1_upper_v"] == pytest.approx(upper, abs=2e-3)
+    assert entry["bias1_v"] == pytest.approx(level, abs=0.01)
+    assert first == pytest.approx(1.1, abs=0.01), "MB10 is sized for the folding-source drop of the targets"
 
 
-def test_startup_drive_hand_calculation(project, design):
+def test_floor_hand_calculation(sized_project, design):
+    project = sized_project
+    print("floor at tt: folding source less what the n pairs draw with inp at vdd, both from the tables")
+    found = tables.load_all(KIT, project)
+    cell = design["rrgm"]
+    unit = design["unit_current_ua"] * 1e-6
+    entry = cell["corners"]["tt"]
+    least, drop = rrgm.floor_current((found[("n", "tt")], found[("p", "tt")]), design, cell["devices"], unit,
+                                     entry["bias1_v"], 3.3)
+    print(f"floor {least * 1e9:.1f} nA at a folding-source drop of {drop:.3f} V")
+    assert least == pytest.approx(unit * cell["fold_floor"], rel=0.02), "the folding sources are sized for d at tt"
+    assert entry["floor_ua"] == pytest.approx(least * 1e6, abs=1e-3)
+
+    # without the drain-voltage and width terms the floor is the width ratio alone
+    plain = unit * cell["devices"]["fold"]["w"] / cell["devices"]["tail_p"]["w"] - 2 * unit
+    print(f"width ratio alone gives {plain * 1e9:.1f} nA")
+    assert abs(plain - least) < 0.5 * least
+
+
+def test_startup_drive_hand_calculation(sized_project, design):
+    project = sized_project
     print("MSU2 in operation at tt: biasp less Bias2, both worked out from the tables")
     found = tables.load_all(KIT, project)
     table_n, table_p = found[("n", "tt")], found[("p", "tt")]
@@ -157,11 +226,11 @@ def test_startup_drive_hand_calculation(project, design):
     devices = cell["devices"]
     unit = design["unit_current_ua"] * 1e-6
     tail = devices["tail_p"]
-    biasp = 3.3 - table_p.at_density("vgs", unit / (tail["w"] / tail["l"]), tail["l"])
-    branch = unit * cell["bias2_current"]
+    biasp = 3.3 - table_p.at_current("vgs", unit, tail["w"], tail["l"])
+    branch = devices["feed2"]["current_ua"] * 1e-6
     bottom, top = devices["bias2_bottom"], devices["bias2_top"]
-    node = table_n.at_density("vgs", branch / (bottom["w"] / bottom["l"]), bottom["l"])
-    bias2 = node + table_n.at_density("vgs", branch / (top["w"] / top["l"]), top["l"], node)
+    node = table_n.at_current("vgs", branch, bottom["w"], bottom["l"])
+    bias2 = node + table_n.at_current("vgs", branch, top["w"], top["l"], node)
     entry = cell["corners"]["tt"]
     print(f"biasp {biasp:.3f} V, Bias2 {bias2:.3f} V, drive {biasp - bias2:.3f} V, "
           f"bounded current {entry['startup_current_na']:.4f} nA")

@@ -1,5 +1,6 @@
 # Device tables
 
+import json
 import shutil
 
 import numpy as np
@@ -108,3 +109,34 @@ def test_limits_corners_are_read_not_retyped(project):
     (project / "signoff" / "rrcomp_sky130.limits.toml").write_text("kit = [")
     with pytest.raises(IllrailError, match="cannot be read"):
         kits.corners(kits.get("sky130"), project)
+
+
+def test_width_sweep_read_and_refused(tmp_path):
+    print("width sweep output that is complete, then garbled, short or cut at the wrong gate voltage")
+    widths, lengths = (1.0, 4.0), (10.0,)
+    gates = np.round(np.arange(0, 3.301, 0.01), 6)
+    rows = [f"{gate:g} {gate:g} {1e-6 * gate:g} {gate:g} {4e-6 * gate:g}" for gate in gates]
+    path = tmp_path / "widths.txt"
+    path.write_text("v-sweep id_0_0 id_1_0\n" + "\n".join(f"{gate:g} {1e-6 * gate:g} {4e-6 * gate:g}" for gate in gates) + "\n")
+    found, currents = tables.read_width_sweep(path, widths, lengths)
+    assert currents.shape == (2, 1, len(gates))
+    assert currents[1, 0, -1] == pytest.approx(4e-6 * 3.3)
+    path.write_text("v-sweep id_0_0\n" + "\n".join(rows[:20]) + "\n")
+    with pytest.raises(IllrailError, match="header"):
+        tables.read_width_sweep(path, widths, lengths)
+    path.write_text("v-sweep id_0_0 id_1_0\n" + "\n".join(f"{gate:g} x {gate:g}" for gate in gates) + "\n")
+    with pytest.raises(IllrailError, match="not numeric"):
+        tables.read_width_sweep(path, widths, lengths)
+    path.write_text("v-sweep id_0_0 id_1_0\n" + "\n".join(f"{gate:g} 1 1" for gate in gates[:200]) + "\n")
+    with pytest.raises(IllrailError, match="stops at"):
+        tables.read_width_sweep(path, widths, lengths)
+    with pytest.raises(IllrailError, match="not found"):
+        tables.read_width_sweep(tmp_path / "none.txt", widths, lengths)
+
+
+def test_table_without_width_sweep_is_refused(tmp_path):
+    print("a device table from before the width sweep must be rebuilt, not read")
+    data = json.loads((CASES / "tables" / "n_tt.json").read_text())
+    del data["width_id"]
+    with pytest.raises(IllrailError, match="illrail tables --force"):
+        tables.Table(data, "old table")

@@ -20,6 +20,7 @@ def subset(source, target):
     data["lengths"], data["body_biases"], data["note"] = list(LENGTHS), list(BIASES), NOTE
     for quantity in tables.QUANTITIES:
         data[quantity] = [[[float(f"{value:.6g}") for value in data[quantity][i][j]] for j in columns] for i in rows]
+    data["width_id"] = [[[float(f"{value:.6g}") for value in row] for row in width] for width in data["width_id"]]
     target.write_text(json.dumps(data) + "\n")
     print(f"wrote {target}")
 
