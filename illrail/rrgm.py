@@ -273,12 +273,11 @@ def size(kit, targets, found, resistors, corners, nominal, design):
     cells = {}
     notes = []
 
-    # the reference and biasn branches run at a share of I, at the tails' current density
-    share = settings["reference_share"]
+    # the reference and biasn branches copy the tail geometry, since a narrower copy carries another density
     cells["tail_p"] = dict(tail_p, series=1)
     cells["tail_n"] = dict(tail_n, series=1)
-    cells["copy_p"] = device(kit, "p", snap(tail_p["w"] * share, kit.grid), tail_p["l"], share * unit, table_p)
-    cells["copy_n"] = device(kit, "n", snap(tail_n["w"] * share, kit.grid), tail_n["l"], share * unit, table_n)
+    cells["copy_p"] = device(kit, "p", tail_p["w"], tail_p["l"], unit, table_p)
+    cells["copy_n"] = device(kit, "n", tail_n["w"], tail_n["l"], unit, table_n)
 
     # mirror sources near the area target at the gm/ID target, at 2I + d
     density = lambda length: table_n.density_for_gm_id(settings["mirror_gm_id"], length)
@@ -294,10 +293,10 @@ def size(kit, targets, found, resistors, corners, nominal, design):
         width, length, series = draw(kit, f"cascode_{polarity}", most / density / cascode_length, cascode_length)
         cells[f"cascode_{polarity}"] = device(kit, polarity, width, length, most, table, series)
 
-    # reference devices in moderate inversion, and the resistor that gives its share of I at tt
+    # reference devices in moderate inversion, and the resistor that gives I at tt
     units = int(settings["reference_k"])
     reference_length = settings["reference_length_um"]
-    branch = share * unit
+    branch = unit
     target = settings["reference_gm_id_share"] * table_n.plateau(reference_length)
     density = table_n.density_for_gm_id(target, reference_length)
     width = snap(branch / density * reference_length, kit.grid)
@@ -353,7 +352,7 @@ def size(kit, targets, found, resistors, corners, nominal, design):
     windows = {}
     for corner in corners:
         corner_n, corner_p = found[("n", corner.name)], found[("p", corner.name)]
-        current = reference_current(corner_n, cells["reference_n"], units, resistor["ohm"][corner.name], branch) / share
+        current = reference_current(corner_n, cells["reference_n"], units, resistor["ohm"][corner.name], branch)
         feed1 = current_at(corner_n, cells["feed1"], vgs_at(corner_n, current, tail_n["w"], tail_n["l"]))
         feed2 = current_at(corner_p, cells["feed2"], vgs_at(corner_p, current, tail_p["w"], tail_p["l"]))
         level1 = bias1_level(corner_p, cells, feed1, kit.vdd)
@@ -405,7 +404,7 @@ def size(kit, targets, found, resistors, corners, nominal, design):
                                 mirror, cascode, current, least)
         lower1, upper1 = bias1_window(tables, design, cells, current, least, kit.vdd)
         leak, across = startup_current(tables, cells, current, kit.vdd)
-        checks[corner.name] = {"i_ref_ua": round(current * share * 1e6, 4), "unit_ua": round(current * 1e6, 4),
+        checks[corner.name] = {"i_ref_ua": round(current * 1e6, 4), "unit_ua": round(current * 1e6, 4),
                                "floor_ua": round(least * 1e6, 4), "fold_drop_v": round(entry["drop"], 3),
                                "bias2_lower_v": round(lower, 3), "bias2_upper_v": round(upper, 3),
                                "bias2_window_mv": round((upper - lower) * 1e3, 1), "bias2_v": round(level, 3),
@@ -432,7 +431,7 @@ def size(kit, targets, found, resistors, corners, nominal, design):
     for name, cell in cells.items():
         check_bins(kit, name, cell["w"], cell["l"])
     return {"ports": PORTS, "fold_floor": settings["fold_floor"], "bias1_current": settings["bias1_current"],
-            "bias2_current": settings["fold_floor"] / 2, "bias2_bottom_share": best[3], "reference_units": units, "reference_share": share,
+            "bias2_current": settings["fold_floor"] / 2, "bias2_bottom_share": best[3], "reference_units": units,
             "fold_ratio": round(cells["fold"]["w"] / tail_p["w"], 4),
             "resistor": {key: value for key, value in resistor.items() if key != "ohm"},
             "table_i": table_i, "corners": checks, "warnings": notes, "devices": cells, "instances": rows}
