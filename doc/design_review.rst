@@ -279,7 +279,7 @@ Review of the changed plan
 A fresh reviewer, given only the requirements and the changed plan, worked
 the full-swing and trip-point changes and found four more cases. The same
 review found no wrong or double decision of q in the full-swing reversals
-worked by hand, estimated 50 to 63 degrees of clamp-loop phase margin with
+that it worked through step by step, estimated 50 to 63 degrees of clamp-loop phase margin with
 the narrow MD2, and found that the 1 us window covers every ramp of 66 us or
 longer.
 

@@ -4,8 +4,8 @@ import json
 import math
 from pathlib import Path
 
+from illrail import benches, ngspice
 from illrail import kit as kits
-from illrail import ngspice
 from illrail.errors import IllrailError
 
 LENGTHS = (10.0, 40.0)
@@ -24,25 +24,16 @@ def deck(kit, corner):
 
 
 def read_op(path, count):
-    """The node voltages that a print of an operating point wrote, in order."""
+    """The segment voltages that a print of the operating point wrote."""
     path = Path(path)
     if not path.exists():
         raise IllrailError(f"resistor output {path} not found")
-    values = []
-    for line in path.read_text().splitlines():
-        if "=" not in line:
-            continue
-        name, _, text = line.partition("=")
-        try:
-            value = float(text.split()[0])
-        except (ValueError, IndexError):
-            raise IllrailError(f"resistor output {path}: cannot read {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise IllrailError(f"resistor output {path}: {name.strip()} is not finite")
-        values.append(value)
-    if len(values) != count:
-        raise IllrailError(f"resistor output {path} holds {len(values)} values, not {count}")
-    return values
+    names = [f"v(t{index})" for index in range(count)]
+    try:
+        values = benches.read_values(path.read_text(), names)
+    except IllrailError as error:
+        raise IllrailError(f"resistor output {path}: {error}") from None
+    return [values[name] for name in names]
 
 
 def fit(voltages):

@@ -119,7 +119,7 @@ def floor_current(tables, design, cells, unit, bias1, vdd):
     # folding source at the drop that Bias1 leaves it, against the diode MR3 of another width
     nominal = unit * (fold["w"] * table_p.width_factor(fold["w"], fold["l"], diode_p)
                       / (tail_p["w"] * table_p.width_factor(tail_p["w"], tail_p["l"], diode_p)))
-    floor = nominal - drawn
+    floor, change = nominal - drawn, math.inf
     for _ in range(10):
         current = max(floor, nominal * 0.01)
         drop = vdd - bias1
@@ -127,16 +127,21 @@ def floor_current(tables, design, cells, unit, bias1, vdd):
             drop = vdd - bias1 - vgs_at(table_p, current, cascode["w"], cascode["l"], drop)
         supplied = nominal * (copy_factor(table_p, unit, tail_p["w"], tail_p["l"], drop)
                               / copy_factor(table_p, unit, tail_p["w"], tail_p["l"], diode_p))
-        floor = supplied - drawn
+        floor, change = supplied - drawn, abs(supplied - drawn - floor)
+    if change > 1e-10:
+        raise IllrailError(f"the floor in MCP1 does not settle ({change * 1e9:.2f} nA in the last step)")
     return floor, drop
 
 
 def upper_bound(table, mirror, cascode, source_current, cascode_current):
     """Highest Bias2 at which MCN1 stays saturated: md less fn1 equal to its Vdsat."""
     md = vgs_at(table, source_current, mirror["w"], mirror["l"])
-    fn = md
+    fn, change = md, math.inf
     for _ in range(20):
-        fn = md - vdsat_at(table, cascode_current, cascode["w"], cascode["l"], max(fn, 0.0))
+        step = md - vdsat_at(table, cascode_current, cascode["w"], cascode["l"], max(fn, 0.0))
+        fn, change = step, abs(step - fn)
+    if change > 1e-6:
+        raise IllrailError(f"the source of MCN1 does not settle ({change * 1e3:.3f} mV in the last step)")
     return fn + vgs_at(table, cascode_current, cascode["w"], cascode["l"], max(fn, 0.0))
 
 
@@ -183,7 +188,7 @@ def square_law_window(mirror_law, cascode_law, mirror, cascode, unit, floor):
 
 def bias2_level(table, bottom, top, current):
     """Bias2 from the stack of MB1 and MB4, each diode-connected."""
-    node = vgs_at(table, current, bottom["w"], bottom["l"])
+    node = vgs_at(table, current, bottom["w"], bottom["l"] * bottom["series"])
     return node + vgs_at(table, current, top["w"], top["l"] * top["series"], node)
 
 
@@ -247,8 +252,11 @@ def startup_current(tables, cells, current, vdd):
     return table_p.density_at_vgs(bound, length, body) * device["w"] / device["l"], drive
 
 
-def drawn_diode(kit, table, name, vgs, bias, current, length):
-    """A diode-connected device for a gate voltage, looked up at the width and channel that it is drawn with."""
+def drawn_diode(kit, table, name, vgs, bias, current, length, tolerance=0.01):
+    """A diode-connected device for a gate voltage, looked up at the width and channel that it is drawn with.
+
+    A search that evaluates the drawn device itself passes no tolerance.
+    """
     width, total, best = table.width, length, None
     for _ in range(8):
         density = table.density_at_vgs(vgs, nearest(table, total), bias) * table.width_factor(width, total, vgs)
@@ -259,7 +267,7 @@ def drawn_diode(kit, table, name, vgs, bias, current, length):
         total = drawn * series
 
     # the 10 nm grid leaves a few mV on narrow devices
-    if best[0] > 0.01:
+    if tolerance is not None and best[0] > tolerance:
         raise IllrailError(f"{name}: the drawn size misses {vgs:.3f} V by {best[0] * 1e3:.0f} mV")
     return best[1]
 
@@ -370,21 +378,21 @@ def size(kit, targets, found, resistors, corners, nominal, design):
     start, stop = windows[nominal.name]["lower"], windows[nominal.name]["upper"]
     for density_share in BIAS2_SHARES:
         bottom = drawn_diode(kit, table_n, "bias2_bottom", vgs_at(table_n, floor * density_share, mirror["w"], mirror["l"]),
-                             0.0, bias2_current, mirror["l"])
+                             0.0, bias2_current, mirror["l"], None)
         bottom = {"w": bottom[0], "l": bottom[1], "series": bottom[2]}
         node = vgs_at(table_n, bias2_current, bottom["w"], bottom["l"] * bottom["series"])
         for step in range(1, int((stop - start) / 0.005)):
             target = start + 0.005 * step
-            top = drawn_diode(kit, table_n, "bias2_top", target - node, node, bias2_current, cascode_length)
+            top = drawn_diode(kit, table_n, "bias2_top", target - node, node, bias2_current, cascode_length, None)
             trial = {"w": top[0], "l": top[1], "series": top[2]}
             room = min(min(entry["upper"] - level, level - entry["lower"])
                        for name, entry in windows.items()
                        for level in [bias2_level(found[("n", name)], bottom, trial, entry["feed2"])])
             if best is None or room > best[0]:
                 best = (room, top, bottom, density_share)
-    if best is None or best[0] < settings["bias2_margin_v"]:
+    if best is None or best[0] < settings["bias2_room_v"]:
         found_room = "none" if best is None else f"{best[0] * 1e3:.0f} mV"
-        raise IllrailError(f"no Bias2 level keeps {settings['bias2_margin_v'] * 1e3:.0f} mV from both bounds of the "
+        raise IllrailError(f"no Bias2 level keeps {settings['bias2_room_v'] * 1e3:.0f} mV from both bounds of the "
                            f"window at every corner (the best keeps {found_room})")
     cells["bias2_bottom"] = device(kit, "n", best[2]["w"], best[2]["l"], bias2_current, table_n, best[2]["series"])
     cells["bias2_top"] = device(kit, "n", *best[1][:2], bias2_current, table_n, best[1][2])

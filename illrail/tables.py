@@ -145,10 +145,10 @@ def build_one(kit, device, corner, folder):
     gates, currents = read_width_sweep(run_folder / "widths.txt", kit.widths, kit.width_lengths, kit.vdd)
     if len(gates) != len(vgs) or np.max(np.abs(gates - vgs)) > 1e-6:
         raise IllrailError(f"the width sweep of {device.name} at {corner.name} does not share the gate points")
-    return {"widths": list(kit.widths), "width_lengths": list(kit.width_lengths), "width_id": currents.tolist(),"device": device.name, "polarity": device.polarity, "corner": corner.name,
-            "temp": corner.temp, "process": corner.process, "width": kit.table_width,
-            "vds": kit.table_vds, "lengths": list(kit.lengths), "body_biases": list(kit.body_biases),
-            "vgs": vgs.tolist(), **{quantity: table[quantity].tolist() for quantity in QUANTITIES}}
+    return {"device": device.name, "polarity": device.polarity, "corner": corner.name, "temp": corner.temp,
+            "process": corner.process, "width": kit.table_width, "vds": kit.table_vds, "lengths": list(kit.lengths), "body_biases": list(kit.body_biases),
+            "vgs": vgs.tolist(), **{quantity: table[quantity].tolist() for quantity in QUANTITIES},
+            "widths": list(kit.widths), "width_lengths": list(kit.width_lengths), "width_id": currents.tolist()}
 
 
 def table_path(folder, polarity, corner):
@@ -312,6 +312,8 @@ class Table:
         if not base > 0:
             raise IllrailError(f"{self.device}: no current at {vgs:.3f} V in the width sweep")
         ratios = [density(index) / base for index in range(len(self.widths))]
+
+        # the narrow-width effect has faded by the widest point of the sweep, so wider devices take its ratio
         if width >= self.widths[-1]:
             return ratios[-1]
         return float(np.interp(math.log(width), np.log(self.widths), ratios))

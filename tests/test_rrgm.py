@@ -56,7 +56,7 @@ def test_window_hand_calculation(sized_project, design):
     lower = fn + lookup("vgs", most, cascode, fn)
 
     found_lower, found_upper = rrgm.window(table, mirror, cascode, unit, floor)
-    print(f"by hand {lower:.3f} to {upper:.3f} V, solver {found_lower:.3f} to {found_upper:.3f} V")
+    print(f"written out {lower:.3f} to {upper:.3f} V, solver {found_lower:.3f} to {found_upper:.3f} V")
     assert found_lower == pytest.approx(lower, abs=2e-3)
     assert found_upper == pytest.approx(upper, abs=2e-3)
     assert cell["corners"]["tt"]["bias2_lower_v"] == pytest.approx(lower, abs=2e-3)
@@ -78,16 +78,16 @@ def test_window_hand_calculation(sized_project, design):
 
 def test_width_correction_hand_calculation(sized_project):
     project = sized_project
-    print("width correction: 1 at the table width, and the width sweep's ratio read by hand elsewhere")
+    print("width correction: 1 at the table width, and the width sweep's ratio read from its array elsewhere")
     table = tables.load_all(KIT, project)[("p", "tt")]
     assert table.width_factor(4.0, 20.0, 1.3) == pytest.approx(1.0)
     column = table.width_lengths.index(20.0)
     point = int(round(1.3 / 0.01))
-    by_hand = (table.width_id[table.widths.index(1.0), column, point] / 1.0) / (
+    written_out = (table.width_id[table.widths.index(1.0), column, point] / 1.0) / (
         table.width_id[table.widths.index(4.0), column, point] / 4.0)
-    print(f"p device, W 1 um against 4 um at Vsg 1.3 V: {by_hand:.3f}")
-    assert table.width_factor(1.0, 20.0, 1.3) == pytest.approx(by_hand, rel=1e-6)
-    assert by_hand > 1.2, "the narrow p device carries more per square than the table width"
+    print(f"p device, W 1 um against 4 um at Vsg 1.3 V: {written_out:.3f}")
+    assert table.width_factor(1.0, 20.0, 1.3) == pytest.approx(written_out, rel=1e-6)
+    assert written_out > 1.2, "the narrow p device carries more per square than the table width"
 
     # a current lookup at the table width equals the plain density lookup
     assert table.at_current("vgs", 0.5e-6, 4.0, 20.0) == pytest.approx(table.at_density("vgs", 0.5e-6 / 0.2, 20.0))
@@ -147,14 +147,14 @@ def test_reference_current_hand_calculation(sized_project, design):
     resistance = cell["resistor"]["segments"] * (resistor.head + resistor.per_um * cell["resistor"]["segment_l"])
     thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
     slope = 1 / (thermal * table.plateau(reference["l"]))
-    by_hand = slope * thermal * math.log(cell["reference_units"]) / resistance
+    written_out = slope * thermal * math.log(cell["reference_units"]) / resistance
     result = predict.predict(KIT, design, project)["rrgm"]["corners"]["tt"]
-    print(f"n = {slope:.3f}, R = {resistance / 1e3:.1f} kohm, by hand {by_hand * 1e6:.3f} uA, "
+    print(f"n = {slope:.3f}, R = {resistance / 1e3:.1f} kohm, written out {written_out * 1e6:.3f} uA, "
           f"weak-inversion model {result['i_ref_ua']:.3f} and {result['i_ref_weak_ua']:.3f} uA from the tables")
-    assert result["i_ref_weak_ua"] == pytest.approx(by_hand * 1e6, rel=1e-3)
+    assert result["i_ref_weak_ua"] == pytest.approx(written_out * 1e6, rel=1e-3)
 
     # moderate inversion lowers the current below the weak-inversion value, by well under a factor of 2
-    assert 0.7 < result["i_ref_ua"] / (by_hand * 1e6) < 1.0
+    assert 0.7 < result["i_ref_ua"] / (written_out * 1e6) < 1.0
     assert result["i_ref_ua"] == pytest.approx(design["unit_current_ua"], rel=0.02)
 
 
@@ -191,10 +191,10 @@ def test_bias1_hand_calculation(sized_project, design):
     first = table_p.at_current("vgs", feed, source["w"], source["l"] * source["series"])
     level = 3.3 - first - table_p.at_current("vgs", feed, stacked["w"], stacked["l"] * stacked["series"], first)
     entry = cell["corners"]["tt"]
-    print(f"upper bound by hand {upper:.3f} V, sizing {entry['bias1_upper_v']:.3f} V; "
-          f"Bias1 by hand {level:.3f} V, sizing {entry['bias1_v']:.3f} V")
+    print(f"upper bound written out {upper:.3f} V, sizing {entry['bias1_upper_v']:.3f} V; "
+          f"Bias1 written out {level:.3f} V, sizing {entry['bias1_v']:.3f} V")
     assert entry["bias1_upper_v"] == pytest.approx(upper, abs=2e-3)
-    assert entry["bias1_v"] == pytest.approx(level, abs=0.01)
+    assert entry["bias1_v"] == pytest.approx(level, abs=3e-3)
     assert first == pytest.approx(1.1, abs=0.01), "MB10 is sized for the folding-source drop of the targets"
 
 
