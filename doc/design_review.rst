@@ -410,7 +410,10 @@ nominal, 77 dB or more over 12 mismatch samples at ss_cold and ff_hot).
        MB1 and MB4 are chosen for the most room to both bounds over all
        corners, because the stack falls faster with temperature than the
        upper bound. A sizing that keeps less than 30 mV stops with an error.
+       ``illrail refine`` then trims MB1 and MB4 for the most room in
+       simulation, over the same states and the opposite-rail ones.
      - ``tests/test_rrgm.py::test_bias2_inside_its_window``,
+       ``tests/test_refine.py``,
        ``benches/review/rrgm_states.py`` (Vds less Vdsat of MCN1, MCN2,
        MSN1 and MSN2 in seven input states at every corner)
 

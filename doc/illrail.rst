@@ -19,8 +19,11 @@ Flow
      - the tables
      - ``designs/sky130/ratio.json``
    * - ``illrail size --kit sky130``
-     - the tables, the ratio, ``designs/sky130/rrcomp.targets.toml``
+     - the tables, the ratio, ``designs/sky130/rrcomp.targets.toml``, the trims kept in ``designs/sky130/rrcomp.json``
      - ``designs/sky130/rrcomp.json``
+   * - ``illrail refine --kit sky130``
+     - the same as ``illrail size``, and ngspice runs of rrgm at every corner
+     - ``designs/sky130/rrcomp.json`` with new trims (not part of ``make all``)
    * - ``illrail netlist``
      - the design file
      - ``cells/sky130/rrin.spice``, ``cells/sky130/rrgm.spice``, ``cells/sky130/rrcomp.params.spice``
@@ -64,6 +67,50 @@ The transconductor rrgm is sized next, from the ``[rrgm]`` section of the same t
 
 The inversion coefficient of each input device is reported, as ID over 2 n uCox UT^2 W/L, with n taken from the weak-inversion value of gm/ID (its greatest value above 1 nA per square). A value outside the target range is written into the design file as a warning and printed, and sizing goes on, so that a wrong ratio still reaches the gm rows.
 
+Refinement
+----------
+
+``illrail refine`` trims the sized design against simulation, as Section V-B
+of the paper advises, and never touches the n:p ratio. It changes three
+factors, which the design file keeps under ``trims``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim
+     - Acts on
+     - Chosen for
+   * - ``unit_current``
+     - the current that the reference resistor is sized for (every device keeps its size)
+     - the current through MR2 at tt in ngspice equal to the target's unit current, within 0.2%
+   * - ``MB1``
+     - the width of MB1, the lower diode of the Bias2 stack, which takes the place of MB3 of Table I
+     - the most room for the mirror, together with MB4
+   * - ``MB4``
+     - the width of MB4, the upper diode of the Bias2 stack
+     - the most room for the mirror, together with MB1
+
+The unit current is trimmed first, in at most four rounds. Then every pair of
+MB1 and MB4 factors from 0.5, 0.7, 1, 1.4 and 2 is simulated at every corner
+in the middle, at vd of +400 mV and -400 mV with Vcm 0.05 and 3.25 V, and in
+both opposite-rail states, and after it every pair on a finer grid (steps of
+0.84 to 1.19 times) around the best of them. The room of a pair is the least Vds less Vdsat of
+MCN1, MCN2, MSN1 and MSN2 over all of these runs, leaving out MCN2 with inp at
+vdd and inn at vss, where it is off by design. The pair with the most room is
+kept if it gains more than 2 mV over the untrimmed widths. Each factor lies
+between 0.5 and 2, and a design file whose trims are missing, out of range or
+not numbers is refused by every step that reads it.
+
+``illrail size`` applies the trims that the committed design file holds, so a
+fresh sizing rebuilds exactly the committed design, which the sign-off's
+rebuilt check compares. ``illrail size --no-trims`` sizes without them.
+``illrail refine`` prints each trim and how far it moved, and the room, the
+reference current and the gm variation at every corner before and after, and
+then writes the design file. Run ``make design`` afterwards to write the
+netlists, symbols and prediction of the trimmed design. The refinement of the
+committed design took 262 s with ``--jobs 7`` on eight cores, and a second
+run wrote the same design file.
+
 Prediction
 ----------
 
@@ -78,4 +125,8 @@ Testbenches
 
 The rrgm testbenches hold the output at VDD/2 with a bench source and leave biasn and biasp open. ``benches/gm.sp`` sweeps Vcm from 0 to 3.3 V at vd of +5 mV and -5 mV and writes gm in uS, ``benches/slew.sp`` does the same at +400 mV and -400 mV and writes the output current for each sign, and ``benches/reference.sp`` takes the operating point at mid-supply and prints the reference current (the voltage on rref_top over the resistor value, which it measures on one segment in the same run) and the supply current. ``python3 -m illrail.post gm``, ``slew`` and ``reference`` turn these into the figures of the locked table (``gm.var_pct``, ``gm.pred_err_pct``, ``slew.var_pct``, ``slew.pred_err_pct``) and the project's ``reference.i_ref_err_pct``. The slewing-current figures take both signs of vd, and a positive vd that gives a negative output current is refused.
 
-``python3 benches/crossings.py`` runs the rrin testbench outside CI at the corner crossings (slow and cold, fast and hot at low supply, and the skewed sf and fs corners).
+``benches/psrr.sp`` holds the output at VDD/2, sets both inputs at the row's Vcm, and runs an AC sweep from 100 Hz to 1 MHz twice, first with 1 V on vd (split over the two inputs) and then with 1 V on vdd. ``python3 -m illrail.post psrr`` prints ``psrr_10k_db`` and ``psrr_100k_db``, 20 log10 of the output current per volt of vd over the output current per volt on vdd, with both magnitudes interpolated in log frequency.
+
+``benches/startup.sp`` takes the operating point at VDD, then ramps the supply from 0 V to VDD in the row's ramp time (1 us or 1 ms), with the inputs and the output held at half the supply so that no junction is forward biased while the supply is low. The run ends 20 us after the ramp, and its time step follows the ramp, so the 1 ms ramp also runs in about 2 s. ``python3 -m illrail.post startup`` prints ``i_err_pct``, the error of the reference current (the voltage on rref_top) at the end of the run against its value at the operating point, and ``settle_us``, the time from the end of the ramp to the last moment outside 5%. A reference that ends outside 5% gets no settling time, and its error says so.
+
+``python3 benches/crossings.py`` runs the rrin testbench at the corner crossings with its own decks, and rrgm's gm, slew, psrr and startup testbenches through ``signoff sim`` with the configuration ``signoff/crossings.toml``, which adds the crossings to the locked corners. It runs outside CI. The tool has no prediction at these corners, so the posts there take ``--without-prediction`` and print only the figures that need none.

@@ -134,3 +134,56 @@ def read_values(text, names):
     if missing:
         raise IllrailError(f"{len(missing)} values are missing, the first {missing[0]}")
     return found
+
+
+PSRR_FREQUENCIES = {"psrr_10k_db": 1e4, "psrr_100k_db": 1e5}
+
+
+def psrr_db(frequency, per_vd, per_vdd, at):
+    """20 log10 of the output current per volt of vd over that per volt on vdd, at one frequency.
+
+    Both magnitudes are interpolated in log frequency; the sweep must reach the frequency and be ascending."""
+    frequency, per_vd, per_vdd = (np.asarray(column, dtype=float) for column in (frequency, per_vd, per_vdd))
+    if np.any(np.diff(frequency) <= 0):
+        raise IllrailError("the frequency sweep is not ascending")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise IllrailError(f"the sweep covers {frequency[0]:g} to {frequency[-1]:g} Hz, not {at:g} Hz")
+    if np.any(per_vd <= 0) or np.any(per_vdd <= 0):
+        raise IllrailError("an output current magnitude is zero or negative")
+    log_f = np.log10(frequency)
+    signal = np.interp(math.log10(at), log_f, np.log10(per_vd))
+    supply = np.interp(math.log10(at), log_f, np.log10(per_vdd))
+    return 20.0 * float(signal - supply)
+
+
+def worst_psrr(figures):
+    """The least PSRR over the common-mode levels, as (vcm, dB); figures maps each level to its dB."""
+    if not figures:
+        raise IllrailError("no PSRR figures")
+    level = min(figures, key=lambda key: figures[key])
+    return level, figures[level]
+
+
+STARTUP_BAND = 0.05
+
+
+def startup_figures(time, v_ref, v_steady, ramp, band=STARTUP_BAND):
+    """The reference's error at the end of the run against its steady value, in percent, and its settling time.
+
+    The settling time runs from the end of the ramp to the last moment outside the band; it is None when the
+    reference is outside the band at the end of the run."""
+    time, v_ref = np.asarray(time, dtype=float), np.asarray(v_ref, dtype=float)
+    if not v_steady > 0:
+        raise IllrailError(f"the steady drop across the reference resistor is {v_steady:g} V, so the reference is not running at VDD")
+    if np.any(np.diff(time) <= 0):
+        raise IllrailError("the time points are not ascending")
+    if not time[-1] > ramp:
+        raise IllrailError(f"the run ends at {time[-1]:g} s, before the end of the ramp at {ramp:g} s")
+    error = np.abs(v_ref / v_steady - 1.0)
+    error_pct = 100.0 * float(error[-1])
+    after = time >= ramp
+    outside = np.nonzero(after & (error > band))[0]
+    if error[-1] > band:
+        return error_pct, None
+    settle = 0.0 if len(outside) == 0 else float(time[outside[-1] + 1] - ramp)
+    return error_pct, settle

@@ -9,7 +9,7 @@ from pathlib import Path
 from illrail import kit as kits
 from illrail import predict as predictor
 from illrail import ratio as ratios
-from illrail import resistors, sizing, tables, views
+from illrail import refine, resistors, sizing, tables, views
 from illrail.errors import IllrailError
 
 
@@ -46,7 +46,9 @@ def command_ratio(args, kit):
 
 def command_size(args, kit):
     folder = design_folder(args, kit)
-    design = sizing.size(kit, args.root, args.targets, args.ratio or folder / "ratio.json", table_folder(args, kit))
+    trims = refine.neutral() if args.no_trims else refine.stored_trims(args.trims or folder / f"{kit.design}.json")
+    print("size: trims " + ", ".join(f"{name} x {value:g}" for name, value in trims.items()))
+    design = sizing.size(kit, args.root, args.targets, args.ratio or folder / "ratio.json", table_folder(args, kit), trims)
     for cell in ("rrin", "rrgm"):
         for warning in design[cell]["warnings"]:
             print(f"warning: {cell}: {warning}")
@@ -101,6 +103,23 @@ def command_predict(args, kit):
     write_json(args.output or design_folder(args, kit) / "prediction.json", result)
 
 
+def command_refine(args, kit):
+    folder = design_folder(args, kit)
+    run = Path(args.root) / "build" / "refine" / kit.name
+    design, trims, before, after = refine.refine(kit, args.root, args.targets, args.ratio or folder / "ratio.json",
+                                                 table_folder(args, kit), run, args.jobs)
+    for name, value in trims.items():
+        print(f"refine: trim {name} x {value:g} (moved {100 * (value - 1):+.2f}%)")
+    print(f"refine: {'corner':8s} {'room before':>12s} {'room after':>11s} {'I before':>9s} {'I after':>8s} "
+          f"{'gm var before':>14s} {'gm var after':>13s}")
+    for corner in before:
+        old, new = before[corner], after[corner]
+        print(f"refine: {corner:8s} {old['room_v'] * 1e3:9.1f} mV {new['room_v'] * 1e3:8.1f} mV {old['unit_ua']:9.4f} "
+              f"{new['unit_ua']:8.4f} {old['gm_var_pct']:13.2f}% {new['gm_var_pct']:12.2f}%")
+    write_json(args.output or folder / f"{kit.design}.json", design)
+    print("refine: run 'make design' to write the views and the prediction of the trimmed design")
+
+
 def display(path, root):
     return f"the design file {Path(path).name}"
 
@@ -111,6 +130,7 @@ COMMANDS = {
     "size": (command_size, "size rrin and rrgm into the design file"),
     "netlist": (command_netlist, "write the cell netlists from the design file"),
     "symbols": (command_symbols, "write the xschem symbols from the design file"),
+    "refine": (command_refine, "trim the unit current, MB1 and MB4 against simulation and store the trims"),
     "predict": (command_predict, "predict gm, slewing and reference currents at three common-mode levels"),
 }
 
@@ -127,9 +147,14 @@ def parser():
         if name == "tables":
             step.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs, one thread each")
             step.add_argument("--force", action="store_true", help="sweep again even where a table exists")
-        if name == "size":
+        if name in ("size", "refine"):
             step.add_argument("--targets", help="design targets (default: designs/KIT/rrcomp.targets.toml)")
             step.add_argument("--ratio", help="measured ratio (default: designs/KIT/ratio.json)")
+        if name == "size":
+            step.add_argument("--trims", help="design file whose trims to apply (default: designs/KIT/rrcomp.json)")
+            step.add_argument("--no-trims", action="store_true", help="size without trims, as refinement starts")
+        if name == "refine":
+            step.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs, one thread each")
         if name in ("netlist", "symbols", "predict"):
             step.add_argument("--design", help="design file (default: designs/KIT/rrcomp.json)")
     return top

@@ -272,7 +272,7 @@ def drawn_diode(kit, table, name, vgs, bias, current, length, tolerance=0.01):
     return best[1]
 
 
-def size(kit, targets, found, resistors, corners, nominal, design):
+def size(kit, targets, found, resistors, corners, nominal, design, trims):
     settings = targets["rrgm"]
     unit = targets["unit_current_ua"] * 1e-6
     floor = settings["fold_floor"] * unit
@@ -301,7 +301,7 @@ def size(kit, targets, found, resistors, corners, nominal, design):
         width, length, series = draw(kit, f"cascode_{polarity}", most / density / cascode_length, cascode_length)
         cells[f"cascode_{polarity}"] = device(kit, polarity, width, length, most, table, series)
 
-    # reference devices in moderate inversion, and the resistor that gives I at tt
+    # reference devices in moderate inversion, and the resistor that gives I at tt, times its trim
     units = int(settings["reference_k"])
     reference_length = settings["reference_length_um"]
     branch = unit
@@ -309,10 +309,11 @@ def size(kit, targets, found, resistors, corners, nominal, design):
     density = table_n.density_for_gm_id(target, reference_length)
     width = snap(branch / density * reference_length, kit.grid)
     cells["reference_n"] = device(kit, "n", width, reference_length, branch, table_n)
-    first, drop = vgs_at(table_n, branch, width, reference_length), 0.0
+    trimmed = branch * trims["unit_current"]
+    first, drop = vgs_at(table_n, trimmed, width, reference_length), 0.0
     for _ in range(30):
-        drop = first - vgs_at(table_n, branch / units, width, reference_length, drop)
-    resistor = _segments(kit, resistors, nominal.name, drop / branch, settings["resistor_segment_um"])
+        drop = first - vgs_at(table_n, trimmed / units, width, reference_length, drop)
+    resistor = _segments(kit, resistors, nominal.name, drop / trimmed, settings["resistor_segment_um"])
 
     # start-up: MSU1 pulls biasp down until Bias2 turns MSU2 off, and MSU3 then holds su low
     width, length = settings["startup_width_um"], settings["startup_length_um"]
@@ -396,6 +397,12 @@ def size(kit, targets, found, resistors, corners, nominal, design):
                            f"window at every corner (the best keeps {found_room})")
     cells["bias2_bottom"] = device(kit, "n", best[2]["w"], best[2]["l"], bias2_current, table_n, best[2]["series"])
     cells["bias2_top"] = device(kit, "n", *best[1][:2], bias2_current, table_n, best[1][2])
+
+    # stored trims of MB1 and MB4 from 'illrail refine'
+    for name, kind in (("MB1", "bias2_bottom"), ("MB4", "bias2_top")):
+        cell = cells[kind]
+        width = max(kit.min_width, snap(cell["w"] * trims[name], kit.grid))
+        cells[kind] = device(kit, "n", width, cell["l"], bias2_current, table_n, cell["series"])
 
     # Table I ratios beside the drawn ones
     table_i = _table_i(found, nominal, cells, unit, floor, settings)

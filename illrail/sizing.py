@@ -121,7 +121,7 @@ def draw(kit, name, aspect, length):
     return width, length, series
 
 
-def size(kit, root=".", targets_path=None, ratio_path=None, table_folder=None):
+def size(kit, root=".", targets_path=None, ratio_path=None, table_folder=None, trims=None):
     root = Path(root)
     targets_path = targets_path or root / "designs" / kit.name / f"{kit.design}.targets.toml"
     ratio_path = ratio_path or root / "designs" / kit.name / "ratio.json"
@@ -133,11 +133,12 @@ def size(kit, root=".", targets_path=None, ratio_path=None, table_folder=None):
     found_resistors = resistors.load_all(kit, root, table_folder)
 
     # blocks in order, each from its own module
-    from illrail import rrgm, rrin
+    from illrail import refine, rrgm, rrin
+    trims = refine.neutral() if trims is None else refine.check_trims(trims, "the trims")
     design = {"note": NOTE, "kit": kit.name, "vdd": kit.vdd, "unit_current_ua": targets["unit_current_ua"],
-              "gm_target_us": targets["gm_target_us"]}
+              "gm_target_us": targets["gm_target_us"], "trims": trims}
     design["rrin"] = rrin.size(kit, targets, ratio_data, found, nominal)
-    design["rrgm"] = rrgm.size(kit, targets, found, found_resistors, corners, nominal, design)
+    design["rrgm"] = rrgm.size(kit, targets, found, found_resistors, corners, nominal, design, trims)
     return design
 
 
@@ -147,7 +148,7 @@ def load(path):
         raise IllrailError(f"design file {path} not found; run 'illrail size' first")
     try:
         data = json.loads(path.read_text())
-        for key in ("kit", "unit_current_ua", "rrin", "rrgm"):
+        for key in ("kit", "unit_current_ua", "rrin", "rrgm", "trims"):
             data[key]
         for name, device in data["rrin"]["devices"].items():
             float(device["w"]), float(device["l"]), int(device["units"])
@@ -161,4 +162,6 @@ def load(path):
         float(cell["resistor"]["segment_l"]), int(cell["resistor"]["segments"])
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise IllrailError(f"design file {path} is garbled: {error}") from None
+    from illrail import refine
+    refine.check_trims(data["trims"], f"design file {path}")
     return data

@@ -1,5 +1,7 @@
 # Testbench figures
 
+import shutil
+
 import numpy as np
 import pytest
 
@@ -170,6 +172,8 @@ def test_reference_output_missing_and_garbled(tmp_path):
     ("gm", "gm.txt", "v-sweep vcm_v gm_us\n0 0 9.0\n0.01 0.01\n"),
     ("slew", "slew.txt", "v-sweep vcm_v slew_pos_ua\n0 0 1.0\n0.01 0.01 1.0\n0.02 0.02 1.0\n"),
     ("reference", "reference.txt", "vdd i_ref_ua iq_ua r_ref_kohm\n3.3 0.49 5.3\n"),
+    ("psrr", "psrr.txt", " frequency i_vd\n100 1e-5\n1000 1e-5\n1e4 1e-5\n"),
+    ("startup", "startup_dc.txt", " vdd v_ref\n 3.3 0.06\n"),
 ])
 def test_rrgm_post_fails_on_missing_and_garbled_output(tmp_path, capsys, bench, name, text):
     print(f"post-processing {bench} with its output missing, then garbled")
@@ -210,8 +214,137 @@ def test_state_margins_take_magnitudes():
             values[f"{state}.{name}.id"] = sign * 2e-7
             values[f"{state}.{name}.vds"] = sign * 0.5
             values[f"{state}.{name}.vdsat"] = sign * 0.1
+        for node in states.NODES:
+            values[f"{state}.{node}"] = 1.25
     rows = states.margins(values)
     assert rows["middle"]["mcp1_na"] == pytest.approx(200.0)
     assert rows["middle"]["mcp1_mv"] == pytest.approx(400.0)
     assert rows["middle"]["mcn1_mv"] == pytest.approx(400.0)
     assert rows["middle"]["supply_ua"] == pytest.approx(5.0)
+    assert rows["middle"]["msp1_ua"] == pytest.approx(0.2) and rows["middle"]["md_v"] == pytest.approx(1.25)
+
+
+def psrr_sweep(db_at_10k, db_at_100k=80.0):
+    frequency = np.logspace(2, 6, 81)
+    per_vd = np.full_like(frequency, 9e-6)
+    slope = (db_at_100k - db_at_10k) / 1.0
+    per_vdd = 9e-6 / 10 ** ((db_at_10k + slope * (np.log10(frequency) - 4)) / 20)
+    return frequency, per_vd, per_vdd
+
+
+@pytest.mark.parametrize("value, under", [(49.99, True), (50.01, False)])
+def test_psrr_just_past_and_inside_the_limit(value, under):
+    print(f"PSRR of {value} dB at 10 kHz against the limit of 50 dB")
+    figure = benches.psrr_db(*psrr_sweep(value), 1e4)
+    assert figure == pytest.approx(value, abs=1e-6)
+    assert (figure < 50) == under
+
+
+@pytest.mark.parametrize("value, under", [(59.99, True), (60.01, False)])
+def test_psrr_100k_just_past_and_inside_the_stretch(value, under):
+    print(f"PSRR of {value} dB at 100 kHz against the stretch of 60 dB, read between sweep points")
+    frequency, per_vd, per_vdd = psrr_sweep(70.0, value)
+    keep = np.abs(frequency - 1e5) > 1.0
+    figure = benches.psrr_db(frequency[keep], per_vd[keep], per_vdd[keep], 1e5)
+    assert figure == pytest.approx(value, abs=1e-6)
+    assert (figure < 60) == under
+
+
+def test_psrr_sense():
+    print("a larger output current per volt on vdd gives a smaller PSRR")
+    frequency = np.logspace(2, 6, 81)
+    quiet = benches.psrr_db(frequency, np.full_like(frequency, 1e-5), np.full_like(frequency, 1e-9), 1e4)
+    loud = benches.psrr_db(frequency, np.full_like(frequency, 1e-5), np.full_like(frequency, 1e-7), 1e4)
+    assert quiet == pytest.approx(80.0) and loud == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("order", [(0.5, 1.65, 2.8), (2.8, 1.65, 0.5), (1.65, 0.5, 2.8)])
+def test_worst_psrr_in_every_order(order):
+    print(f"PSRR of 80, 52 and 90 dB listed in the order {order}")
+    values = {0.5: 80.0, 1.65: 52.0, 2.8: 90.0}
+    assert benches.worst_psrr({level: values[level] for level in order}) == (1.65, 52.0)
+    with pytest.raises(IllrailError, match="no PSRR"):
+        benches.worst_psrr({})
+
+
+def test_psrr_sweep_refused():
+    print("a sweep that is descending, too short or holds a zero magnitude")
+    frequency, per_vd, per_vdd = psrr_sweep(60.0)
+    with pytest.raises(IllrailError, match="not ascending"):
+        benches.psrr_db(frequency[::-1], per_vd[::-1], per_vdd[::-1], 1e4)
+    with pytest.raises(IllrailError, match="not 100000 Hz"):
+        benches.psrr_db(frequency[:40], per_vd[:40], per_vdd[:40], 1e5)
+    per_vdd[10] = 0.0
+    with pytest.raises(IllrailError, match="zero or negative"):
+        benches.psrr_db(frequency, per_vd, per_vdd, 1e4)
+
+
+def test_psrr_post_reads_its_output(tmp_path, capsys):
+    print("the psrr post on a written-out sweep of 55 dB at 10 kHz and 65 dB at 100 kHz")
+    frequency, per_vd, per_vdd = psrr_sweep(55.0, 65.0)
+    rows = "\n".join(f"{f:.10e} {a:.10e} {b:.10e}" for f, a, b in zip(frequency, per_vd, per_vdd))
+    (tmp_path / "psrr.txt").write_text(f" frequency i_vd i_vdd\n{rows}\n")
+    assert post.main(["psrr", "--folder", str(tmp_path), "--corner", "tt"]) == 0
+    printed = capsys.readouterr().out
+    assert "psrr_10k_db = 55.0000" in printed and "psrr_100k_db = 65.0000" in printed
+
+
+def ramp_wave(final, ramp=1e-6, steady=0.06):
+    time = np.concatenate([np.linspace(0, ramp, 11), np.linspace(ramp * 1.1, ramp + 20e-6, 50)])
+    values = np.where(time <= ramp, steady * 2 * time / ramp, steady * (1 + (2 - 1) * np.exp(-(time - ramp) / 2e-6)))
+    values[-1] = steady * final
+    return time, values
+
+
+@pytest.mark.parametrize("final, over", [(1.0501, True), (1.0499, False), (0.9499, True), (0.9501, False)])
+def test_startup_just_past_and_inside_the_limit(final, over):
+    print(f"the reference ends at {final} times its steady value, against 5%")
+    error, settle = benches.startup_figures(*ramp_wave(final), 0.06, 1e-6)
+    assert error == pytest.approx(100 * abs(final - 1), abs=1e-6)
+    assert (error > 5) == over
+    assert (settle is None) == over
+
+
+def test_startup_settling_time_from_the_end_of_the_ramp():
+    print("an overshoot that decays with 2 us falls inside 5% about 2 us ln(20) after the ramp")
+    time = np.linspace(0, 41e-6, 41001)
+    ramp = 1e-6
+    values = np.where(time <= ramp, 0.0, 0.06 * (1 + np.exp(-(time - ramp) / 2e-6)))
+    error, settle = benches.startup_figures(time, values, 0.06, ramp)
+    assert error < 1e-3
+    assert settle == pytest.approx(2e-6 * np.log(20), rel=2e-3)
+
+
+def test_startup_stuck_waveform_reads_as_a_failure(tmp_path, capsys):
+    print("the start-up fixture without its start-up branch stays at zero current")
+    for name in ("startup.txt", "startup_dc.txt"):
+        shutil.copy(ROOT / "tests" / "cases" / "startup_stuck" / name, tmp_path / name)
+    assert post.main(["startup", "--folder", str(tmp_path), "--corner", "tt"]) == 0
+    captured = capsys.readouterr()
+    figures = benches.read_values(captured.out, ["i_err_pct"])
+    assert figures["i_err_pct"] > 99
+    assert "settle_us" not in captured.out
+    assert "away from its steady value" in captured.err
+
+
+def test_startup_inputs_refused():
+    print("a stopped reference at VDD, time out of order and a run that ends inside the ramp")
+    time, values = ramp_wave(1.0)
+    with pytest.raises(IllrailError, match="not running"):
+        benches.startup_figures(time, values, 0.0, 1e-6)
+    with pytest.raises(IllrailError, match="not ascending"):
+        benches.startup_figures(time[::-1], values, 0.06, 1e-6)
+    with pytest.raises(IllrailError, match="before the end of the ramp"):
+        benches.startup_figures(time[:5], values[:5], 0.06, 1e-6)
+
+
+def test_post_without_prediction_prints_only_the_variation(tmp_path, capsys, monkeypatch):
+    print("the gm post at a corner that the tool does not predict, with and without the flag")
+    rows = "\n".join(f"{v:.2f} {v:.2f} 9.0" for v in VCM)
+    (tmp_path / "gm.txt").write_text(f"v-sweep vcm_v gm_us\n{rows}\n")
+    monkeypatch.chdir(ROOT)
+    assert post.main(["gm", "--folder", str(tmp_path), "--corner", "sf_cold"]) == 1
+    assert "no rrgm prediction" in capsys.readouterr().err
+    assert post.main(["gm", "--folder", str(tmp_path), "--corner", "sf_cold", "--without-prediction"]) == 0
+    printed = capsys.readouterr().out
+    assert "var_pct = 0.0000" in printed and "pred_err_pct" not in printed

@@ -2,8 +2,10 @@
 # rrgm operating points at the input extremes
 
 import argparse
+import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -11,19 +13,13 @@ sys.path.insert(0, str(ROOT))
 
 from illrail import benches, ngspice  # noqa: E402
 from illrail import kit as kits  # noqa: E402
+from illrail.refine import STATES  # noqa: E402
 
-# name: (inp, inn) in V
-STATES = {
-    "middle": (1.65, 1.65),
-    "high_positive": (3.45, 3.05),
-    "high_negative": (3.05, 3.45),
-    "low_positive": (0.25, -0.15),
-    "low_negative": (-0.15, 0.25),
-    "rails_positive": (3.25, 0.05),
-    "rails_negative": (0.05, 3.25),
-}
 DEVICES = {"mcp1": "pfet", "mcp2": "pfet", "mcn1": "nfet", "mcn2": "nfet", "msn1": "nfet", "msn2": "nfet",
            "msp1": "pfet", "msp2": "pfet"}
+NODES = ("fp1", "fp2", "fn1", "fn2", "md")
+MIRROR = ("msn1", "msn2", "mcp1", "mcp2")
+FULL_SWING = ("middle", "rails_positive", "rails_negative")
 
 
 def probe(name, kind):
@@ -39,6 +35,8 @@ def deck(kit, corner, seed=None, states=STATES):
     for state, (positive, negative) in states.items():
         lines += [f"alter vinp dc={positive}", f"alter vinn dc={negative}", "op",
                   "let value = -i(vsup)", f'echo "{state}.supply = $&value"']
+        for node in NODES:
+            lines += [f"let value = v(xdut.{node})", f'echo "{state}.{node} = $&value"']
         for name, kind in DEVICES.items():
             for quantity in ("id", "vds", "vdsat"):
                 lines += [f"let value = {probe(name, kind)}[{quantity}]", f'echo "{state}.{name}.{quantity} = $&value"']
@@ -47,13 +45,16 @@ def deck(kit, corner, seed=None, states=STATES):
 
 
 def margins(values, states=STATES):
-    """Per state: supply, MCP1 and MCP2 currents, and the smallest Vds less Vdsat of each device."""
+    """Per state: supply, node voltages, device currents, and the smallest Vds less Vdsat of each device."""
     rows = {}
     for state in states:
         row = {"supply_ua": values[f"{state}.supply"] * 1e6,
                "mcp1_na": abs(values[f"{state}.mcp1.id"]) * 1e9, "mcp2_na": abs(values[f"{state}.mcp2.id"]) * 1e9}
         for name in DEVICES:
             row[f"{name}_mv"] = (abs(values[f"{state}.{name}.vds"]) - abs(values[f"{state}.{name}.vdsat"])) * 1e3
+            row[f"{name}_ua"] = abs(values[f"{state}.{name}.id"]) * 1e6
+        for node in NODES:
+            row[f"{node}_v"] = values[f"{state}.{node}"]
         rows[state] = row
     return rows
 
@@ -61,7 +62,7 @@ def margins(values, states=STATES):
 def run_corner(kit, corner, folder, seed=None, states=STATES):
     name = corner.name if seed is None else f"{corner.name}_{seed}"
     run = ngspice.run(deck(kit, corner, seed, states), Path(folder) / name, "states")
-    names = [f"{state}.supply" for state in states]
+    names = [f"{state}.supply" for state in states] + [f"{state}.{node}" for state in states for node in NODES]
     names += [f"{state}.{name}.{quantity}" for state in states for name in DEVICES for quantity in ("id", "vds", "vdsat")]
     return margins(benches.read_values((run / "states.log").read_text(), names), states)
 
@@ -79,6 +80,45 @@ def mismatch(kit, corners, folder, samples, jobs):
               f"median {floors[len(floors) // 2]:.1f} nA, {lost} under 1 nA")
 
 
+def design_currents(kit):
+    """I and the floor d of each corner from the sizing record, in uA."""
+    record = json.loads((ROOT / "designs" / kit.name / "rrcomp.json").read_text())
+    return {corner: (entry["unit_ua"], entry["floor_ua"]) for corner, entry in record["rrgm"]["corners"].items()}
+
+
+def full_swing(results, currents):
+    """Node voltages and mirror currents in the middle and at opposite rails, against I and d."""
+
+    # Print one row per corner and state
+    print()
+    print("corner   state              fp1    fp2    fn1    fn2     md  supply   rise   msn1   msn2   mcp1   mcp2"
+          "      I      d")
+    for corner, rows in results.items():
+        unit, floor = currents[corner]
+        for state in FULL_SWING:
+            row = rows[state]
+            rise = row["supply_ua"] - rows["middle"]["supply_ua"]
+            print(f"{corner:8s} {state:15s} " + " ".join(f"{row[f'{node}_v']:6.3f}" for node in NODES)
+                  + f" {row['supply_ua']:7.3f} {rise:6.3f} " + " ".join(f"{row[f'{name}_ua']:6.3f}" for name in MIRROR)
+                  + f" {unit:6.3f} {floor:6.3f}")
+
+    # Flag a mirror under the floor at opposite rails
+    rails = [(corner, state) for corner in results for state in FULL_SWING[1:]]
+    mirror = {key: min(results[key[0]][key[1]]["msn1_ua"], results[key[0]][key[1]]["msn2_ua"]) for key in rails}
+    for (corner, state), current in mirror.items():
+        floor = currents[corner][1]
+        if current < floor:
+            print(f"mirror under the floor at {corner}, {state}: {current:.3f} uA against d = {floor:.3f} uA")
+    corner, state = min(rails, key=lambda key: mirror[key] / currents[key[0]][1])
+    print(f"least mirror current at opposite rails: {mirror[corner, state]:.3f} uA "
+          f"({mirror[corner, state] / currents[corner][1]:.2f} d) at {corner}, {state}")
+
+    # Report the largest supply rise over the middle state
+    rise = {key: results[key[0]][key[1]]["supply_ua"] - results[key[0]]["middle"]["supply_ua"] for key in rails}
+    corner, state = max(rails, key=rise.get)
+    print(f"largest supply rise at opposite rails: {rise[corner, state]:.3f} uA at {corner}, {state}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="rrgm operating points at the input extremes, on the schematic")
     parser.add_argument("--folder", default=str(ROOT / "build" / "review" / "rrgm_states"))
@@ -90,9 +130,18 @@ def main():
     if args.samples:
         mismatch(kit, [corner for corner in corners if corner.temp < 0], args.folder, args.samples, args.jobs)
         return 0
+
+    # Run the corners and report each as it ends
+    start = time.monotonic()
+    found = {}
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = dict(zip([corner.name for corner in corners],
-                           pool.map(lambda corner: run_corner(kit, corner, args.folder), corners)))
+        runs = {pool.submit(run_corner, kit, corner, args.folder): corner.name for corner in corners}
+        for run in as_completed(runs):
+            found[runs[run]] = run.result()
+            print(f"corner {runs[run]} done ({len(found)} of {len(corners)}, {time.monotonic() - start:.1f} s)",
+                  flush=True)
+    results = {corner.name: found[corner.name] for corner in corners}
+
     columns = ["supply_ua", "mcp1_na", "mcp2_na"] + [f"{name}_mv" for name in DEVICES]
     print("corner   state           " + " ".join(f"{column:>9s}" for column in columns))
     for corner, rows in results.items():
@@ -104,6 +153,7 @@ def main():
         print(f"least {column}: {results[corner][state][column]:.1f} at {corner}, {state}")
     corner, state = min(((corner, "high_positive") for corner in results), key=lambda key: results[key[0]][key[1]]["mcp1_na"])
     print(f"least floor in MCP1: {results[corner][state]['mcp1_na']:.1f} nA at {corner}, {state}")
+    full_swing(results, design_currents(kit))
     return 0
 
 

@@ -1,6 +1,6 @@
 # illrail
 
-illrail sizes, draws and checks a constant-gm, constant-slew rail-to-rail transconductor and the asynchronous comparator built on it, for the single-slope converter and the lead-off detector of a wearable ECG patch. The circuit is the input structure of Redman-White (Section IV) with a folded-cascode current summer and the feedback current comparator of Section VI, on 3.3 V thick-oxide devices of SKY130 (nfet_g5v0d10v5, pfet_g5v0d10v5). The tool tabulates gm/ID from ngspice sweeps at every corner, measures the uCox(p):uCox(n) ratio, sizes the devices, writes the netlists and xschem symbols, and predicts the transconductance. Magic Tcl scripts draw the layout, and the `signoff` command judges DRC, LVS, extraction and every row of the specification. The input stage `rrin` is sized, drawn and clean in DRC, LVS and extraction, and meets its own rows at every corner. The transconductor `rrgm` (input stage, folded-cascode summer, bias networks and its own constant-gm reference) is sized and meets the gm, slew and reference rows at every corner on its schematic, and the tool predicts its gm, slewing current and reference current within 2.1% of ngspice. It is not laid out yet. The comparator `rrcomp` comes next, and every item that is not built or not met yet stands in `signoff/pending`.
+illrail sizes, draws and checks a constant-gm, constant-slew rail-to-rail transconductor and the asynchronous comparator built on it, for the single-slope converter and the lead-off detector of a wearable ECG patch. The circuit is the input structure of Redman-White (Section IV) with a folded-cascode current summer and the feedback current comparator of Section VI, on 3.3 V thick-oxide devices of SKY130 (nfet_g5v0d10v5, pfet_g5v0d10v5). The tool tabulates gm/ID from ngspice sweeps at every corner, measures the uCox(p):uCox(n) ratio, sizes the devices, writes the netlists and xschem symbols, and predicts the transconductance. Magic Tcl scripts draw the layout, and the `signoff` command judges DRC, LVS, extraction and every row of the specification. The input stage `rrin` is sized, drawn and clean in DRC, LVS and extraction, and meets its own rows at every corner. The transconductor `rrgm` (input stage, folded-cascode summer, bias networks and its own constant-gm reference) is sized, trimmed against simulation by `illrail refine`, and meets the gm, slew, PSRR, reference and start-up rows at every corner on its schematic, and the tool predicts its gm, slewing current and reference current within 2.1% of ngspice. It is not laid out yet. The comparator `rrcomp` comes next, and every item that is not built or not met yet stands in `signoff/pending`.
 
 ## Set-up
 
