@@ -101,8 +101,11 @@ def read_values(path):
         raise IllrailError(f"{path} was not written")
     table = {}
     with open(path, newline="") as stream:
-        for entry in csv.DictReader(stream):
-            table.setdefault(entry["row"], {})[place(entry["where"])] = float(entry["value"])
+        for number, entry in enumerate(csv.DictReader(stream), start=2):
+            try:
+                table.setdefault(entry["row"], {})[place(entry["where"])] = float(entry["value"])
+            except (KeyError, TypeError, ValueError):
+                raise IllrailError(f"{path}: line {number} cannot be read: {entry}") from None
     return table
 
 
