@@ -10,6 +10,7 @@ from illrail import kit as kits
 from illrail import predict as predictor
 from illrail import ratio as ratios
 from illrail import refine, resistors, sizing, tables, views
+from illrail import trims as trimming
 from illrail.errors import IllrailError
 
 
@@ -46,7 +47,7 @@ def command_ratio(args, kit):
 
 def command_size(args, kit):
     folder = design_folder(args, kit)
-    trims = refine.neutral() if args.no_trims else refine.stored_trims(args.trims or folder / f"{kit.design}.json")
+    trims = trimming.neutral() if args.no_trims else trimming.stored(args.trims or folder / f"{kit.design}.json")
     print("size: trims " + ", ".join(f"{name} x {value:g}" for name, value in trims.items()))
     design = sizing.size(kit, args.root, args.targets, args.ratio or folder / "ratio.json", table_folder(args, kit), trims)
     for cell in ("rrin", "rrgm"):

@@ -1,16 +1,13 @@
 # Refinement of rrgm against simulation
 
 import json
-import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from illrail import benches, ngspice, sizing, views
+from illrail import benches, ngspice, sizing, trims as trimming, views
 from illrail import kit as kits
 from illrail.errors import IllrailError
 
-TRIMS = ("unit_current", "MB1", "MB4")
-TRIM_RANGE = (0.5, 2.0)
 WIDTH_FACTORS = (0.5, 0.7, 1.0, 1.4, 2.0)
 FINE_STEPS = (0.84, 0.92, 1.0, 1.09, 1.19)
 CURRENT_TOLERANCE = 0.002
@@ -34,45 +31,12 @@ IDLE = {("rails_positive", "mcn2")}
 DEVICE_OF = {"MB1": "bias2_bottom", "MB4": "bias2_top"}
 
 
-def neutral():
-    return {name: 1.0 for name in TRIMS}
-
-
-def check_trims(trims, source):
-    """The trims as factors, each inside the trim range; anything else is an error."""
-    if not isinstance(trims, dict) or sorted(trims) != sorted(TRIMS):
-        raise IllrailError(f"{source}: trims must name exactly {', '.join(TRIMS)}, not {trims!r}")
-    checked = {}
-    for name in TRIMS:
-        value = trims[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise IllrailError(f"{source}: trim {name} is {value!r}, not a number")
-        if not TRIM_RANGE[0] <= value <= TRIM_RANGE[1]:
-            raise IllrailError(f"{source}: trim {name} of {value:g} lies outside {TRIM_RANGE[0]:g} to {TRIM_RANGE[1]:g}")
-        checked[name] = float(value)
-    return checked
-
-
-def stored_trims(path):
-    """The trims kept in a design file, or neutral ones where the file does not exist yet."""
-    path = Path(path)
-    if not path.exists():
-        return neutral()
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise IllrailError(f"design file {path} is garbled: {error}") from None
-    if not isinstance(data, dict) or "trims" not in data:
-        raise IllrailError(f"design file {path} has no trims entry; run 'illrail refine' or size from scratch")
-    return check_trims(data["trims"], f"design file {path}")
-
-
-def with_widths(design, factors, grid, minimum):
+def with_widths(kit, design, factors):
     """A copy of a design with MB1 and MB4 scaled, for a trial run; the committed sizes come from 'illrail size'."""
     trial = json.loads(json.dumps(design))
     for name, factor in factors.items():
         cell = trial["rrgm"]["devices"][DEVICE_OF[name]]
-        cell["w"] = max(minimum, sizing.snap(cell["w"] * factor, grid))
+        cell["w"] = sizing.trimmed_width(kit, cell["w"], factor)
     return trial
 
 
@@ -145,7 +109,8 @@ def best_widths(results, gain=ROOM_GAIN_V):
 
 def fine_pairs(centre, steps=FINE_STEPS):
     """Pairs of factors around a centre, in steps between those of the coarse grid, inside the trim range."""
-    values = lambda middle: sorted({round(min(TRIM_RANGE[1], max(TRIM_RANGE[0], middle * step)), 3) for step in steps})
+    low, high = trimming.RANGE
+    values = lambda middle: sorted({round(min(high, max(low, middle * step)), 3) for step in steps})
     return [(bottom, top) for bottom in values(centre[0]) for top in values(centre[1])]
 
 
@@ -161,7 +126,7 @@ def refine(kit, root, targets, ratio, table_folder, folder, jobs=2):
     root = Path(root)
     corners = kits.corners(kit, root)
     nominal = next(corner for corner in corners if corner.name == "tt")
-    trims = neutral()
+    trims = trimming.neutral()
     design = sizing.size(kit, root, targets, ratio, table_folder, trims)
     before = evaluate(kit, design, corners, Path(folder) / "before", root, jobs, gm=True)
     target = design["unit_current_ua"]
@@ -175,30 +140,28 @@ def refine(kit, root, targets, ratio, table_folder, folder, jobs=2):
         design = sizing.size(kit, root, targets, ratio, table_folder, trims)
         simulated = evaluate(kit, design, [nominal], Path(folder) / f"current_{round_number}", root, jobs)[nominal.name]["unit_ua"]
         print(f"refine: unit current factor {trims['unit_current']:.4f} gives {simulated:.4f} uA at {nominal.name}")
-    else:
-        if abs(simulated / target - 1) > CURRENT_TOLERANCE:
-            raise IllrailError(f"the unit current did not settle within {CURRENT_ROUNDS} rounds ({simulated:.4f} uA "
-                               f"against {target:g} uA)")
+    if abs(simulated / target - 1) > CURRENT_TOLERANCE:
+        raise IllrailError(f"the unit current did not settle within {CURRENT_ROUNDS} rounds ({simulated:.4f} uA "
+                           f"against {target:g} uA)")
 
     # MB1 and MB4: the pair that leaves the mirror the most room at every corner, on a coarse grid and then
     # on a fine one around its best pair
     trials = {}
-    for grid in (WIDTH_FACTORS, None):
-        if grid is None:
-            centre = max(sorted(trials), key=lambda pair: trials[pair])
-            pairs = fine_pairs(centre)
-        else:
-            pairs = [(bottom, top) for bottom in grid for top in grid]
+
+    def measure(pairs):
         for bottom, top in pairs:
             if (bottom, top) in trials:
                 continue
-            trial = with_widths(design, {"MB1": bottom, "MB4": top}, kit.grid, kit.min_width)
+            trial = with_widths(kit, design, {"MB1": bottom, "MB4": top})
             found = evaluate(kit, trial, corners, Path(folder) / f"widths_{bottom:g}_{top:g}", root, jobs)
             trials[(bottom, top)] = min(entry["room_v"] for entry in found.values())
             print(f"refine: MB1 x {bottom:g}, MB4 x {top:g}: least room {trials[(bottom, top)] * 1e3:.1f} mV")
+
+    measure([(bottom, top) for bottom in WIDTH_FACTORS for top in WIDTH_FACTORS])
+    measure(fine_pairs(max(sorted(trials), key=lambda pair: trials[pair])))
     trims["MB1"], trims["MB4"] = best_widths(trials)
     for name in ("MB1", "MB4"):
-        if trims[name] in TRIM_RANGE:
+        if trims[name] in trimming.RANGE:
             print(f"refine: note: the {name} trim of {trims[name]:g} lies at the end of the trim range")
     design = sizing.size(kit, root, targets, ratio, table_folder, trims)
     after = evaluate(kit, design, corners, Path(folder) / "after", root, jobs, gm=True)

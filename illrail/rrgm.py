@@ -7,10 +7,9 @@ from scipy import optimize
 from illrail import ratio as ratios
 from illrail import rrin
 from illrail.errors import IllrailError
-from illrail.sizing import check_bins, draw, snap, thermal_voltage
+from illrail.sizing import check_bins, draw, snap, thermal_voltage, trimmed_width
 
 PORTS = ["vdd", "vss", "inp", "inn", "out", "biasn", "biasp"]
-INPUT_NETS = ["vdd", "vss", "inp", "inn", "fp1", "fp2", "fn1", "fn2", "biasn", "biasp"]
 
 # name, device, drain, gate, source, body
 SUMMER = [
@@ -401,7 +400,7 @@ def size(kit, targets, found, resistors, corners, nominal, design, trims):
     # stored trims of MB1 and MB4 from 'illrail refine'
     for name, kind in (("MB1", "bias2_bottom"), ("MB4", "bias2_top")):
         cell = cells[kind]
-        width = max(kit.min_width, snap(cell["w"] * trims[name], kit.grid))
+        width = trimmed_width(kit, cell["w"], trims[name])
         cells[kind] = device(kit, "n", width, cell["l"], bias2_current, table_n, cell["series"])
 
     # Table I ratios beside the drawn ones
@@ -429,11 +428,14 @@ def size(kit, targets, found, resistors, corners, nominal, design, trims):
                                "startup_current_na": round(float(leak) * 1e9, 4)}
         if not lower <= level <= upper:
             notes.append(f"Bias2 of {level:.3f} V lies outside its window {lower:.3f} to {upper:.3f} V at {corner.name}")
+        elif min(upper - level, level - lower) < settings["bias2_room_v"]:
+            notes.append(f"Bias2 of {level:.3f} V keeps only {min(upper - level, level - lower) * 1e3:.0f} mV from its "
+                         f"window {lower:.3f} to {upper:.3f} V at {corner.name} by the tables, after the trims")
         if not lower1 <= level1 <= upper1:
             notes.append(f"Bias1 of {level1:.3f} V lies outside its window {lower1:.3f} to {upper1:.3f} V at {corner.name}")
 
     # instances
-    rows = [{"name": "XIN", "kind": "cell", "cell": "rrin", "nets": INPUT_NETS}]
+    rows = [{"name": "XIN", "kind": "cell", "cell": "rrin", "nets": rrin.PORTS}]
     for name, kind, drain, gate, source, body in SUMMER + REFERENCE + BIAS:
         rows += mos_rows(name, kind, drain, gate, source, body, cells[kind]["series"])
         if name == "MR1":

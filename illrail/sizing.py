@@ -9,6 +9,7 @@ from illrail import kit as kits
 from illrail import ratio as ratios
 from illrail import resistors
 from illrail import tables
+from illrail import trims as trimming
 from illrail.errors import IllrailError
 
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -106,6 +107,11 @@ def size_source(kit, table, polarity, current, gm_id, length):
             "vdsat_v": round(table.at_density("vdsat", density, length), 3), "area_um2": round(width * length, 2)}
 
 
+def trimmed_width(kit, width, factor):
+    """A width times its trim, on the grid and never under the minimum."""
+    return max(kit.min_width, snap(width * factor, kit.grid))
+
+
 def draw(kit, name, aspect, length):
     """Width, length and series units for a W/L, at the minimum width by length or by series units when narrow."""
     if not aspect > 0:
@@ -133,8 +139,8 @@ def size(kit, root=".", targets_path=None, ratio_path=None, table_folder=None, t
     found_resistors = resistors.load_all(kit, root, table_folder)
 
     # blocks in order, each from its own module
-    from illrail import refine, rrgm, rrin
-    trims = refine.neutral() if trims is None else refine.check_trims(trims, "the trims")
+    from illrail import rrgm, rrin
+    trims = trimming.neutral() if trims is None else trimming.check(trims, "the trims")
     design = {"note": NOTE, "kit": kit.name, "vdd": kit.vdd, "unit_current_ua": targets["unit_current_ua"],
               "gm_target_us": targets["gm_target_us"], "trims": trims}
     design["rrin"] = rrin.size(kit, targets, ratio_data, found, nominal)
@@ -162,6 +168,5 @@ def load(path):
         float(cell["resistor"]["segment_l"]), int(cell["resistor"]["segments"])
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise IllrailError(f"design file {path} is garbled: {error}") from None
-    from illrail import refine
-    refine.check_trims(data["trims"], f"design file {path}")
+    trimming.check(data["trims"], f"design file {path}")
     return data

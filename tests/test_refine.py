@@ -1,10 +1,11 @@
 # Refinement trims
 
 import json
+import re
 
 import pytest
 
-from illrail import cli, refine, sizing
+from illrail import cli, refine, sizing, trims
 from illrail import kit as kits
 from illrail.errors import IllrailError
 
@@ -43,6 +44,16 @@ def test_width_trims_scale_mb1_and_mb4_only(trimmed):
     assert widths["rrin"] == plain["rrin"]
 
 
+def test_trimmed_bias2_room_is_kept_or_named(trimmed):
+    print("after trims, Bias2 keeps the set room from its window by the tables, or a warning names the corner")
+    for design in trimmed[1:]:
+        cell = design["rrgm"]
+        for corner, entry in cell["corners"].items():
+            room = min(entry["bias2_upper_v"] - entry["bias2_v"], entry["bias2_v"] - entry["bias2_lower_v"])
+            named = any(corner in warning and "Bias2" in warning for warning in cell["warnings"])
+            assert room >= 0.03 - 1e-3 or named, (corner, room, cell["warnings"])
+
+
 def test_current_trim_moves_the_resistor_the_right_way(trimmed):
     print("a unit current 10% higher needs a resistor about 10% smaller, and leaves the devices alone")
     _, plain, current, _ = trimmed
@@ -53,7 +64,7 @@ def test_current_trim_moves_the_resistor_the_right_way(trimmed):
     assert current["rrin"] == plain["rrin"]
 
 
-@pytest.mark.parametrize("trims, message", [
+@pytest.mark.parametrize("entry, message", [
     ({"unit_current": "1.0", "MB1": 1.0, "MB4": 1.0}, "not a number"),
     ({"unit_current": 1.0, "MB1": 1.0}, "must name exactly"),
     ({"unit_current": 1.0, "MB1": 1.0, "MB4": 1.0, "MB3": 1.0}, "must name exactly"),
@@ -63,31 +74,31 @@ def test_current_trim_moves_the_resistor_the_right_way(trimmed):
     ({"unit_current": True, "MB1": 1.0, "MB4": 1.0}, "not a number"),
     ([1.0, 1.0, 1.0], "must name exactly"),
 ])
-def test_garbled_trims_fail(tmp_path, trims, message):
-    print(f"trims entry {trims!r} must be refused")
+def test_garbled_trims_fail(tmp_path, entry, message):
+    print(f"trims entry {entry!r} must be refused")
     with pytest.raises(IllrailError, match=message):
-        refine.check_trims(trims, "test")
+        trims.check(entry, "test")
     path = tmp_path / "rrcomp.json"
-    path.write_text(json.dumps({"trims": trims}))
+    path.write_text(json.dumps({"trims": entry}))
     with pytest.raises(IllrailError, match=message):
-        refine.stored_trims(path)
+        trims.stored(path)
 
 
 def test_trims_at_both_ends_of_the_range_pass():
     print("factors of exactly 0.5 and 2 are inside the range")
-    assert refine.check_trims({"unit_current": 0.5, "MB1": 2, "MB4": 1.0}, "test")["MB1"] == 2.0
+    assert trims.check({"unit_current": 0.5, "MB1": 2, "MB4": 1.0}, "test")["MB1"] == 2.0
 
 
 def test_stored_trims_missing_and_garbled(tmp_path):
     print("no design file yet, a design file without trims, and one that is not JSON")
-    assert refine.stored_trims(tmp_path / "none.json") == refine.neutral()
+    assert trims.stored(tmp_path / "none.json") == trims.neutral()
     path = tmp_path / "rrcomp.json"
     path.write_text(json.dumps({"kit": "sky130"}))
     with pytest.raises(IllrailError, match="no trims entry"):
-        refine.stored_trims(path)
+        trims.stored(path)
     path.write_text("{ not json")
     with pytest.raises(IllrailError, match="garbled"):
-        refine.stored_trims(path)
+        trims.stored(path)
 
 
 def test_size_refuses_a_garbled_trims_entry(tmp_path, capsys):
@@ -165,3 +176,17 @@ def test_fine_pairs_stay_inside_the_range():
     edge = refine.fine_pairs((2.0, 0.5))
     assert all(0.5 <= bottom <= 2.0 and 0.5 <= top <= 2.0 for bottom, top in edge)
     assert (2.0, 0.5) in edge and len(edge) == 9
+
+
+def test_trims_that_crowd_bias2_are_named(tmp_path):
+    print("a set room of 150 mV, met untrimmed at tt, and MB1 and MB4 both doubled, which lowers Bias2 into it")
+    project = make_project(tmp_path)
+    ratio = measured_ratio(project)
+    targets = project / "designs" / "sky130" / "rrcomp.targets.toml"
+    text, count = re.subn(r"(?m)^bias2_room_v = .*$", "bias2_room_v = 0.15", targets.read_text())
+    assert count == 1
+    targets.write_text(text)
+    plain = sizing.size(KIT, project, ratio_path=ratio)
+    assert not any("Bias2" in warning for warning in plain["rrgm"]["warnings"])
+    crowded = sizing.size(KIT, project, ratio_path=ratio, trims={"unit_current": 1.0, "MB1": 2.0, "MB4": 2.0})
+    assert any("keeps only" in warning and "tt" in warning for warning in crowded["rrgm"]["warnings"])

@@ -13,17 +13,13 @@ sys.path.insert(0, str(ROOT))
 
 from illrail import benches, ngspice  # noqa: E402
 from illrail import kit as kits  # noqa: E402
-from illrail.refine import STATES  # noqa: E402
+from illrail.refine import STATES, probe  # noqa: E402
 
 DEVICES = {"mcp1": "pfet", "mcp2": "pfet", "mcn1": "nfet", "mcn2": "nfet", "msn1": "nfet", "msn2": "nfet",
            "msp1": "pfet", "msp2": "pfet"}
 NODES = ("fp1", "fp2", "fn1", "fn2", "md")
 MIRROR = ("msn1", "msn2", "mcp1", "mcp2")
 FULL_SWING = ("middle", "rails_positive", "rails_negative")
-
-
-def probe(name, kind):
-    return f"@m.xdut.x{name}.msky130_fd_pr__{kind}_g5v0d10v5"
 
 
 def deck(kit, corner, seed=None, states=STATES):
