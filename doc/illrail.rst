@@ -108,8 +108,14 @@ rebuilt check compares. ``illrail size --no-trims`` sizes without them.
 reference current and the gm variation at every corner before and after, and
 then writes the design file. Run ``make design`` afterwards to write the
 netlists, symbols and prediction of the trimmed design. The refinement of the
-committed design took 262 s with ``--jobs 7`` on eight cores, and a second
-run wrote the same design file.
+committed design took 262 to 283 s with ``--jobs 7`` on eight cores, and each
+of three runs wrote the same design file.
+
+The Bias2 search of ``illrail size`` must keep the set room (``bias2_room_v``)
+from both bounds of the window by the tables. The trims are applied after that
+search, so a sizing whose trimmed Bias2 keeps less room at a corner writes a
+warning that names the corner into the design file, because the trims rest on
+simulation rather than on the tables.
 
 Prediction
 ----------
