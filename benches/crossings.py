@@ -1,4 +1,4 @@
-# rrin and rrgm testbenches at the corner crossings
+# rrin, rrgm and rrcomp testbenches at the corner crossings
 
 import argparse
 import csv
@@ -17,6 +17,8 @@ from illrail.errors import IllrailError
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 CONFIG = "signoff/crossings.toml"
+LIMITS = "signoff/rrcomp_sky130.limits.toml"
+ROW_FILES = (LIMITS, "signoff/rrcomp_sky130.toml")
 
 # name, process, temperature, supply
 CROSSINGS = [
@@ -32,6 +34,23 @@ REFERENCE = "ss_cold"
 LEVELS = (0.5, 1.65, 2.8)
 RAMPS = (1e-6, 1e-3)
 WIDTH = 22
+
+# decision levels, with the top one set below each crossing's own supply
+DECISION_LEVELS = (0.05, 0.5, 1.65, 2.8)
+RAIL_GAP = 0.05
+RECOVERY_ROWS = {0.5: "recovery_vcm0p5", 1.65: "recovery_vcm1p65", 2.8: "recovery_vcm2p8"}
+CLAMP_FIGURES = ("pm_positive_deg", "pm_negative_deg", "f_unity_positive_mhz", "f_unity_negative_mhz",
+                 "gain_positive_db", "gain_negative_db")
+
+# figure, row it is judged by (None for a figure shown beside the rows), digits, unit, heading
+TRIP_COLUMNS = (("trip_v", "trip_point", 3, "V", "trip"), ("md1_margin_mv", "trip_md1_room", 1, "mV", "MD1 room"),
+                ("md2_margin_mv", "trip_md2_room", 1, "mV", "MD2 room"), ("md7_margin_mv", "trip_md7_room", 1, "mV", "MD7 room"),
+                ("y_low_v", None, 3, "V", "y low"), ("y_high_v", None, 3, "V", "y high"))
+RECOVERY_COLUMNS = (("delay_vcm0p5_ns", "recovery_vcm0p5", 1, "ns", "0.5 V"),
+                    ("delay_vcm1p65_ns", "recovery_vcm1p65", 1, "ns", "1.65 V"),
+                    ("delay_vcm2p8_ns", "recovery_vcm2p8", 1, "ns", "2.8 V"),
+                    ("spread_pct", "recovery_spread", 1, "%", "spread"),
+                    ("min_headroom_mv", "min_headroom", 1, "mV", "headroom"))
 
 
 def deck(process, temp, vdd):
@@ -127,20 +146,22 @@ def row_figure(values, row, key):
     return value
 
 
-def simulate(bench, corners, folder, at=()):
+def simulate(bench, corners, folder, at=(), cell="rrgm", label=None):
     """Run one bench at every crossing with signoff sim; returns its printed figures and values.csv."""
-    out = folder / "rrgm" / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--schematic", "-j", "3",
+    label = label or bench
+    out = folder / cell / label
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--schematic", "-j", "2",
                "--out", str(out), *(f"--at={condition}" for condition in at)]
-    print(f"{bench}: {' '.join(command)}", flush=True)
+    print(f"{label}: {' '.join(command)}", flush=True)
     start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (folder / "rrgm").mkdir(parents=True, exist_ok=True)
-    (folder / "rrgm" / f"{bench}.log").write_text(done.stdout + done.stderr)
-    print(f"{bench}: signoff finished in {time.monotonic() - start:.0f} s with exit code {done.returncode}", flush=True)
+    (folder / cell).mkdir(parents=True, exist_ok=True)
+    (folder / cell / f"{label}.log").write_text(done.stdout + done.stderr)
+    print(f"{label}: signoff finished in {time.monotonic() - start:.0f} s with exit code {done.returncode}", flush=True)
 
-    # Exit code 1 is expected, because the gm and slew prediction rows have no value without the prediction.
-    # Broken runs are found per crossing instead, from the printed lines and values.csv.
+    # Exit code 1 is expected, because the gm and slew prediction rows have no value without the prediction,
+    # and because a missed row also ends in 1. Broken runs are found per crossing instead, from the printed
+    # lines and values.csv.
     if done.returncode not in (0, 1):
         last = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
         raise IllrailError(f"signoff sim {bench} stopped: {last[0]}")
@@ -219,25 +240,182 @@ def run_startup(corners, folder):
     return table(corners, header, line)
 
 
+def supplies():
+    """Supply of every corner, locked or crossing, by name."""
+    found = {}
+    for name in (LIMITS, CONFIG):
+        with open(ROOT / name, "rb") as stream:
+            for corner in tomllib.load(stream).get("corner", []):
+                found[corner["name"]] = float(corner["vdd"])
+    return found
+
+
+def decision_levels(vdd):
+    return DECISION_LEVELS + (round(vdd - RAIL_GAP, 3),)
+
+
+def read_rows(names, files=None):
+    """The [[spec]] entry of each named row, from the locked limits and the project's own rows."""
+    files = files or [ROOT / name for name in ROW_FILES]
+    found = {}
+    for path in files:
+        try:
+            data = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise IllrailError(f"{path} cannot be read: {error}") from None
+        for spec in data.get("spec", []):
+            if spec.get("name") in names:
+                found[spec["name"]] = spec
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise IllrailError(f"no row {', '.join(missing)} in {', '.join(str(path) for path in files)}")
+    return found
+
+
+def row_limits(names, files=None):
+    """(min, max) of each named row."""
+    return {name: (spec.get("min"), spec.get("max")) for name, spec in read_rows(names, files).items()}
+
+
+def stretch_rows(names, files=None):
+    """The named rows that are printed but gate nothing."""
+    return {name for name, spec in read_rows(names, files).items() if spec.get("stretch", False)}
+
+
+def meets(limits, value):
+    low, high = limits
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def decision_line(printed, corner, levels, limits):
+    """Correct flag and both delays at each level, then the rows missed."""
+    words, missed = [], []
+    for level in levels:
+        key = (corner, (level,))
+        correct = printed_figure(printed, key, "correct")
+        fall = printed_figure(printed, key, "delay_fall_ns")
+        rise = printed_figure(printed, key, "delay_rise_ns")
+        words.append(f"{correct:3.0f} {fall:6.1f} {rise:6.1f}")
+        if not meets(limits["decision"], correct):
+            missed.append(f"decision at {level:g} V")
+
+        # The decision deck runs the transient of the recovery rows, so its slower delay stands for them.
+        row = RECOVERY_ROWS.get(level)
+        if row is not None and not meets(limits[row], max(fall, rise)):
+            missed.append(f"{row} {max(fall, rise):.1f} ns")
+    return " ".join(words) + "  " + (", ".join(missed) or "none")
+
+
+def clamp_line(printed, corner, limits):
+    values = [printed_figure(printed, (corner, ()), name) for name in CLAMP_FIGURES]
+    least = printed_figure(printed, (corner, ()), "pm_deg")
+    missed = "none" if meets(limits["clamp_pm"], least) else f"clamp_pm {least:.1f} degrees"
+    return f"{values[0]:7.1f} {values[1]:7.1f} {values[2]:8.2f} {values[3]:8.2f} {values[4]:6.1f} {values[5]:6.1f}  {missed}"
+
+
+def figure_line(printed, corner, columns, limits, stretch=()):
+    """One crossing's figures in columns, then the rows they miss."""
+    words, missed = [], []
+    for figure, row, digits, unit, _ in columns:
+        value = printed_figure(printed, (corner, ()), figure)
+        words.append(f"{value:9.{digits}f}")
+        if row is not None and not meets(limits[row], value):
+            missed.append(f"{row} {value:.{digits}f} {unit}" + (" (stretch)" if row in stretch else ""))
+    return " ".join(words) + "  " + (", ".join(missed) or "none")
+
+
+def figure_header(columns, limits, stretch=()):
+    headings = " ".join(f"{heading:>9s}" for *_, heading in columns)
+    rows = [f"{row}{' (stretch)' if row in stretch else ''} {bounds(limits[row])} {unit}"
+            for _, row, _, unit, _ in columns if row is not None]
+    units = ", ".join(f"{heading} in {unit}" for _, _, _, unit, heading in columns)
+    return f"{headings}  misses   ({units}; {'; '.join(rows)})"
+
+
+def bounds(limits):
+    low, high = limits
+    words = []
+    if low is not None:
+        words.append(f"at least {low:g}")
+    if high is not None:
+        words.append(f"at most {high:g}")
+    return " and ".join(words)
+
+
+def run_decision(corners, folder):
+    limits = row_limits(["decision", *RECOVERY_ROWS.values()])
+    supply = supplies()
+
+    # one signoff run per supply, since the top level sits below each supply
+    printed = {}
+    for vdd in sorted({supply[corner] for corner in corners}, reverse=True):
+        group = [corner for corner in corners if supply[corner] == vdd]
+        at = ["vcm=" + ",".join(f"{level:g}" for level in decision_levels(vdd))]
+        found, _ = simulate("decision", group, folder, at, cell="rrcomp", label=f"decision_{vdd:g}v".replace(".", "p"))
+        printed.update(found)
+
+    labels = [f"{level:g} V" for level in DECISION_LEVELS] + [f"VDD-{RAIL_GAP:g} V"]
+    header = (" ".join(f"{label:>17s}" for label in labels) + "  misses   (per level: correct, fall and rise delay in ns; "
+              f"decision {bounds(limits['decision'])}; the slower delay at 0.5, 1.65 and 2.8 V against the recovery "
+              f"rows, {bounds(limits['recovery_vcm1p65'])} ns)")
+    return table(corners, header, lambda corner: decision_line(printed, corner, decision_levels(supply[corner]), limits))
+
+
+def run_clamp(corners, folder):
+    limits = row_limits(["clamp_pm"])
+    printed, _ = simulate("clamp", corners, folder, cell="rrcomp")
+    header = (f"{'pm +40':>7s} {'pm -40':>7s} {'fu +40':>8s} {'fu -40':>8s} {'T0 +40':>6s} {'T0 -40':>6s}  misses   "
+              f"(degrees, MHz, dB at vd of +40 and -40 mV; clamp_pm {bounds(limits['clamp_pm'])} degrees)")
+    return table(corners, header, lambda corner: clamp_line(printed, corner, limits))
+
+
+def run_trip(corners, folder):
+    names = [row for _, row, *_ in TRIP_COLUMNS if row is not None]
+    limits = row_limits(names)
+    printed, _ = simulate("trip", corners, folder, cell="rrcomp")
+    return table(corners, figure_header(TRIP_COLUMNS, limits),
+                 lambda corner: figure_line(printed, corner, TRIP_COLUMNS, limits))
+
+
+def run_recovery(corners, folder):
+    names = [row for _, row, *_ in RECOVERY_COLUMNS if row is not None]
+    limits, stretch = row_limits(names), stretch_rows(names)
+    printed, _ = simulate("recovery", corners, folder, cell="rrcomp")
+    return table(corners, figure_header(RECOVERY_COLUMNS, limits, stretch),
+                 lambda corner: figure_line(printed, corner, RECOVERY_COLUMNS, limits, stretch))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="rrin and rrgm testbenches at the corner crossings, outside CI")
+    parser = argparse.ArgumentParser(description="rrin, rrgm and rrcomp testbenches at the corner crossings, outside CI")
     parser.add_argument("--folder", default="build/crossings", help="run folder, under the project's root")
+    parser.add_argument("--cells", default="rrin,rrgm,rrcomp", help="cells to run, comma-separated")
     args = parser.parse_args(argv)
     folder = ROOT / args.folder
+    cells = args.cells.split(",")
+    unknown = sorted(set(cells) - {"rrin", "rrgm", "rrcomp"})
+    if unknown:
+        parser.error(f"unknown cell {', '.join(unknown)}")
+    failed = False
 
     # rrin on its own testbench
-    failed = run_rrin(folder / "rrin")
-    print(flush=True)
+    if "rrin" in cells:
+        failed |= run_rrin(folder / "rrin")
+        print(flush=True)
 
-    # rrgm through signoff sim, one bench at a time
+    # rrgm and rrcomp through signoff sim, one bench at a time
     corners = rrgm_crossings()
-    print(f"rrgm: gm, slew, psrr and startup at {len(corners)} crossings of {CONFIG}", flush=True)
-    for run in (run_gm, run_slew, run_psrr, run_startup):
-        try:
-            failed |= run(corners, folder)
-        except IllrailError as error:
-            print(f"failed: {error}", flush=True)
-            failed = True
+    groups = {"rrgm": ("gm, slew, psrr and startup", (run_gm, run_slew, run_psrr, run_startup)),
+              "rrcomp": ("decision, clamp, trip and recovery", (run_decision, run_clamp, run_trip, run_recovery))}
+    for cell, (names, runs) in groups.items():
+        if cell not in cells:
+            continue
+        print(f"{cell}: {names} at {len(corners)} crossings of {CONFIG}", flush=True)
+        for run in runs:
+            try:
+                failed |= run(corners, folder)
+            except IllrailError as error:
+                print(f"failed: {error}", flush=True)
+                failed = True
     print("some runs failed" if failed else "every run gave its values", flush=True)
     return 1 if failed else 0
 

@@ -44,6 +44,8 @@ let fn1_0p5 = v(x0p5.xgm.fn1)
 let fn2_0p5 = v(x0p5.xgm.fn2)
 let bias1_0p5 = v(x0p5.xgm.bias1)
 let bias2_0p5 = v(x0p5.xgm.bias2)
+let biasn_0p5 = v(x0p5.biasn)
+let biasp_0p5 = v(x0p5.biasp)
 let q_1p65 = v(q1p65)
 let x_1p65 = v(x1p65.x)
 let fp1_1p65 = v(x1p65.xgm.fp1)
@@ -53,6 +55,8 @@ let fn1_1p65 = v(x1p65.xgm.fn1)
 let fn2_1p65 = v(x1p65.xgm.fn2)
 let bias1_1p65 = v(x1p65.xgm.bias1)
 let bias2_1p65 = v(x1p65.xgm.bias2)
+let biasn_1p65 = v(x1p65.biasn)
+let biasp_1p65 = v(x1p65.biasp)
 let q_2p8 = v(q2p8)
 let x_2p8 = v(x2p8.x)
 let fp1_2p8 = v(x2p8.xgm.fp1)
@@ -62,7 +66,9 @@ let fn1_2p8 = v(x2p8.xgm.fn1)
 let fn2_2p8 = v(x2p8.xgm.fn2)
 let bias1_2p8 = v(x2p8.xgm.bias1)
 let bias2_2p8 = v(x2p8.xgm.bias2)
-wrdata recovery.txt vd vdd q_0p5 q_1p65 q_2p8 fp1_0p5 fp2_0p5 md_0p5 x_0p5 fn1_0p5 fn2_0p5 bias1_0p5 bias2_0p5 fp1_1p65 fp2_1p65 md_1p65 x_1p65 fn1_1p65 fn2_1p65 bias1_1p65 bias2_1p65 fp1_2p8 fp2_2p8 md_2p8 x_2p8 fn1_2p8 fn2_2p8 bias1_2p8 bias2_2p8
+let biasn_2p8 = v(x2p8.biasn)
+let biasp_2p8 = v(x2p8.biasp)
+wrdata recovery.txt vd vdd q_0p5 q_1p65 q_2p8 fp1_0p5 fp2_0p5 md_0p5 x_0p5 fn1_0p5 fn2_0p5 bias1_0p5 bias2_0p5 biasn_0p5 biasp_0p5 fp1_1p65 fp2_1p65 md_1p65 x_1p65 fn1_1p65 fn2_1p65 bias1_1p65 bias2_1p65 biasn_1p65 biasp_1p65 fp1_2p8 fp2_2p8 md_2p8 x_2p8 fn1_2p8 fn2_2p8 bias1_2p8 bias2_2p8 biasn_2p8 biasp_2p8
 .endc
 
 .end

@@ -21,7 +21,8 @@ A test that exists is named by its file and a row by its key. A row that
 is not met, and a test or run that is not built yet, is also on the sign-off
 pending list. rrin, rrgm and rrcomp are built on the schematic, and rrin
 alone is laid out. Figures of rrcomp quoted below come from
-``signoff run signoff/rrcomp_sky130.toml`` on the schematic, as CI runs it.
+``signoff run signoff/rrcomp_sky130.toml`` on the schematic, as CI runs it,
+with the mirror at 2.03/14 um (2026-12-25).
 
 First review
 ------------
@@ -42,10 +43,10 @@ First review
        to 290 ns at ss_cold, against the 150 ns limit.
      - High
      - Each folding source carries 2I + d, with d about I/4.
-     - ``rrcomp_sky130:spec:recovery_vcm2p8`` (met, 118.6 ns at ss_cold).
+     - ``rrcomp_sky130:spec:recovery_vcm2p8`` (met, 137.9 ns at ss_cold).
        ``rrcomp_sky130:spec:min_headroom`` is not met: the cascodes leave
        saturation for 10 to 30 ns after each 1 ns input step and while x
-       overshoots during a reversal, down to -638.5 mV at ss_cold, without
+       overshoots during a reversal, down to -577.7 mV at ss_cold, without
        losing their current
    * - 2
      - The clamp loop (x, MD1 and MD2, y, MD3 or MD4) rings, so q crosses
@@ -70,7 +71,7 @@ First review
      - ``rrcomp_sky130:spec:recovery_vcm0p5``,
        ``rrcomp_sky130:spec:recovery_vcm1p65`` and
        ``rrcomp_sky130:spec:recovery_vcm2p8`` at every corner (met, worst
-       93.7, 104.4 and 118.6 ns), ``rrcomp_sky130:spec:quiescent`` at
+       117.1, 121.9 and 137.9 ns), ``rrcomp_sky130:spec:quiescent`` at
        ff_hot with I_s included (met, 9.82 uA)
    * - 4
      - The quiescent ledger left out four branches. The reference rises by
@@ -163,9 +164,11 @@ First review
        sources, whose gates sit at a fixed bias, stay large for matching, and
        larger input devices hold the offset estimate near 2 mV. The tool's
        recovery estimate includes the mirror slew and pole.
-     - The three recovery rows (met), ``recovery_spread`` (stretch, 28.3%
-       at ff_cold, not met), ``rrcomp_sky130:spec:offset_sigma`` (not built
-       yet), ``tests/test_rrcomp.py::test_mirror_term_hand_calculation``
+     - The three recovery rows (met), ``recovery_spread`` (stretch, met,
+       24.8% at tt_cold), ``rrcomp_sky130:spec:offset_sigma`` (met, 2.274 mV),
+       ``tests/test_rrcomp.py::test_mirror_term_hand_calculation``. The
+       offset later took the mirror from 14.5 to 28.4 um2 (finding 27),
+       which cost 19.3 ns of recovery at ss_cold and Vcm 2.8 V
    * - 11
      - With both starving sources saturated, the inverter's gain comes only
        from their output conductance (about 0.15 uS). x must cross a dead
@@ -179,7 +182,7 @@ First review
        x-to-y transfer curve.
      - ``tests/test_rrcomp.py::test_trip_point_sweep_hand_calculation``,
        ``rrcomp_sky130:spec:trip_point`` (met, 1.608 to 1.736 V), the three
-       recovery rows, ``rrcomp_sky130:spec:offset_sigma`` (not built yet)
+       recovery rows, ``rrcomp_sky130:spec:offset_sigma`` (met, 2.274 mV)
    * - 12
      - Figures defined as device currents (min_branch_na, i_ref_ua) cannot be
        read on the extracted netlist, where devices are renumbered, so the
@@ -263,12 +266,17 @@ Second review
        +0.4 and -0.4 V and both opposite-rail states included, to 12 uA. A
        reverse blocker in rrin, catch devices and a keep-alive current are
        held in reserve.
-     - ``rrcomp:spec:full_swing_reversal`` (a correct decision after full
-       swing, delay printed, goal 150 ns) on the fullswing bench of rrcomp,
+     - ``rrcomp_sky130:spec:full_swing_reversal`` on the fullswing bench
+       of rrcomp (met, all four cases correct at every corner),
+       ``full_swing_delay`` (stretch, 258.1 ns at ss_hot against the
+       150 ns goal, met only at ff_cold), and
        ``rrcomp_sky130:spec:supply_any_state`` (iq_any_ua of 12 uA or less,
-       not met at ff_hot, see finding 18), and
-       the full-swing operating points of rrgm compared with the study under
-       ``rrcomp:test:rrgm_full_swing``
+       not met at ff_hot, see finding 18). The operating points of rrgm at
+       opposite rails, from ``benches/review/rrgm_states.py`` at tt,
+       ss_cold and ff_hot, agree with the study on fn2 (1.87 to 1.99 V), fp2
+       (1.50 to 1.67 V) and the cascode that turns off, but the mirror
+       holds about I + d/2 (0.46 to 0.82 uA), not I + d (user guide of
+       rrgm, section Inputs at opposite rails)
    * - 2
      - In a clamped state the starved inverter balances at MD7's I_s, MD8 at
        1.5 I_s sits in triode, and MD2 sets the trip point at 3.2 V less its
@@ -323,8 +331,8 @@ longer.
        triode at balance, so the quiescent current does not change. The
        tool's recovery estimate takes both currents that move y,
        I(MD2) - I(MD1) and I_s - I(MD2), from the transfer curve.
-     - The three recovery rows at ss_cold on the schematic (met, 92.6,
-       104.4 and 118.6 ns), after extraction once rrcomp is laid out,
+     - The three recovery rows at ss_cold on the schematic (met, 111.0,
+       121.9 and 137.9 ns), after extraction once rrcomp is laid out,
        ``tests/test_rrcomp.py::test_md8_carries_three_times_the_starving_current``,
        ``tests/test_rrcomp.py::test_y_slew_at_constant_current_in_both_directions``
    * - 18
@@ -353,8 +361,11 @@ longer.
      - The goal stays printed, and is expected to stay unmet with the plain
        summer, until catch biases that exist on the chip are found. The 1 us
        correctness row is expected to hold (about 300 ns at ss_cold).
-     - ``rrcomp:spec:full_swing_reversal`` with the real bias networks
-       (delay printed, goal 150 ns)
+     - ``rrcomp_sky130:spec:full_swing_reversal`` with the real bias
+       networks (met at every corner, at most 258.1 ns to the last crossing
+       of q), and ``full_swing_delay``, which misses the 150 ns goal at six
+       of the seven corners as expected, worst when inn rises to 3.29 V past
+       inp at 3.25 V
    * - 20
      - A vd of 3.2 V applied symmetrically about a Vcm of 0.05 V puts inn at
        -1.55 V, and about 3.25 V it puts inp at 4.85 V. A bench built like
@@ -363,7 +374,9 @@ longer.
      - The fullswing bench holds (inp, inn) at (3.25, 0.05) V or
        (0.05, 3.25) V and then moves only the crossing input, in 1 ns, so the
        pair ends at Vcm 0.05 or 3.25 V with 40 mV of the opposite sign.
-     - ``rrcomp:spec:full_swing_reversal`` on the fullswing bench
+     - ``benches/fullswing.sp``, which holds the inputs at (3.25, 0.05) V
+       or (0.05, 3.25) V and moves only the crossing input, and
+       ``tests/test_fullswing.py``
 
 Review of the rrgm bias networks and reference
 ----------------------------------------------
@@ -446,3 +459,92 @@ The reviewer also noted, without showing it as a fault, that a swing of
 0.3 to 0.7 V on the drain of MD8 in 20 ns could pull biasp by 27 to 48 mV
 and reverse the summer's output for about 10 ns. That is listed for the
 decision bench of rrcomp under ``rrcomp:test:bias_kick``.
+
+Review of the bias nets, supply, offset and layout labels
+---------------------------------------------------------
+
+The first sizing of rrgm and rrcomp missed three project rows on the
+schematic (supply with the inputs at opposite rails, cascode headroom during
+the recovery transient, and MD1's room at the lower clamp), and the
+narrowed-follower fault escaped. The plan was changed for the bias nets, the
+supply, the offset rows and the layout labels, and one fresh reviewer, given
+only the requirements and the changed plan, found the five cases below. They
+are numbered as in the design review of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the architecture
+     - Test or run
+   * - 24
+     - Decoupling the bias nets cannot close the transient headroom row.
+       After the step from -400 to +40 mV at tt, Vcm 1.65 V, the summer
+       drives about 0.34 uA into x (6.8 fF), so x rises at about 50 mV/ns,
+       while MD4 takes the current only after y has fallen about 1.5 V at
+       up to 65 mV/ns. MCP2 is out of saturation for 15 to 25 ns even with
+       ideal bias nets.
+     - Medium
+     - Decoupling is kept for the kicks and the counter's supply noise, not
+       claimed as the cure. The transient row stays printed and is
+       attempted. New project rows hold the least cascode current during
+       the transient above d/2 and the settled headroom above zero.
+     - Not built yet. ``rrcomp_sky130:spec:min_headroom`` stays pending
+       (-577.7 mV at ss_cold). The settled-headroom and least-current rows
+       come with the decoupled bias nets in the next issue
+   * - 25
+     - A 1 pF decoupling capacitor settles as a slew, not as R C. Bias2,
+       charged by MF2's 0.063 uA to 2.05 V, takes about 25 us after the
+       start-up releases at ss_cold, and while Bias2 is low MSU2 keeps the
+       start-up branch pulling biasp down. The start-up row reads only the
+       resistor voltage 20 us after the ramp, so it would pass with the
+       cascodes still off.
+     - Medium
+     - Each capacitor is sized from the measured kick and no larger, drawn
+       as a g5v0d10v5 transistor with tied terminals. The start-up row also
+       reads the four bias levels at its 20 us point.
+     - The kicks are printed by the recovery bench
+       (``recovery.kick_bias1_mv`` and the three others, worst 209.1 mV on
+       bias1 at tt) and listed under ``rrcomp:test:bias_kick``. The
+       capacitors and the start-up levels come in the next issue
+   * - 26
+     - The trip rows, the only catch of the narrowed-follower fault, read
+       nets inside rrcomp's subcells, and the recovery bench reads rrgm's
+       nets. Under a layout fault signoff probes only nets labelled in the
+       top cell, so after layout those runs are voided and count as no
+       catch.
+     - Medium
+     - Every net that a bench of a cell reads is labelled in that cell's top
+       cell: for rrcomp, x, y, ps, ns and the rrgm nets.
+     - Comes with the layouts of rrgm and rrcomp, with a test that every
+       probed net is a label of the layout script
+   * - 27
+     - The offset margin is a point estimate. A sample sigma of 2.3 mV from
+       30 runs puts the 95% upper bound near 3.1 mV, and the locked row
+       draws its own 30 samples afresh after each layout change, so it
+       would read above 3 mV in up to about one case in ten.
+     - Medium
+     - The design is held to a sample sigma of 2.2 mV or less over 60
+       samples outside CI. The mirror is the first knob, paid for in the
+       recovery rows.
+     - ``rrcomp_sky130:spec:offset_sigma`` (met, 2.274 mV over the locked 30
+       samples) and the 60-sample run of the user guide of rrcomp, section
+       Offset: 2.583 mV on the first sizing, 2.249 mV with the mirror at
+       2.03/14 um, which cost 19.3 ns of recovery at ss_cold. The next step
+       of the mirror (2.155 mV) would leave 2.5 ns of the recovery limit,
+       so the 2.2 mV stays missed and pending.
+       ``tests/test_offset_budget.py`` compares the budget (1.91 mV) with
+       the 60-sample sigma
+   * - 28
+     - The systematic-offset row cannot catch MN4 at twice its width. At
+       vd = 0, MN1 and MN2 have the same gate voltage and share ns1, so they
+       carry equal currents whatever MN3 and MN4 do.
+     - Low
+     - The row is claimed for MN1 at half width only. MN4 at twice its width
+       stays a listed miss that only moves gm.
+     - ``rrcomp_sky130:spec:offset_nominal`` reads 18.8 to 25.9 mV with MN1
+       at half width, against 1 mV, at every corner. MN4 at twice its width
+       reads 0.011 to 0.017 mV and stays listed as ``rrcomp:miss:mn4_double_width``

@@ -15,6 +15,9 @@ Flow
    * - ``illrail tables --kit sky130``
      - the corners of ``signoff/rrcomp_sky130.limits.toml``
      - ``build/tables/sky130/{n,p,res}_CORNER.json`` (cached)
+   * - ``illrail tables --kit sky130 --corners signoff/crossings.toml``
+     - the locked corners and the ``[[corner]]`` entries of the given file, which must name the kit or include a file that does
+     - the same, and ``build/tables/sky130/{n,p}_CORNER.json`` of the file's corners, each swept up to its own supply (cached)
    * - ``illrail ratio --kit sky130``
      - the tables
      - ``designs/sky130/ratio.json``
@@ -58,7 +61,7 @@ Sizing
 
 The input stage is sized at the typical corner from ``designs/sky130/rrcomp.targets.toml``:
 
-1. The n input devices take the gm/ID of the gm target at I/2 (gm target over unit current), and the shortest table length whose gate area meets the offset budget of each pair (the kit's Pelgrom coefficient over the pair's sigma, squared).
+1. The n input devices take the gm/ID of the gm target at I/2 (gm target over unit current), and the shortest table length whose gate area meets the offset budget of each pair (the Pelgrom coefficient of a pair over the pair's sigma target, squared). The kit's mismatch section gives the threshold sigma of one device, 8.2 mV um (n) and 12 mV um (p) over the square root of its area, so the tool holds the pair coefficients 11.6 and 17.0 mV um, sqrt(2) times those.
 2. The p input devices take W/L(p) = W/L(n) uCox(n)/uCox(p), with the measured ratio, and the shortest table length that meets their own area.
 3. The unit sources are drawn at the longest channel (20 um) and the width that gives the target gm/ID of the sources, which sets their Vdsat and their matching.
 4. Every size is checked against the model bins of the PDK (at least 0.42 um per unit, a channel from 0.5 to 20 um) before the design file is written.
@@ -110,8 +113,10 @@ rebuilt check compares. ``illrail size --no-trims`` sizes without them.
 reference current and the gm variation at every corner before and after, and
 then writes the design file. Run ``make design`` afterwards to write the
 netlists, symbols and prediction of the trimmed design. The refinement of the
-committed design took 262 to 283 s with ``--jobs 7`` on eight cores, and each
-of three runs wrote the same design file.
+committed design took 323 s with ``--jobs 4`` on eight cores that other runs
+shared (2026-12-25, after the mirror was enlarged). The refinement of the
+first sizing took 262 to 283 s with ``--jobs 7``, and each of three runs wrote
+the same design file.
 
 The Bias2 search of ``illrail size`` must keep the set room (``bias2_room_v``)
 from both bounds of the window by the tables. The trims are applied after that
@@ -137,6 +142,6 @@ The rrgm testbenches hold the output at VDD/2 with a bench source and leave bias
 
 ``benches/startup.sp`` takes the operating point at VDD, then ramps the supply from 0 V to VDD in the row's ramp time (1 us or 1 ms), with the inputs and the output held at half the supply so that no junction is forward biased while the supply is low. The run ends 20 us after the ramp, and its time step follows the ramp, so the 1 ms ramp also runs in about 2 s. ``python3 -m illrail.post startup`` prints ``i_err_pct``, the error of the reference current (the voltage on rref_top) at the end of the run against its value at the operating point, and ``settle_us``, the time from the end of the ramp to the last moment outside 5%. A reference that ends outside 5% gets no settling time, and its error says so.
 
-The rrcomp testbenches are described in the rrcomp guide (section Testbenches). ``benches/decision.sp`` and ``benches/recovery.sp`` write the waveforms of q, vd and vdd (and, for the recovery, the cascode nets of each of the three comparators), and ``python3 -m illrail.post decision`` and ``recovery`` find every reversal of vd, count the crossings of VDD/2 by q in the window that follows it, and take the last one. ``benches/supply.sp`` prints its figures itself. ``benches/trip.sp`` and ``python3 -m illrail.post trip`` read the transfer curve and the clamp states, and the margins of MD1, MD2 and MD7 use the device tables at the run's corner and the lengths in the design file, so they run only at the corners that ``illrail tables`` has swept. The clamp bench is a command, ``python3 -m illrail.clamp``, because it needs a probe inside the cell: it copies the netlist that the sign-off command hands it, moves the follower gates behind a probe, and runs its own deck.
+The rrcomp testbenches are described in the rrcomp guide (section Testbenches). ``benches/decision.sp`` and ``benches/recovery.sp`` write the waveforms of q, vd and vdd (and, for the recovery, the cascode nets of each of the three comparators), and ``python3 -m illrail.post decision`` and ``recovery`` find every reversal of vd, count the crossings of VDD/2 by q in the window that follows it, and take the last one. ``benches/supply.sp`` prints its figures itself. ``benches/trip.sp`` and ``python3 -m illrail.post trip`` read the transfer curve and the clamp states, and the margins of MD1, MD2 and MD7 use the device tables at the run's corner and the lengths in the design file, so they run only at the corners that ``illrail tables`` has swept. The clamp bench is a command, ``python3 -m illrail.clamp``, because it needs a probe inside the cell: it copies the netlist that the sign-off command hands it, moves the follower gates behind a probe, and runs its own deck. ``benches/offset.sp`` finds the offset by bisection on DC operating points, and ``python3 -m illrail.post offset`` takes the midpoint of the last bracket. ``benches/fullswing.sp`` runs the four full-swing reversals in one deck, and ``python3 -m illrail.post fullswing`` judges each like a decision. ``python3 -m illrail.offset_budget`` prints the offset sigma worked out from the kit's matching constants, group by group.
 
-``python3 benches/crossings.py`` runs the rrin testbench at the corner crossings with its own decks, and rrgm's gm, slew, psrr and startup testbenches through ``signoff sim`` with the configuration ``signoff/crossings.toml``, which adds the crossings to the locked corners. It runs outside CI. The tool has no prediction at these corners, so the posts there take ``--without-prediction`` and print only the figures that need none.
+``python3 benches/crossings.py`` runs the rrin testbench at the corner crossings with its own decks, and rrgm's gm, slew, psrr and startup testbenches and rrcomp's decision, clamp, trip and recovery testbenches through ``signoff sim`` with the configuration ``signoff/crossings.toml``, which adds the crossings to the locked corners. It runs outside CI. The tool has no prediction at these corners, so the posts there take ``--without-prediction`` and print only the figures that need none. The trip and recovery posts also need the device tables of the crossings, so run ``illrail tables --kit sky130 --corners signoff/crossings.toml`` before the script.

@@ -273,7 +273,7 @@ Results
 -------
 
 Every figure below comes from ``signoff run signoff/rrcomp_sky130.toml`` on
-the schematic. The decision row runs the transient of the locked table at 13
+the schematic, on 2026-12-25, with the mirror MSN1 and MSN2 at 2.03/14 um. The decision row runs the transient of the locked table at 13
 levels of Vcm from 0.05 to 3.25 V. The recovery bench runs the same
 transient on three comparators at Vcm 0.5, 1.65 and 2.8 V in one deck. The
 delay is taken from each reversal to the last crossing of VDD/2 by q, the
@@ -296,94 +296,110 @@ of MCP1, MCP2, MCN1 and MCN2 during the whole transient.
      - Phase margin, +40 and -40 mV (degrees)
    * - tt
      - 13 of 13
-     - 103.1
-     - 83.0
-     - 88.9
-     - 100.8
-     - 21.4
-     - -533
+     - 123.2
+     - 102.9
+     - 105.3
+     - 120.1
+     - 16.7
+     - -451
      - 6.89
      - 9.01
-     - 90.8, 88.1
+     - 90.9, 87.7
    * - tt_cold
      - 13 of 13
-     - 110.7
-     - 84.7
-     - 95.5
-     - 108.4
-     - 28.1
-     - -620
+     - 129.6
+     - 101.2
+     - 111.7
+     - 126.3
+     - 24.8
+     - -551
      - 5.92
      - 7.67
-     - 91.4, 87.8
+     - 91.5, 87.5
    * - tt_hot
      - 13 of 13
-     - 97.7
-     - 85.4
-     - 84.2
-     - 96.1
-     - 14.0
-     - -391
+     - 120.0
+     - 107.7
+     - 101.8
+     - 117.5
+     - 15.4
+     - -289
      - 8.27
      - 10.52
-     - 90.4, 89.0
+     - 90.4, 88.5
    * - ss_cold
      - 13 of 13
-     - 122.3
-     - 92.6
-     - 104.4
-     - 118.6
-     - 28.0
-     - -639
+     - 142.9
+     - 111.0
+     - 121.9
+     - 137.9
+     - 24.2
+     - -578
      - 5.30
      - 6.86
-     - 103.0, 90.7
+     - 102.8, 90.4
    * - ss_hot
      - 13 of 13
-     - 106.9
-     - 93.7
-     - 92.2
-     - 104.8
-     - 13.7
-     - -425
+     - 130.7
+     - 117.1
+     - 110.9
+     - 127.7
+     - 15.2
+     - -332
      - 7.28
      - 9.41
-     - 99.3, 93.2
+     - 99.3, 92.7
    * - ff_cold
      - 13 of 13
-     - 98.5
-     - 75.0
-     - 84.9
-     - 96.3
-     - 28.3
-     - -591
+     - 115.3
+     - 90.5
+     - 99.6
+     - 112.5
+     - 24.3
+     - -514
      - 6.84
      - 8.88
-     - 85.7, 86.5
+     - 85.7, 86.2
    * - ff_hot
      - 13 of 13
-     - 86.8
-     - 76.7
-     - 74.8
-     - 85.6
-     - 14.4
-     - -335
+     - 107.2
+     - 97.5
+     - 91.0
+     - 105.3
+     - 15.7
+     - -219
      - 9.82
      - 12.21
-     - 86.5, 87.5
+     - 86.4, 87.0
 
 All 91 decisions are correct, and every recovery delay meets the 150 ns
-limit, with 31 ns in hand at ss_cold and Vcm 2.8 V. The slower direction is
+limit, with 12.1 ns in hand at ss_cold and Vcm 2.8 V. The slower direction is
 the one in which q rises, from vd of -400 mV to +40 mV, at every level but
-Vcm 0.5 V, and it grows with Vcm. The spread exceeds the 25% stretch at
-three corners.
+Vcm 0.5 V, and it grows with Vcm. The spread meets the 25% stretch at every
+corner, at most 24.8% at tt_cold. The slowest decision of all, 142.9 ns at
+ss_cold, falls at Vcm 2.2 V, a level that the recovery rows do not judge.
+
+The mirror was enlarged from 1.45/10 um to 2.03/14 um for the offset (see
+Offset), and that cost 19.3 ns of recovery at ss_cold and Vcm 2.8 V
+(118.6 ns before).
+
+The project row ``no_false_edge`` counts the crossings of VDD/2 by q after
+the step of vd from -40 to -400 mV, which keeps the sign of vd, so q must stay
+low. It is not met at four of the 91 points: at Vcm 0.5 V at tt_hot, ss_hot
+and ff_hot and at 0.25 V at ff_hot, q rises in a pulse of 4 to 6 ns to up to
+2.11 V, 31 to 39 ns after the step, while the 360 mV step of the p input
+gates kicks the folding and bias nets (the rrgm guide, section Bias-net
+kick). The decision post also prints ``hold_excursion_pct``, the largest
+move of q toward the other level in that window, as a share of VDD. It is
+at most 64% (ff_hot, Vcm 0.5 V). The decoupling of the bias nets in the next
+step of the plan is the first measure.
 
 The cascode headroom is below zero at every corner, so the project row
 ``min_headroom`` is not met. It dips for 10 to 30 ns after each 1 ns step of
 the input, when the gate steps of the input pairs kick the folding and
 mirror nodes by several hundred millivolts, and during a reversal, when x
 runs past the trip point before the other follower takes the summer's
-current (at tt up to 0.75 V above it when q rises and 0.54 V below it when
+current (at tt up to 0.64 V above it when q rises and 0.46 V below it when
 q falls). The cascodes keep their current, and the recovery delays are
 met.
 
@@ -492,32 +508,32 @@ near 90 degrees must be close to 1/(2 pi f_unity) of the return ratio.
      - Step time constant (ns)
      - Overshoot of y (%)
    * - tt, +40 mV
-     - 90.8
-     - 18.5
+     - 90.9
+     - 18.6
      - 21.0
      - 0.0
    * - tt, -40 mV
-     - 88.1
+     - 87.7
      - 9.6
      - 13.3
      - 0.0
    * - ss_cold, +40 mV
-     - 103.0
-     - 33.1
+     - 102.8
+     - 33.2
      - 34.1
      - 0.1
    * - ss_cold, -40 mV
-     - 90.7
+     - 90.3
      - 10.2
-     - 13.9
+     - 14.0
      - 0.0
    * - ff_hot, +40 mV
-     - 86.5
-     - 13.7
+     - 86.4
+     - 13.6
      - 16.1
      - 0.0
    * - ff_hot, -40 mV
-     - 87.5
+     - 87.0
      - 9.4
      - 12.9
      - 0.0
@@ -551,36 +567,36 @@ terms, and the recovery bench prints the estimate beside its own delay
      - Vcm 1.65 V (ns)
      - Vcm 2.8 V (ns)
    * - tt
-     - 30 (10 + 0 + 20), 83
-     - 32 (11 + 0 + 20), 89
-     - 36 (21 + 0 + 15), 101
+     - 39 (18 + 0 + 20), 103
+     - 42 (26 + 0 + 15), 105
+     - 54 (39 + 0 + 15), 120
    * - tt_cold
-     - 32 (9 + 0 + 23), 85
-     - 34 (11 + 0 + 23), 95
-     - 36 (13 + 0 + 22), 108
+     - 40 (17 + 0 + 23), 101
+     - 43 (20 + 0 + 23), 112
+     - 53 (38 + 0 + 14), 126
    * - tt_hot
-     - 29 (10 + 0 + 18), 85
-     - 31 (15 + 0 + 15), 84
-     - 37 (22 + 0 + 15), 96
+     - 38 (23 + 0 + 15), 108
+     - 44 (28 + 0 + 15), 102
+     - 57 (42 + 0 + 15), 118
    * - ss_cold
-     - 35 (10 + 0 + 24), 93
-     - 36 (11 + 0 + 24), 104
-     - 39 (14 + 0 + 24), 119
+     - 43 (19 + 0 + 24), 111
+     - 46 (22 + 0 + 24), 122
+     - 57 (41 + 0 + 16), 138
    * - ss_hot
-     - 31 (11 + 0 + 20), 94
-     - 33 (16 + 0 + 17), 92
-     - 41 (23 + 0 + 17), 105
+     - 42 (25 + 0 + 17), 117
+     - 48 (30 + 0 + 17), 111
+     - 62 (45 + 0 + 17), 128
    * - ff_cold
-     - 29 (8 + 0 + 20), 75
-     - 30 (10 + 0 + 20), 85
-     - 32 (12 + 0 + 20), 96
+     - 36 (16 + 0 + 20), 90
+     - 39 (18 + 0 + 20), 100
+     - 48 (35 + 0 + 13), 112
    * - ff_hot
-     - 25 (10 + 0 + 15), 77
-     - 27 (14 + 0 + 13), 75
-     - 33 (20 + 0 + 13), 86
+     - 35 (21 + 0 + 13), 98
+     - 40 (26 + 0 + 13), 91
+     - 52 (38 + 0 + 13), 105
 
-The bench's delay is 2.6 to 3.1 times the estimate. The main term that it
-leaves out is the summer itself: after the reversal the folding nodes fp1
+The bench's delay, from the run named under Results, is 2.0 to 2.8 times
+the estimate. The main term that it leaves out is the summer itself: after the reversal the folding nodes fp1
 and fp2 and the mirror sources must settle before the output current changes
 sign, and the architecture's study of the summer alone gave 28 to 54 ns for
 that. The estimate is printed and not gated.
@@ -635,8 +651,8 @@ this project have not run that study.
 The summer therefore stays plain, with folding sources of 2I + d (d about
 I/4), no keep-alive current and no catch devices. Full swing is covered by
 two project rows. The supply row runs in the supply bench (section Supply
-current). The full-swing reversal needs its own bench, which is not built
-yet.
+current). The full-swing reversal runs in its own bench (section Full-swing
+reversal).
 
 .. list-table::
    :header-rows: 1
@@ -677,6 +693,144 @@ levels near or beyond the rails. An n catch on fp1 needs a gate above vdd
 unless it sits in an isolated p-well, and the p catch on fn1 needs a gate
 near vss (below it at ss_cold), so the catches must be biased from levels
 that exist on the chip.
+
+Full-swing reversal
+-------------------
+
+The fullswing testbench holds four comparators in one deck, each with 10 fF
+on q. In each case the inputs sit at opposite rails for 2 us. Only the input
+that must cross then moves, in 1 ns, to end 40 mV past the held one, and the
+run continues to 3.5 us, so every decision has 1.5 us to settle. Because the
+held input stays at 0.05 or 3.25 V, the pair ends at Vcm 0.03 or 3.27 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Held (inp, inn) (V)
+     - Moving input
+     - Final (inp, inn) (V)
+     - q must
+   * - vcm0p03_fall
+     - 3.25, 0.05
+     - inp
+     - 0.01, 0.05
+     - fall
+   * - vcm0p03_rise
+     - 0.05, 3.25
+     - inn
+     - 0.05, 0.01
+     - rise
+   * - vcm3p27_fall
+     - 3.25, 0.05
+     - inn
+     - 3.25, 3.29
+     - fall
+   * - vcm3p27_rise
+     - 0.05, 3.25
+     - inp
+     - 3.29, 3.25
+     - rise
+
+Each case is judged as a reversal of the decision bench (section
+Testbenches). The post prints ``correct``, which is 1 only when all four
+cases are correct, ``delay_ns``, the slowest of the four delays to the last
+crossing of VDD/2, and the delay of each case as ``delay_CASE_ns``. When a
+case is not correct, you find it named in the post's error output
+(``post.log`` in the run folder of the corner), with its number of crossings
+and the time at which q reached the new level. The post refuses a
+missing or garbled output file, a missing column, a case whose vd does not
+change sign and a run that ends less than 1 us after the reversal.
+
+The figures below come from the fullswing runs of ``signoff run
+signoff/rrcomp_sky130.toml`` on the schematic, 2026-12-25, with the mirror at
+2.03/14 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Correct
+     - vcm0p03_fall (ns)
+     - vcm0p03_rise (ns)
+     - vcm3p27_fall (ns)
+     - vcm3p27_rise (ns)
+     - Slowest, goal 150 (ns)
+   * - tt
+     - 4 of 4
+     - 135.1
+     - 122.1
+     - 197.7
+     - 122.7
+     - 197.7
+   * - tt_cold
+     - 4 of 4
+     - 126.3
+     - 130.9
+     - 164.2
+     - 135.6
+     - 164.2
+   * - tt_hot
+     - 4 of 4
+     - 149.3
+     - 114.2
+     - 240.5
+     - 118.0
+     - 240.5
+   * - ss_cold
+     - 4 of 4
+     - 133.1
+     - 142.7
+     - 175.6
+     - 157.7
+     - 175.6
+   * - ss_hot
+     - 4 of 4
+     - 158.0
+     - 125.2
+     - 258.1
+     - 132.0
+     - 258.1
+   * - ff_cold
+     - 4 of 4
+     - 117.2
+     - 116.3
+     - 149.9
+     - 115.4
+     - 149.9
+   * - ff_hot
+     - 4 of 4
+     - 138.0
+     - 101.3
+     - 216.2
+     - 104.2
+     - 216.2
+
+All 28 decisions are correct. In every case q crosses VDD/2 exactly once
+and reaches the new level 106 to 264 ns after the reversal, well inside the
+1 us window, so ``full_swing_reversal`` is met on the schematic at every
+corner. The 150 ns goal of the stretch row ``full_swing_delay`` is met only
+at ff_cold, by 0.1 ns. The slowest case is vcm3p27_fall at every corner, in
+which inn rises to 3.29 V while inp stays at 3.25 V. It takes 149.9 to
+258.1 ns and is slowest at the hot corners. The other three cases take 101.3
+to 158.0 ns and pass 150 ns only twice, vcm0p03_fall at ss_hot (158.0 ns)
+and vcm3p27_rise at ss_cold (157.7 ns). The tt figure lies inside
+the estimate of 145 to 235 ns at tt in the architecture (Current summer and
+bias network), and none of the measures held in reserve above is applied.
+
+The resized mirror costs time here. Against the mirror at 1.45/10 um
+(commit 07ebf38), vcm0p03_fall, vcm3p27_fall and vcm3p27_rise are 12 to
+45 ns slower at every corner, while vcm0p03_rise moves by only 1 to 2 ns.
+The sizing record puts 125 fF on md at tt, against 65 fF with the earlier
+mirror.
+
+A run of the bench alone on the same design, ``signoff sim
+signoff/rrcomp_sky130.toml fullswing --corner
+tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2``, gave the
+same delays. The deck took 2.8 to 3.8 s of ngspice per corner with two runs
+at a time, and the seven corners took 17 s. It runs in CI at every corner, so
+keep it cheap by its time step (2 ns) and its stop time (1.5 us after the
+reversal), never by dropping a case or a corner.
 
 Trip point of the starved inverter
 ----------------------------------
@@ -765,11 +919,13 @@ Testbenches
      - Figures
    * - decision
      - ``benches/decision.sp``, post ``python3 -m illrail.post decision``
-     - correct, delay_fall_ns, delay_rise_ns
+     - correct, delay_fall_ns, delay_rise_ns, false_edges,
+       hold_excursion_pct
    * - recovery
      - ``benches/recovery.sp``, post ``python3 -m illrail.post recovery``
      - delay_vcm0p5_ns, delay_vcm1p65_ns, delay_vcm2p8_ns, spread_pct,
-       min_headroom_mv, estimate_vcm0p5_ns, estimate_vcm1p65_ns,
+       min_headroom_mv, kick_bias1_mv, kick_bias2_mv, kick_biasn_mv,
+       kick_biasp_mv, estimate_vcm0p5_ns, estimate_vcm1p65_ns,
        estimate_vcm2p8_ns
    * - supply
      - ``benches/supply.sp``
@@ -783,6 +939,13 @@ Testbenches
      - command ``python3 -m illrail.clamp``
      - pm_positive_deg, pm_negative_deg, pm_deg, f_unity_positive_mhz,
        f_unity_negative_mhz, gain_positive_db, gain_negative_db
+   * - fullswing
+     - ``benches/fullswing.sp``, post ``python3 -m illrail.post fullswing``
+     - correct, delay_ns, delay_vcm0p03_fall_ns, delay_vcm0p03_rise_ns,
+       delay_vcm3p27_fall_ns, delay_vcm3p27_rise_ns
+   * - offset
+     - ``benches/offset.sp``, post ``python3 -m illrail.post offset``
+     - vos_mv, vos_abs_mv, bracket_uv
 
 A decision is correct only when, after each reversal, q crosses VDD/2
 exactly once and reaches the new level (below 10% or above 90% of VDD)
@@ -802,3 +965,830 @@ two faults that the specification asks for, on the recovery rows at Vcm
 0.5 V and 2.8 V, therefore escape and stay on the pending list. The higher
 clamp level leaves MD2 below its Vdsat at six of the seven corners, and the
 fault ``follower_narrowed_room`` on ``trip_md2_room`` catches it.
+
+``tests/faults/signal_pair_unbalanced.patch`` draws MN1 of rrin at half the
+width of the other n input devices, and the fault of that name must break
+``offset_nominal``. The hand calculation beside it
+(``tests/faults/signal_pair_unbalanced.rst``) expects about 18 mV of
+systematic offset, and the schematic reads 18.8 to 25.9 mV at the seven
+corners (see Offset). Its build remakes the design and the netlists but not
+the layout, because the rrin layout script refuses a pair drawn from two
+devices.
+
+Corner crossings
+----------------
+
+You can run rrcomp at the corner crossings of ``signoff/crossings.toml``
+(low supply, skewed processes and passives against transistors, listed in
+the rrgm transconductor notes, section Corner crossings) with
+``python3 benches/crossings.py --cells rrcomp``. It runs the decision,
+clamp, trip and recovery benches through ``signoff sim`` on the schematic,
+two ngspice runs at once, and prints a table for each bench with the rows
+missed at each crossing. Each table's header gives the limits, read from the
+locked limits and the project's rows. ss_cold at 3.3 V is run beside the
+crossings as the reference. Every figure below comes from ``python3
+benches/crossings.py --folder build/crossings_final``, run on 2026-12-25 on
+the design with the mirror at 2.03/14 um. It ran all three cells, and the
+rrcomp benches took 104 s of it.
+
+The benches were chosen by their time at tt on the first sizing, with the
+mirror at 1.45/10 um, one ``signoff sim ... --corner tt --schematic -j 2``
+run each. These times were not taken again on the resized design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Wall time at tt (s)
+   * - clamp
+     - 1.5
+   * - decision, one Vcm
+     - 2.4
+   * - trip
+     - 3.1
+   * - fullswing
+     - 3.9
+   * - recovery
+     - 5.2
+   * - offset, 30 mismatch samples and three nominal levels
+     - 27.3
+   * - supply
+     - 54.2
+
+The clamp bench is the shortest, but it reads the loop gain of the two
+clamped states and shows no decision. The decision bench therefore runs
+beside it at Vcm 0.05, 0.5, 1.65 and 2.8 V and at 0.05 V below the supply
+(3.25 V at 3.3 V and 2.95 V at 3.0 V), so that the inputs never go past the
+supply. The decision deck runs the transient of the recovery rows, so its
+slower delay at 0.5, 1.65 and 2.8 V is judged against the recovery rows
+(150 ns). At ss_cold it gives the recovery bench's 121.9 and 137.9 ns at
+Vcm 1.65 and 2.8 V.
+
+The trip and recovery posts read the device tables at the run's corner, so
+you must sweep the crossings first with ``illrail tables --kit sky130
+--corners signoff/crossings.toml --jobs 2``. It writes ``n_CORNER.json`` and
+``p_CORNER.json`` of the ten crossings into ``build/tables/sky130`` beside
+the tables of the locked corners, which it leaves as they are, with the same
+lengths, body biases, widths and drain voltage. The gate sweep runs from 0 V
+to the corner's own supply, so it stops at 3.0 V at the two low-supply
+crossings, and the table there is the 3.3 V table of the same process and
+temperature cut at 3.0 V. No other setting of the sweep depends on the
+supply, and the body biases (up to 2.5 V) and the drain voltage (1 V) lie
+inside 3.0 V. The resistor tables are not swept at the crossings, because no
+post reads them there. The sweep of the ten crossings took 119 s on
+25 December 2026. The tables hold the devices alone and not the design, so
+the run on the resized design read the same tables. The supply bench needs
+no tables, but it was not run, because it takes 54 s per corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Correct decisions
+     - Slower delay at Vcm 0.05 V (ns)
+     - At 0.5 V (ns)
+     - At 1.65 V (ns)
+     - At 2.8 V (ns)
+     - At VDD - 0.05 V (ns)
+   * - ss_cold (reference)
+     - 5 of 5
+     - 105.4
+     - 111.0
+     - 121.9
+     - 137.9
+     - 135.7
+   * - ss_cold_low_supply
+     - 5 of 5
+     - 111.3
+     - 117.2
+     - 120.4
+     - 130.5
+     - 129.0
+   * - ff_hot_low_supply
+     - 5 of 5
+     - 98.7
+     - 100.5
+     - 88.5
+     - 99.4
+     - 98.7
+   * - sf_cold
+     - 5 of 5
+     - 102.3
+     - 106.7
+     - 109.6
+     - 123.7
+     - 116.2
+   * - sf_hot
+     - 5 of 5
+     - 112.8
+     - 114.2
+     - 100.5
+     - 114.6
+     - 117.3
+   * - fs_cold
+     - 5 of 5
+     - 92.6
+     - 97.2
+     - 114.2
+     - 129.2
+     - 127.7
+   * - fs_hot
+     - 5 of 5
+     - 101.0
+     - 103.3
+     - 103.1
+     - 120.6
+     - 117.8
+   * - ff_cold_res_cap_high
+     - 5 of 5
+     - 106.3
+     - 110.3
+     - 129.5
+     - 147.2
+     - 144.9
+   * - ff_hot_res_cap_high
+     - 5 of 5
+     - 113.9
+     - 115.6
+     - 117.4
+     - 135.9
+     - 132.6
+   * - ss_cold_res_cap_low
+     - 5 of 5
+     - 87.3
+     - 91.3
+     - 93.4
+     - 105.0
+     - 103.5
+   * - ss_hot_res_cap_low
+     - 5 of 5
+     - 96.5
+     - 98.5
+     - 84.5
+     - 97.1
+     - 95.1
+
+The script prints the falling and rising delays separately. rrcomp decides
+correctly at all 55 points, and the delays at 0.5, 1.65 and 2.8 V meet the
+recovery rows at every crossing. The slowest is 147.2 ns at
+ff_cold_res_cap_high and Vcm 2.8 V, 9.3 ns slower than ss_cold and only
+2.8 ns inside the row. At Vcm 2.8 V each corner or crossing with res high is
+29 to 32% slower than the one with res low at the same process and
+temperature (the locked corners taken from section Results). The likely
+cause is the reference resistor, whose high corner lowers the unit current
+and with it the currents that slew the mirror and y.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Phase margin, +40 and -40 mV (degrees)
+     - Unity gain, +40 and -40 mV (MHz)
+     - Loop gain at 1 kHz, +40 and -40 mV (dB)
+   * - ss_cold (reference)
+     - 102.8, 90.4
+     - 4.79, 15.63
+     - 21.7, 25.4
+   * - ss_cold_low_supply
+     - no value, 117.3
+     - no value, 36.90
+     - -2.8, 29.1
+   * - ff_hot_low_supply
+     - 120.8, 108.0
+     - 3.94, 20.32
+     - 9.6, 29.4
+   * - sf_cold
+     - 117.0, 85.0
+     - 3.40, 17.40
+     - 12.9, 36.4
+   * - sf_hot
+     - 110.9, 85.6
+     - 4.01, 15.22
+     - 13.7, 33.2
+   * - fs_cold
+     - 84.8, 115.5
+     - 15.37, 11.88
+     - 39.8, 6.5
+   * - fs_hot
+     - 90.0, 106.2
+     - 15.43, 13.17
+     - 39.2, 10.7
+   * - ff_cold_res_cap_high
+     - 80.2, 84.8
+     - 13.22, 16.14
+     - 39.7, 27.7
+   * - ff_hot_res_cap_high
+     - 79.6, 84.1
+     - 12.65, 14.48
+     - 38.5, 26.2
+   * - ss_cold_res_cap_low
+     - 143.2, 105.0
+     - 1.94, 20.89
+     - 5.0, 27.4
+   * - ss_hot_res_cap_low
+     - 152.2, 120.0
+     - 1.56, 38.21
+     - 3.0, 27.2
+
+The project row ``clamp_pm`` (45 degrees) has no value at
+ss_cold_low_supply, so it counts as missed there. In the +40 mV state (q
+high, y at its lower clamp level) the loop gain is 0.72 at 1 kHz and below
+one over the whole sweep. The bench stops there because the loop has no
+unity crossing, so the script ends with ``some runs failed``. The -40 mV
+figures of that row were read afterwards from the same run's ``clamp.txt``
+with the bench's own return-ratio and margin functions. A loop gain under
+one cannot ring, but it holds x only loosely. The decisions at that
+crossing are still correct.
+
+The likely cause is the starving source MD7 leaving saturation at the lower
+clamp level. An ngspice operating point of the clamp bench's netlist at Vcm
+1.65 V and vd of +40 mV, run with the same corner header on 2026-12-25 on
+the design with the mirror at 2.03/14 um and not kept in the project, reads
+x at 1.468 V (1.684 V at ss_cold), because the trip point follows the
+supply. y then sits at 0.132 V and ns at 0.128 V, so MD7 has 128 mV across
+it against a Vdsat of 204 mV, and its
+output conductance is 16 times that at ss_cold. The same operating point
+reads MD7 70 mV under its Vdsat at ss_hot_res_cap_low and 14 mV under it at
+ss_cold_res_cap_low, where the loop gain in that state falls to 3.0 and
+5.0 dB. It also reads MD2 112 mV (fs_cold) and 94 mV (fs_hot) under its
+Vdsat at the upper clamp level, so ``trip_md2_room`` is likely missed at the
+fs crossings. These operating points use the model's own Vdsat, which at
+ss_cold reads MD7 126 mV and MD2 59 mV above it, against the trip bench's
+86 and 74 mV from the tables, so they are an indication and not a figure of
+the trip rows.
+
+The trip bench at the crossings gives the figures below, with the room of
+each device as Vds less Vdsat from the tables of the crossing. The trip deck
+forces x, so the resized mirror moves no state voltage by more than 0.02 mV
+and no room by more than 0.1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Trip point (V)
+     - MD1 room (mV)
+     - MD2 room (mV)
+     - MD7 room (mV)
+     - y low, y high (V)
+     - Rows missed
+   * - ss_cold (reference)
+     - 1.673
+     - -253.9
+     - 73.9
+     - 86.1
+     - 0.301, 2.788
+     - trip_md1_room
+   * - ss_cold_low_supply
+     - 1.381
+     - -264.3
+     - 113.9
+     - -95.8
+     - 0.116, 2.456
+     - trip_point, trip_md1_room, trip_md7_room
+   * - ff_hot_low_supply
+     - 1.369
+     - -253.7
+     - 137.3
+     - -49.8
+     - 0.316, 2.194
+     - trip_point, trip_md1_room, trip_md7_room
+   * - sf_cold
+     - 1.637
+     - -341.0
+     - 291.0
+     - 14.4
+     - 0.233, 2.579
+     - trip_md1_room
+   * - sf_hot
+     - 1.568
+     - -367.9
+     - 280.2
+     - -5.3
+     - 0.335, 2.369
+     - trip_md1_room, trip_md7_room
+   * - fs_cold
+     - 1.786
+     - -93.7
+     - -100.8
+     - 336.2
+     - 0.581, 2.929
+     - trip_md1_room, trip_md2_room
+   * - fs_hot
+     - 1.722
+     - -68.5
+     - -116.6
+     - 275.0
+     - 0.681, 2.728
+     - trip_md1_room, trip_md2_room
+   * - ff_cold_res_cap_high
+     - 1.830
+     - -202.6
+     - 89.9
+     - 402.3
+     - 0.605, 2.834
+     - trip_md1_room
+   * - ff_hot_res_cap_high
+     - 1.803
+     - -182.9
+     - 66.2
+     - 432.2
+     - 0.751, 2.668
+     - trip_md1_room
+   * - ss_cold_res_cap_low
+     - 1.564
+     - -273.9
+     - 100.7
+     - -44.5
+     - 0.206, 2.676
+     - trip_md1_room, trip_md7_room
+   * - ss_hot_res_cap_low
+     - 1.447
+     - -287.0
+     - 104.1
+     - -113.5
+     - 0.281, 2.411
+     - trip_md1_room, trip_md7_room
+
+``trip_md1_room`` is missed at every crossing, as at every locked corner,
+because MD1 conducts as a closed switch at the lower clamp level (section
+Transfer curve and clamp levels).
+
+``trip_md2_room`` is missed at fs_cold and fs_hot, as the operating points
+above suggested. At fs_cold x sits higher in the clamped states (1.75 V at
+-40 mV, against 1.66 V at ss_cold), and the upper clamp level sits at 2.90
+to 2.93 V (2.75 to 2.79 V at ss_cold). This leaves MD2 0.33 to 0.36 V below
+its source ps, against a Vdsat of 0.42 to 0.43 V. At fs_hot MD2 has 0.52 to
+0.57 V, but the hot table gives it a Vdsat of 0.62 to 0.63 V. Which device
+sets the higher trip point at the fs crossings has not been looked into.
+
+``trip_md7_room`` is missed at five crossings. At the low supply the trip
+point falls by about as much as the supply (1.381 V against 1.673 V at
+ss_cold), and the lower clamp level falls with it, so ns sits at 0.11 V at
+ss_cold_low_supply against a Vdsat of MD7 of 0.21 V, and at 0.30 V at
+ff_hot_low_supply against 0.35 V. This is the loss of saturation that the
+clamp loop shows at ss_cold_low_supply, where the tables read MD7 96 mV
+under its Vdsat (the operating point above read 76 mV). With res low the
+reference resistor is smaller and the unit current larger, so biasn and the Vdsat of MD7 rise while the trip
+point and ns fall. At ss_cold_res_cap_low biasn is 1.17 V, the Vdsat 0.25 V
+and ns 0.20 V, against 1.13 V, 0.21 V and 0.30 V at ss_cold. At
+ss_hot_res_cap_low the hot table adds to this (Vdsat 0.38 V, ns 0.27 V). At
+sf_hot the hot Vdsat of MD7 (0.333 V) just exceeds ns (0.328 V at +400 mV).
+
+``trip_point`` is missed at the two low-supply crossings, at 1.381 and
+1.369 V against 1.4 V. The row's window of 1.4 to 1.9 V is set for the
+3.3 V supply of the limits, and the trip point tracks the supply. Note that
+the trip deck ramps the forced x to a fixed 3.3 V, above the 3.0 V supply
+of these crossings, and the trip point is read well below the supply.
+
+The recovery bench gives the figures below. Its delays agree within 0.1 ns
+with the decision bench's slower delays above, because the two run the same
+transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Delay at Vcm 0.5, 1.65 and 2.8 V (ns)
+     - Spread (%)
+     - Least cascode headroom (mV)
+     - Rows missed
+   * - ss_cold (reference)
+     - 111.0, 121.9, 137.9
+     - 24.2
+     - -577.7
+     - min_headroom
+   * - ss_cold_low_supply
+     - 117.3, 120.4, 130.5
+     - 11.3
+     - -574.5
+     - min_headroom
+   * - ff_hot_low_supply
+     - 100.5, 88.5, 99.5
+     - 13.6
+     - -184.9
+     - min_headroom
+   * - sf_cold
+     - 106.7, 109.6, 123.7
+     - 15.9
+     - -642.5
+     - min_headroom
+   * - sf_hot
+     - 114.2, 100.5, 114.6
+     - 14.0
+     - -347.7
+     - min_headroom
+   * - fs_cold
+     - 97.2, 114.1, 129.2
+     - 32.9
+     - -451.1
+     - min_headroom, recovery_spread (stretch)
+   * - fs_hot
+     - 103.4, 103.1, 120.6
+     - 16.9
+     - -232.3
+     - min_headroom
+   * - ff_cold_res_cap_high
+     - 110.3, 129.5, 147.2
+     - 33.5
+     - -588.5
+     - min_headroom, recovery_spread (stretch)
+   * - ff_hot_res_cap_high
+     - 115.6, 117.4, 136.0
+     - 17.6
+     - -360.6
+     - min_headroom
+   * - ss_cold_res_cap_low
+     - 91.4, 93.4, 105.0
+     - 14.9
+     - -491.6
+     - min_headroom
+   * - ss_hot_res_cap_low
+     - 98.5, 84.5, 97.1
+     - 16.6
+     - -167.8
+     - min_headroom
+
+The three recovery rows (150 ns) are met at every crossing, the slowest
+being 147.2 ns at ff_cold_res_cap_high and Vcm 2.8 V. ``min_headroom`` is
+missed at every crossing, as at every locked corner, for the short dips
+after each input step and during each reversal that section Results
+describes. The stretch row ``recovery_spread`` (25%) is exceeded at fs_cold
+(32.9%) and ff_cold_res_cap_high (33.5%), and at both the delay is slowest
+at Vcm 2.8 V and fastest at 0.5 V. ss_cold meets it with 24.2%.
+
+Offset
+------
+
+The offset is the vd at Vcm 1.65 V at which q crosses VDD/2. The offset
+testbench (``benches/offset.sp``, post ``python3 -m illrail.post offset``)
+finds it by bisection on DC operating points. It starts from vd of -100 and
++100 mV, halves the bracket 16 times to 3.05 uV, and writes every trial to
+``offset.txt``. The post takes the midpoint of the last bracket, so the
+figure has no ramp-rate error and a resolution of 1.5 uV. It refuses a
+search whose range holds no crossing, an output that does not rise once with
+vd, and a last bracket wider than 10 uV. The source is changed with
+``alter``, so one run keeps its mismatch sample through the whole search.
+
+The method was checked on mismatch sample 1 of the 60-sample run below.
+Twenty-six halvings read 3.4388 mV against the testbench's 3.4378 mV. Slow
+ramps of vd up and then down through that offset, replayed from the same run
+with the same seed and simulator settings
+(``PYTHONPATH=. python3 benches/review/offset_ramp.py RUN``), gave these
+crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp (mV/us)
+     - Up (mV)
+     - Down (mV)
+     - Mean less bisection (mV)
+     - Half the difference (mV)
+   * - 0.1
+     - 3.6896
+     - 3.1681
+     - -0.0089
+     - 0.2608
+   * - 0.02
+     - 3.5448
+     - 3.3226
+     - -0.0041
+     - 0.1111
+
+The mean of the two ramp crossings agrees with the bisection within 9 uV.
+Half the difference is the lag that a ramp search in one direction would
+carry, and it is larger than 0.1 mV even at 0.02 mV/us, which is why the
+testbench bisects instead.
+
+Sigma and systematic offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The locked row ``offset_sigma`` takes the sample sigma of 30 fixed-seed
+mismatch samples at tt. Because the row draws its samples afresh whenever the
+netlist changes, the design is held to a sample sigma of 2.2 mV or less over
+60 samples, run outside CI. The figures at the two levels of the lead-off
+references are run outside CI too, with 30 samples each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vcm (V)
+     - Samples
+     - Sigma (mV)
+     - Mean (mV)
+     - Run
+   * - 1.65
+     - 30 (the locked row)
+     - 2.274
+     - -0.005
+     - ``signoff run signoff/rrcomp_sky130.toml``
+   * - 1.65
+     - 60
+     - 2.249
+     - 0.165
+     - ``signoff sim signoff/rrcomp_sky130.toml offset --corner tt --schematic --samples 60``
+   * - 0.25
+     - 30
+     - 2.552
+     - 0.275
+     - ``signoff sim signoff/rrcomp_sky130.toml offset --corner tt --schematic --samples 30 --at vcm=0.25,3.05``
+   * - 3.05
+     - 30
+     - 1.581
+     - -0.086
+     - the same run
+
+All runs are on the schematic, on 2026-12-25, with the mirror at 2.03/14 um,
+and ``tests/cases/offset/sigma_sim.toml`` keeps their figures for the budget
+test. The 60-sample sigma of 2.249 mV meets the 3 mV limit, and the 95%
+upper bound that it puts on the true sigma is 2.72 mV, but it misses the
+plan's 2.2 mV by 0.05 mV (see the attempts below). At Vcm 0.25 V only the p
+pairs conduct, and the sigma there is the largest. At 3.05 V the n pairs
+carry the signal, and the sigma is the smallest.
+
+Without mismatch the offset is 10.7 to 19.8 uV at every corner and all three
+levels (``signoff sim signoff/rrcomp_sky130.toml offset --corner
+tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0
+--at vcm=0.25,1.65,3.05``), against 1 mV for the project row
+``offset_nominal`` at 1.65 V and the stretch row ``offset_nominal_rails`` at
+0.25 and 3.05 V. It is the small difference between the drain voltages of
+the mirror's two sides seen through the cascodes. The largest figure,
+19.8 uV, is at ff_hot and Vcm 0.25 V.
+
+Mirror attempts
+~~~~~~~~~~~~~~~
+
+The first sizing, with the mirror at 1.45/10 um, read 2.583 mV over the 60
+samples. The mirror is the largest term of the budget, and it is also the
+gate that must slew after every reversal, so each step of its area was
+judged by the recovery rows at ss_cold. The tool draws the mirror at its
+gm/ID target at the table length that comes nearest the area target, so the
+area moves in the steps below. Each attempt was sized with ``illrail size``
+and its stored trims in a copy of the project and run on the schematic with
+``signoff sim`` (offset at tt with 60 samples, recovery at every corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Sigma over 60 samples (mV)
+     - Recovery at ss_cold, Vcm 2.8 V (ns)
+     - Verdict
+   * - none, mirror 1.45/10 um (14.5 um2)
+     - 2.583
+     - 118.6
+     - first sizing
+   * - mirror 2.03/14 um (28.4 um2)
+     - 2.249
+     - 137.9
+     - taken
+   * - mirror 2.32/16 um (37.1 um2)
+     - 2.155
+     - 147.5
+     - not taken, 2.5 ns left for extraction
+   * - mirror 2.61/18 um (47.0 um2)
+     - 2.087
+     - 157.6
+     - recovery row missed
+   * - mirror at gm/ID 3.5 and 28 um2
+     -
+     -
+     - no Bias2 level keeps 30 mV of room at every corner (best -24 mV)
+   * - input pairs at twice the area, mirror 1.45/10 um
+     - 2.375
+     - 138.1
+     - a worse trade than the mirror
+   * - input pairs at twice the area, mirror 1.74/12 um
+     - 2.159
+     - 152.9
+     - recovery row missed
+
+The larger input pairs load fp1, fp2, fn1 and fn2 with their drains and
+slow the recovery as much as the mirror does, for less offset. The taken
+mirror was then refined again (``illrail refine``), which left MB1 and MB4
+untrimmed. With the plain summer, 2.2 mV over 60 samples and 150 ns at
+ss_cold cannot both be met with margin, and the pending list keeps the
+figure. The extracted netlist of rrcomp will settle it, because it adds to
+both the recovery and the draw of the offset samples.
+
+Systematic faults
+~~~~~~~~~~~~~~~~~
+
+The offset rows were run on two survivors of an earlier random fault draw on
+rrin, with the netlist of rrin edited in a copy of the project
+(``signoff sim signoff/rrcomp_sky130.toml offset`` at all seven corners
+without mismatch, and at tt with the locked row's 30 samples, on
+2026-12-25, with the mirror at 2.03/14 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Systematic offset at 1.65 V (mV)
+     - Sigma over 30 samples at tt (mV)
+     - Caught
+   * - MN1 at half width
+     - 18.8 (ff_cold) to 25.9 (ss_hot)
+     - 2.41
+     - by ``offset_nominal`` at every corner
+   * - MN4 at twice the width
+     - 0.011 to 0.017
+     - 2.29
+     - no
+
+MN4 at twice its width cannot move the offset. At vd of 0, MN1 and MN2 have
+the same gate voltage and share ns1, so they carry equal currents whatever
+MN3 and MN4 do, and the fault only moves gm (16.0% variation at ss_cold,
+under the 20% row). It stays a listed miss.
+
+Offset budget
+~~~~~~~~~~~~~
+
+You can work out the offset sigma at Vcm 1.65 V from the kit's matching
+constants, the devices in ``designs/sky130/rrcomp.json`` and the
+typical-corner device tables. ``python3 -m illrail.offset_budget`` prints it
+group by group, and ``tests/test_offset_budget.py`` compares the total with
+the 60-sample sigma above.
+
+**Kit.** The sign-off command draws its mismatch samples from the section
+"Typical corner with mismatch (tt_mm)" of the SkyWater sky130 model library.
+For the thick-oxide devices that section varies the threshold only. Every
+instance of the device subcircuit adds a Gaussian term to delvto whose sigma
+is the matching constant over sqrt(W L mult), with W and L in um. The
+mobility and oxide terms of these subcircuits are commented out, so the
+current factor does not vary. The tool reads the constants from the library
+under ``$PDK_ROOT`` and refuses a section that varies any other parameter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kit constant, one device (mV um)
+     - Kit's note on it
+     - A_VT of a pair (mV um)
+     - A_beta of a pair (% um)
+   * - nfet_g5v0d10v5
+     - 8.2
+     - data 11.6/sqrt(2)
+     - 11.6
+     - 0
+   * - pfet_g5v0d10v5
+     - 12
+     - estimated, was zero
+     - 17.0
+     - 0
+
+Note that the kit's constant is the sigma of one device, and the difference
+of two devices is sqrt(2) times larger. The sizing of rrin now takes the
+pair coefficients (11.6 and 17.0 mV um in ``illrail/kit.py``) with a pair
+target of 1.84 mV, which draws the same input devices as the first sizing
+did with the per-device constants and a target of 1.3 mV. The n pair's
+threshold sigma is 1.77 mV.
+
+**Operating point.** At vd of 0 the current into x is
+
+    (I_MSP2 - I_MSP1) + (I_MN1 - I_MN2) + (I_MP2 - I_MP1) - e (2I + d)
+
+where e is the ratio error of the mirror MSN1, MSN2. A threshold error of a
+device with transconductance gm_i is referred to the input as dVt gm_i / Gm,
+with Gm = gm(MN1) + gm(MP1), because only the two signal pairs conduct at
+1.65 V. The unit current I (0.507 uA) and the floor d (0.229 uA) are the
+design file's tt figures. The signal devices carry I/2, the folding sources
+and the mirror 2I + d, and the cascodes 1.5I + d. Every gm comes from the
+tables, with the input devices at the body bias of their own source, and Gm
+is 9.10 uS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - W/L (um)
+     - Current (uA)
+     - gm (uS)
+     - Threshold sigma of the pair (mV)
+     - Input-referred sigma (mV)
+   * - n signal pair
+     - MN1, MN2
+     - 7.12/6
+     - 0.254
+     - 4.61
+     - 1.77
+     - 0.90
+   * - p signal pair
+     - MP1, MP2
+     - 20.26/6
+     - 0.254
+     - 4.50
+     - 1.54
+     - 0.76
+   * - Folding sources
+     - MSP1, MSP2
+     - 14.96/20
+     - 1.243
+     - 7.33
+     - 0.98
+     - 0.79
+   * - Mirror
+     - MSN1, MSN2
+     - 2.03/14
+     - 1.243
+     - 5.37
+     - 2.18
+     - 1.28
+   * - p cascodes
+     - MCP1, MCP2
+     - 6.85/1
+     - 0.989
+     - node 0.024
+     - 6.48
+     - 0.017
+   * - n cascodes
+     - MCN1, MCN2
+     - 5.33/1
+     - 0.989
+     - node 0.022
+     - 5.02
+     - 0.012
+   * - Comparator
+     - MD1, MD2, MD7
+     - 
+     - 0.761
+     - 
+     - 15.2 on x
+     - 0.0004
+   * - Diversion and auxiliary pairs
+     - MN3 to MN6, MP3 to MP6
+     - 7.12/6, 20.26/6
+     - 
+     - 
+     - 
+     - 0
+   * - Total
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 1.91
+
+The mirror still dominates, with 45% of the variance, because its devices
+are the smallest in the summer and carry its full current of 2I + d. The
+budget is 0.85 times the 60-sample sigma of 2.249 mV.
+
+A cascode's threshold error moves its source, the folding node, by about the
+same voltage, because the cascode's own gm (17 to 19 uS) is far above the
+conductance of that node. The current then changes only through that
+conductance (the gds of MSP1 and MN1, or of MSN1 and MP1, the "node"
+figures in the table), which is 0.3% of Gm or less.
+
+The trip point of the starved inverter on x has a sigma of 15.2 mV,
+counting the thresholds of MD1 and MD2 at full weight and the current error
+of MD7 through the gm/ID of MD2. It is divided by the DC gain from vd to x,
+Gm times the output resistance of the cascodes, which the tables put at
+4.0e4 without the body effect of the cascodes. The output inverter adds
+less again, because its threshold error is also divided by the gain from x
+to y.
+
+The diversion pairs cancel to first order. MN3 and MN4 share their drain,
+and at vd of 0 MN1 and MN2 have the same gate voltage and share ns1, so an
+error in MN3 or MN4 moves both signal currents alike. The auxiliary pairs
+are off in the middle of the range.
+
+**Checks on the first sizing.** Two checks were run on 2026-12-25 on the
+design before the mirror change (mirror 1.45/10 um, budget 2.26 mV), outside
+the project. An ngspice operating point of the netlists at tt read gm of
+4.63 uS (MN1), 4.37 uS (MP1), 7.76 uS (MSP1) and 5.25 uS (MSN1), a gain from
+vd to x of 3.44e4, and 6.4 nA in each of MN5 and MN6, so the auxiliary pairs
+add about 0.02 mV, which the budget leaves out. A least-squares fit of the
+offsets of 30 mismatch samples (tt_mm section, seeds 1001 to 1030) on the
+differences of delvto within each pair gave the sensitivities below, with a
+residual of 0.028 mV rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Budget, gm/Gm
+     - Fit (mV per mV)
+   * - MN1, MN2
+     - 0.506
+     - 0.526
+   * - MP1, MP2
+     - 0.494
+     - 0.488
+   * - MSP1, MSP2
+     - 0.806
+     - 0.900
+   * - MSN1, MSN2
+     - 0.577
+     - 0.585
+   * - cascodes, diversion and auxiliary pairs
+     - 0.003 or less, 0
+     - 0.007 or less
+
+The budget reads low mostly through the folding sources, whose fitted
+sensitivity is 10% above gm/Gm. The test accepts a budget of 0.75 to 1.33
+times the simulated sigma, which refuses a factor of 2, and also the sqrt(2)
+of a per-device constant taken for a pair coefficient.

@@ -103,11 +103,12 @@ at ff_hot. The tool therefore solves the window at every corner first, then
 tries MB1 at 1, 0.7, 0.5, 0.35 and 0.25 times the mirror's density at d, and
 for each sizes MB4 over the tt window in 5 mV steps, and keeps the pair that
 leaves the most room to both bounds over all corners. The result is MB1 at
-0.7 times the mirror's density. Refinement then trims MB1 to 0.763 times and
-MB4 to twice the width that the tool chose, for the most room in simulation
-(section Refinement). With the trims, the tool's own window places Bias2
-42 to 81 mV under the upper bound at tt and the cold corners and 35 mV above
-the lower bound at ff_hot.
+0.5 times the mirror's density at d, which makes MB1 a copy of a mirror source
+(2.03 by 14 um), and MB4 at 8.94 by 1 um. Refinement keeps both widths as the
+tool chose them, because no other pair gained more than 2 mV of room in
+simulation (section Refinement). The tool's own window places Bias2 43 to
+78 mV under the upper bound at tt and the cold corners and 45 mV above the
+lower bound at ff_hot.
 
 **Device tables at other widths.** Every lookup above takes the device's own
 width into account. ``illrail tables`` sweeps each device at widths of 0.42,
@@ -152,10 +153,10 @@ another point is named.
      - 16.0 at 2.225 uA
    * - MSN1, MSN2
      - nfet_g5v0d10v5
-     - 1.45 (14.5 um2)
-     - 10
+     - 2.03 (28.4 um2)
+     - 14
      - 1.225
-     - 4.3
+     - 4.4
    * - MR1, MR2_1 to MR2_4
      - nfet_g5v0d10v5
      - 3.9 each
@@ -182,16 +183,16 @@ another point is named.
      - 5.9
    * - MB1
      - nfet_g5v0d10v5
-     - 0.83
-     - 10
+     - 2.03
+     - 14
      - 0.1125
-     - 9.9
+     - 12.5
    * - MB4
      - nfet_g5v0d10v5
-     - 35.88
+     - 8.94
      - 1
      - 0.1125
-     - 17.4
+     - 17.8
    * - MF1
      - nfet_g5v0d10v5
      - 0.55
@@ -251,11 +252,11 @@ changed as described above.
    * - MB1
      - Ws(n)/2
      - Ws(n)/2
-     - 0.57 Ws(n)
+     - Ws(n)
    * - MB4
      - Wc(n)/18
-     - Wc(n)/118
-     - 6.73 Wc(n)
+     - Wc(n)/115
+     - 1.68 Wc(n)
    * - MB10
      - Ws(p)/2
      - Ws(p)/9.8
@@ -306,10 +307,10 @@ source), over the states that reach the two ends of the mirror range, at the
 floor that it computes for the corner. The table window sets the design, and
 a window of zero or less at any corner stops the sizing with an error that
 names the corner. The square law agrees with the tables on the lower bound
-to within 35 mV, where the devices are in strong inversion, and
-underestimates the upper bound by 0.20 to 0.23 V, because at d the devices
+to within 22 mV, where the devices are in strong inversion, and
+underestimates the upper bound by 0.19 to 0.23 V, because at d the devices
 are in weak inversion. At ff_hot the square law closes the window that the
-tables leave open by 164 mV.
+tables leave open by 168 mV.
 
 Each corner uses its own predicted reference current and floor, and the
 table gives the committed design with its trims. The Bias1
@@ -330,61 +331,61 @@ above, and MN1 saturated at I with inp at 3.3 V below.
    * - tt
      - 0.507
      - 0.229
-     - 1.496 to 1.941
-     - 1.860
-     - 1.463 to 1.727
+     - 1.484 to 1.934
+     - 1.856
+     - 1.464 to 1.727
      - 0.686 to 1.886
      - 0.873
    * - tt_cold
      - 0.433
      - 0.183
-     - 1.413 to 2.039
-     - 1.992
-     - 1.382 to 1.811
+     - 1.402 to 2.034
+     - 1.989
+     - 1.383 to 1.811
      - 0.537 to 1.873
      - 0.733
    * - tt_hot
      - 0.591
      - 0.280
-     - 1.598 to 1.820
-     - 1.696
-     - 1.570 to 1.621
+     - 1.588 to 1.812
+     - 1.692
+     - 1.571 to 1.622
      - 0.870 to 1.902
      - 1.043
    * - ss_cold
      - 0.388
      - 0.162
-     - 1.426 to 2.092
-     - 2.050
+     - 1.414 to 2.084
+     - 2.041
      - 1.392 to 1.859
      - 0.475 to 1.844
      - 0.667
    * - ss_hot
      - 0.529
      - 0.251
-     - 1.599 to 1.868
-     - 1.749
-     - 1.564 to 1.665
+     - 1.587 to 1.858
+     - 1.738
+     - 1.565 to 1.665
      - 0.809 to 1.881
      - 0.982
    * - ff_cold
      - 0.500
      - 0.214
-     - 1.411 to 1.993
-     - 1.938
-     - 1.384 to 1.766
+     - 1.402 to 1.990
+     - 1.942
+     - 1.385 to 1.767
      - 0.597 to 1.895
      - 0.795
    * - ff_hot
      - 0.686
      - 0.325
-     - 1.616 to 1.781
-     - 1.651
-     - 1.594 to 1.583
+     - 1.608 to 1.776
+     - 1.653
+     - 1.595 to 1.584
      - 0.928 to 1.912
      - 1.098
 
-The window is narrowest at ff_hot (164 mV). With the first sizing (d of
+The window is narrowest at ff_hot (168 mV). With the first sizing (d of
 0.25I from the ratio of widths alone, a mirror at gm/ID 4.5 and Bias2 40 mV
 under the upper bound at tt) the review of the bias networks measured the
 window there at only 16 mV (finding 23 of the design review).
@@ -399,7 +400,8 @@ input 150 mV beyond the rail), and both opposite-rail states (vd of +3.2 V
 and -3.2 V). It prints the current in MCP1 and MCP2, Vds less Vdsat of the
 summer devices, and for the middle and the opposite-rail states the voltages
 on fp1, fp2, fn1, fn2 and md, the supply current and the mirror currents. It
-was run outside CI on the committed design, and its results are:
+was run outside CI on 2026-12-25 on the design with the mirror at 2.03/14 um,
+and its results are:
 
 * The floor in MCP1 with inp at 3.45 V and inn at 3.05 V is 210 nA at tt,
   168 nA at tt_cold, 150 nA at ss_cold, 196 nA at ff_cold, 259 nA at tt_hot,
@@ -409,8 +411,8 @@ was run outside CI on the committed design, and its results are:
   mismatch samples (seeds 1 to 30) at each cold corner. The least floor is
   132 nA at tt_cold, 117 nA at ss_cold and 157 nA at ff_cold, and no sample
   loses it.
-* The least Vds less Vdsat is 27 mV for MCN1 (ss_cold, near vdd), 27 mV for
-  MSN2 and 64 mV for MSN1 (ff_hot, opposite rails), 181 mV for MCN2 and
+* The least Vds less Vdsat is 24 mV for MCN1 (ss_cold, near vdd), 22 mV for
+  MSN2 and 59 mV for MSN1 (ff_hot, opposite rails), 181 mV for MCN2 and
   604 mV for the folding sources. In the opposite-rail states one p cascode
   carries no current, as the study of the plan found.
 * The supply current of rrgm is at most 7.8 uA (ff_hot) in any of the states.
@@ -433,30 +435,30 @@ as follows at tt (I = 0.507 uA and d = 0.229 uA from the sizing record):
      - MCP1, MCP2 (uA)
    * - middle
      - 2.253, 2.256
-     - 0.807, 0.808
-     - 1.239
+     - 0.806, 0.807
+     - 1.231
      - 5.721
      - 1.224, 1.224
      - 0.978, 0.978
    * - inp at 3.25 V, inn at 0.05 V
      - 2.232, 2.267
-     - 0.825, 1.927
-     - 1.100
+     - 0.824, 1.927
+     - 1.094
      - 5.736
-     - 0.603, 0.609
-     - 0.603, 1.237
+     - 0.604, 0.608
+     - 0.604, 1.237
    * - inp at 0.05 V, inn at 3.25 V
      - 2.265, 1.591
-     - 0.798, 0.768
-     - 1.437
+     - 0.797, 0.767
+     - 1.425
      - 5.758
-     - 2.472, 2.469
+     - 2.472, 2.470
      - 1.237, 0
 
 No node differs from the study by more than 0.1 V, and the mirror never falls
 under d. Over the corners fn2 reaches 1.87 to 1.99 V and fp2 falls to 1.50 to
 1.67 V, the supply rises by at most 0.045 uA, and the least mirror current at
-opposite rails is 0.456 uA at ss_cold (2.8 d). The mirror carries 0.603 uA
+opposite rails is 0.457 uA at ss_cold (2.8 d). The mirror carries 0.604 uA
 at tt rather than I + d (0.736 uA). With MCN2 off, MSN2 takes all of the
 current that the input stage puts into fn2, and the input stage then draws the
 same from fp1, so the mirror holds about half of the folding source's 2I + d,
@@ -465,7 +467,7 @@ the same rule with the earlier floor of 0.25I, so the plan's "about I + d"
 reads as I + d/2. In the mirror-image state the mirror carries about
 4I + 2d (2.47 uA at tt, 3.37 uA at ff_hot), more than the 4I + d that the
 Bias2 window is solved for, and this is where MSN2 has its least margin of
-27 mV.
+22 mV.
 
 Reference current
 -----------------
@@ -560,8 +562,8 @@ Results
 -------
 
 The figures of this section come from ``signoff run
-signoff/rrcomp_sky130.toml`` on the schematic of rrgm with the committed
-trims, because rrgm is not laid out yet. The gm bench sweeps Vcm from 0 to
+signoff/rrcomp_sky130.toml`` on the schematic, 2026-12-25, with the mirror at
+2.03/14 um, because rrgm is not laid out yet. The gm bench sweeps Vcm from 0 to
 3.3 V at vd of +5 mV and -5 mV with the output held at 1.65 V, and the slew
 bench does the same at +400 mV and -400 mV. The variations cover 0.2 to
 3.1 V, and the prediction errors are the greatest over Vcm of 0.5, 1.65 and
@@ -582,50 +584,50 @@ bench does the same at +400 mV and -400 mV. The variations cover 0.2 to
      - 5.28
      - 0.95
      - +1.011, -1.013
-     - 1.59
-     - 1.51
+     - 1.58
+     - 1.49
    * - tt_cold
      - 8.86, 9.08, 10.07
-     - 7.26
+     - 7.25
      - 1.21
      - +0.863, -0.864
      - 1.97
-     - 1.66
+     - 1.64
    * - tt_hot
-     - 9.25, 9.00, 9.44
+     - 9.26, 9.00, 9.44
      - 3.48
-     - 0.90
-     - +1.177, -1.178
+     - 0.88
+     - +1.178, -1.178
      - 1.33
-     - 1.85
+     - 1.83
    * - ss_cold
      - 8.04, 8.21, 9.12
      - 7.36
      - 1.32
      - +0.773, -0.774
      - 2.07
-     - 1.82
+     - 1.80
    * - ss_hot
      - 8.39, 8.14, 8.56
      - 3.67
      - 0.89
      - +1.053, -1.053
-     - 1.35
-     - 1.77
+     - 1.34
+     - 1.76
    * - ff_cold
      - 10.05, 10.33, 11.44
-     - 7.25
+     - 7.24
      - 1.17
      - +0.998, -0.999
      - 1.85
-     - 1.50
+     - 1.48
    * - ff_hot
-     - 10.50, 10.24, 10.70
+     - 10.51, 10.24, 10.70
      - 3.38
-     - 1.01
+     - 0.99
      - +1.365, -1.364
      - 1.33
-     - 2.07
+     - 2.06
 
 gm_variation (limit 20%, stretch 10%), gm_prediction and slew_prediction
 (15%) and the project row reference_current (15%) are met at every corner,
@@ -650,40 +652,40 @@ start-up columns belong to the next section.
      - Start-up error, settling after the 1 us ramp (%, us)
      - Start-up error after the 1 ms ramp (%)
    * - tt
-     - 104.4, 103.6, 98.9
-     - 85.9, 86.0, 93.1
-     - 0.0009, 3.86
-     - 0.0002
+     - 101.4, 101.6, 98.7
+     - 80.8, 81.0, 90.2
+     - 0.0015, 3.99
+     - 0.0003
    * - tt_cold
-     - 104.0, 103.6, 99.9
-     - 86.0, 86.5, 94.6
-     - 0.0018, 4.01
-     - 0.0008
+     - 101.4, 101.8, 99.7
+     - 81.1, 81.6, 91.5
+     - 0.0022, 3.97
+     - 0.0007
    * - tt_hot
-     - 104.6, 103.5, 97.5
-     - 85.4, 85.3, 89.4
-     - 0.0007, 3.68
-     - 0.0000
+     - 101.1, 101.1, 97.1
+     - 80.2, 80.2, 85.9
+     - 0.0017, 3.81
+     - 0.0001
    * - ss_cold
-     - 103.5, 103.1, 99.7
-     - 85.2, 85.1, 94.0
-     - 0.0001, 4.21
-     - 0.0006
-   * - ss_hot
-     - 104.1, 103.1, 97.5
-     - 84.5, 84.1, 89.8
-     - 0.0007, 4.01
+     - 100.8, 101.1, 99.6
+     - 80.3, 80.3, 90.8
+     - 0.0018, 4.19
      - 0.0002
+   * - ss_hot
+     - 100.5, 100.5, 97.2
+     - 79.4, 79.1, 86.5
+     - 0.0000, 4.13
+     - 0.0003
    * - ff_cold
-     - 104.4, 104.0, 99.9
-     - 87.1, 88.0, 95.2
-     - 0.0003, 3.75
-     - 0.0009
+     - 102.0, 102.4, 99.8
+     - 82.2, 83.0, 92.3
+     - 0.0002, 3.73
+     - 0.0002
    * - ff_hot
-     - 105.1, 103.8, 97.3
-     - 86.4, 86.5, 88.8
-     - 0.0012, 3.29
-     - 0.0000
+     - 101.8, 101.7, 96.9
+     - 81.2, 81.4, 85.0
+     - 0.0017, 3.45
+     - 0.0001
 
 The nominal circuit is symmetric, so these figures say little about a real
 part. The project row psrr_10k_mismatch repeats the 10 kHz row over 30
@@ -695,18 +697,24 @@ one deck at tt, Vcm 1.65 V, on mismatch sample 1, that runs the AC sweeps of
 the bench and then two transients of 1 ms: a sine of 2 mV at 10 kHz on vd,
 and a sine of 20 mV at 10 kHz on vdd. It reads the output current's amplitude
 at 10 kHz over the last four whole periods with a lock-in, and checks that
-the four periods before them give the same figure. On the committed design
-the AC figure is 76.07 dB and the transient gives 76.06 dB, 0.01 dB apart
-(a factor of 2 would be 6 dB), and the inverted ratio lands 152 dB away. On
-the nominal circuit (``--seed 0``) the two give 103.58 and 103.57 dB.
+the four periods before them give the same figure. Run on 2026-12-25 on the
+design with the mirror at 2.03/14 um, the AC figure is 76.42 dB and the
+transient gives 76.41 dB, 0.01 dB apart (a factor of 2 would be 6 dB), and the
+inverted ratio lands 153 dB away. On the nominal circuit (``--seed 0``) the
+two give 101.58 and 101.57 dB.
 
-**Supply paths.** On the nominal circuit at tt and Vcm 1.65 V, every bias
-node follows its own rail to within about 1% at 10 kHz (biasp moves 3.8 mV
-per volt against vdd, bias1 8.4 mV, bias2 4.9 mV against vss), and the output
-current is 0.06 nA per volt on vdd. The largest disturbance is at the p
-input pair: its inputs are referred to ground, so about 0.78 V per volt of
-the ripple appears across its tail sources. With mismatch (sample 1,
-1.44 nA per volt) about half of the output current comes through the
+**Supply paths.** The figures of this paragraph were taken once, outside the
+project's benches with throwaway copies of the deck, on the design before the
+mirror was resized (mirror at 1.45/10 um, MB1 and MB4 trimmed), and were not
+repeated on the resized design. On the nominal circuit at tt and Vcm 1.65 V,
+every bias node follows its own rail to within about 1% at 10 kHz (biasp
+moves 3.8 mV per volt against vdd, bias1 8.4 mV, bias2 4.9 mV against vss),
+and the output current was 0.06 nA per volt on vdd (0.076 nA per volt on the
+resized design, from the second simulation). The largest disturbance is at
+the p input pair: its inputs are referred to ground, so about 0.78 V per volt
+of the ripple appears across its tail sources. With mismatch (sample 1,
+1.44 nA per volt, 1.40 nA on the resized design) about half of the output
+current comes through the
 3.8 mV per volt left on biasp: holding biasp to follow vdd exactly halves it,
 holding nr cuts it to 0.83 nA, and holding bias1 or bias2 changes nothing.
 A linear fit of the sample's threshold shifts against the sensitivity of each
@@ -715,10 +723,14 @@ device (1 mV on each gate in turn) gives 1.41 nA per volt, against
 pair MP1 and MP2 dominates (0.36 nA per volt per mV), then the n input pair
 MN1 and MN2 (0.17), the folding sources MSP1 and MSP2 (0.09) and the mirror
 sources MSN1 and MSN2 (0.07), while the cascodes and the bias devices give
-under 0.002. Weighted by the kit's Pelgrom coefficients this gives a typical
-0.68 nA per volt, about 83 dB, consistent with 74 dB as the least of 30
-samples. These runs were made once outside the project's benches, with
-throwaway copies of the deck.
+under 0.002. Each device's threshold spread in the model library is 8.2 mV um
+(n) or 12 mV um (p) over the square root of its area, which are the kit's
+pair coefficients of 11.6 and 17.0 mV um divided by the square root of 2.
+Weighted by these spreads, the sensitivities gave a typical 0.68 nA per volt,
+about 83 dB, consistent with 74 dB as the least of 30 samples. The resize
+narrows the spread of the mirror sources by a factor of 1.4, and they have the
+smallest of the four sensitivities above, so the typical figure can move only
+a little.
 
 No row falls short, so no path was changed. Should the figure need to rise,
 the first step is longer and wider input pairs (less threshold mismatch),
@@ -733,10 +745,10 @@ current from the voltage on rref_top 20 us after the end of the ramp. The
 project row startup requires it within 5% of its value at the operating
 point at 3.3 V, at every corner and on both ramps. The table above gives the
 figures. On the 1 us ramp the reference overshoots to about twice its final
-current at the end of the ramp and settles within 5% in 3.3 to 4.2 us. On the
+current at the end of the ramp and settles within 5% in 3.4 to 4.2 us. On the
 1 ms ramp it follows the supply and is already within 5% at the end of the
 ramp. The project row startup_mismatch repeats both ramps over 30 fixed-seed
-mismatch samples at tt, and the greatest error is 0.002%.
+mismatch samples at tt, and the greatest error is 0.003%.
 
 The 1 ms ramp runs with a time step of a thousandth of the ramp and at most
 1/500 of the run, so it takes about 2 s of ngspice time, about the same as the
@@ -754,21 +766,295 @@ reference under 1 nA at the end of the ramp. The diodes stopped conducting at
 about 1.8 V across them, well before the reference reached its operating
 point of about 1 V across the same nodes.
 
+Bias-net kick
+-------------
+
+Bias1, Bias2, biasn and biasp are each fed by a branch of 0.11 to 0.5 uA,
+and none of them is decoupled in this release. A 1 ns step of the input
+moves the nodes around them by several hundred millivolts, and the
+capacitances of the devices on each net carry part of that swing onto it.
+The recovery bench of rrcomp saves all four nets at its three levels of Vcm,
+and its post prints one kick figure per net:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - recovery.kick_bias1_mv, kick_bias2_mv, kick_biasn_mv, kick_biasp_mv
+     - the largest excursion of the net from its value just before a step
+       of vd, up to the next step, as a magnitude in mV over the three
+       levels and the three steps
+
+The post also writes the signed kick of every level and step, with its time
+after the step, to its standard error (``post.log`` of each run folder). No
+row judges the figures yet, and the project row ``rrcomp:test:bias_kick``
+stays on the pending list until one does.
+
+**Kicks at the corners.** The figures below come from the recovery runs of
+``signoff run signoff/rrcomp_sky130.toml`` on the schematic, 2026-12-25, with
+the mirror at 2.03/14 um. You get the same runs alone with ``signoff sim
+signoff/rrcomp_sky130.toml recovery --corner
+tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2``. The signs
+are those of the worst kick. The last column gives the kicks of the case in
+the plan (illrail
+architecture, section Current summer and bias network): Vcm 1.65 V and the
+step from +400 to -40 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias1 (mV)
+     - Bias2 (mV)
+     - biasn (mV)
+     - biasp (mV)
+     - Bias1, Bias2 at 1.65 V, first step (mV)
+   * - tt
+     - +209.1
+     - -177.7
+     - -9.8
+     - -2.2
+     - -141.2, +58.7
+   * - tt_cold
+     - +193.9
+     - -173.6
+     - +8.3
+     - -1.9
+     - -136.2, +55.2
+   * - tt_hot
+     - +194.2
+     - +170.6
+     - -12.3
+     - -2.4
+     - -144.9, +59.7
+   * - ss_cold
+     - +186.4
+     - -172.2
+     - +8.8
+     - -1.9
+     - -135.2, +54.6
+   * - ss_hot
+     - +198.2
+     - +175.6
+     - -12.3
+     - -2.3
+     - -147.0, +58.8
+   * - ff_cold
+     - +194.6
+     - -175.5
+     - -8.5
+     - -2.1
+     - -135.4, +56.5
+   * - ff_hot
+     - +184.0
+     - +165.7
+     - -13.0
+     - -2.5
+     - -141.2, +60.4
+
+At every corner the worst Bias1 and Bias2 kicks come at Vcm 0.5 V on the
+step from -40 to -400 mV, which does not reverse the decision. Bias1 rises
+and peaks 8 to 13 ns after it. Bias2 swings both ways on that step. It rises
+by 145 to 176 mV within 3 to 5 ns and then falls 150 to 178 mV below its
+level 33 to 43 ns after the step. The fall is the larger at tt and the cold
+corners, the rise at the hot corners. The worst biasn kick, 8.3 to 13.0 mV,
+also comes at Vcm 0.5 V. It is a fall 29 to 115 ns after a reversal, except at
+tt_cold and ss_cold, where a rise 5 ns after the step from -40 to -400 mV is
+larger by less than 1 mV. The worst biasp kick is a fall 5 to 11 ns after the
+step from -40 to -400 mV, at Vcm 2.8 V (1.65 V at ss_cold). Every net returns
+to within 0.3 mV of its level before the next step, so the figures are kicks
+and not shifts of the operating point. After its worst kick at tt, Bias1 is
+back within a tenth of it 49 ns after the step, Bias2 after 105 ns and biasn
+after 0.6 us. Every reversal of the run, two at each level and corner, is a
+clean decision.
+
+On the step from -40 to -400 mV at Vcm 0.5 V, q must stay low, but at the hot
+corners it rises above VDD/2 for 4 to 6 ns, to 1.93 V (tt_hot), 1.86 V
+(ss_hot) and 2.11 V (ff_hot), 31 to 39 ns after the step. At the other
+corners it reaches 0.15 to 0.64 V. The pulse comes as x swings back below
+its level (by 0.57 to 0.62 V at its lowest), at the moment Bias2 falls. The
+run before the resize (commit 07ebf38) shows the same pulse, up to 2.40 V at
+ff_hot. The project row ``no_false_edge`` of rrcomp now counts these
+crossings on the decision row's transient at all 13 levels, and it is not
+met at four of them (see the rrcomp guide, section Results).
+
+The plan quotes a second simulation at tt, Vcm 1.65 V, on the step from
++400 to -40 mV, in which Bias1 fell by 145 mV and Bias2 rose by 36 mV within
+2 ns while fp1 fell by 0.65 V. The recovery bench gives -141.2 mV and
++58.7 mV, both 2 ns after the step, with fp1 0.67 V below its level at that
+moment (0.81 V at its lowest, 1 ns after the step). Bias1 agrees with the
+plan to within 4 mV. Bias2 rises 23 mV more than the plan says, because MB4
+is now 8.94 um wide instead of 35.88 um, so Bias2 carries 41 fF instead of
+79 fF and the same rise of fn2 moves it further. The run before the resize
+gave +36.4 mV.
+
+**Coupling path.** ``PYTHONPATH=. python3 benches/review/bias_kick.py
+--corner tt`` runs the recovery stimulus on the cell netlists outside CI. It
+takes the capacitance matrix of every device on the four nets from an
+operating point in each held state of vd (the intrinsic terms of the model,
+its gate overlaps and its junctions), measures the impedance of each net
+with an AC current into it, and saves the same capacitances along the
+transient. For each kick it prints the node swings at the moment of the
+peak, the charge C dV of every coupling, and two estimates. The first is the
+sum of C dV with the capacitances of the state before the step, divided by
+the net's own capacitance. The second integrates C dV / C along the
+simulated path and adds the charge that the net's own branch returns. The
+model reports its intrinsic capacitances for its own drain and source, which
+trade places while Vds is negative, so the script swaps them back for a
+device that runs reversed. It was run with ``--corner
+tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot`` on 2026-12-25 on the
+design with the mirror at 2.03/14 um, and took 2 min 25 s with two ngspice
+runs at a time. Its kicks agree with the bench's to within 0.5 mV, except at
+ss_hot, Vcm 2.8 V, after the step from -400 to +40 mV, where Bias1 rises and
+falls by 93 mV and the two runs pick opposite signs. For the 132 kicks above
+10 mV at the seven corners, the path integral matches the simulated kick to a
+median of 0.8% and to within 9.0% for every one (Bias1 at ff_hot, Vcm
+1.65 V), so the couplings below account for the kicks. The estimate with the
+capacitances before the step lies between 0.45 and 2.5 times the simulated
+kick. It is closest for a rising Bias1 (0.92 to 1.28 times) and too large for
+a falling Bias1 (1.20 to 2.5 times), for the reason given under Bias1. It is
+too large for a rising Bias2 (1.04 to 1.53 times) and too small for a falling
+Bias2 (0.57 to 1.02 times), because the net's own branch takes charge off it
+as it rises, and too small for biasn (0.45 to 0.76 times). At tt the script
+gives the following for the state before the first step at Vcm 1.65 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Branch
+     - Gates on the net
+     - C (fF)
+     - R at 10 Hz (Mohm)
+     - R C (ns)
+   * - Bias1
+     - MF1 (I/4) into MB11 and MB10
+     - MCP1, MCP2, MB11
+     - 23.3
+     - 1.38
+     - 32
+   * - Bias2
+     - MF2 (0.225I) into MB4 and MB1
+     - MCN1, MCN2, MB4, MSU2
+     - 41.0
+     - 1.34
+     - 55
+   * - biasn
+     - MFN (I) into MBN
+     - MTN1 to MTN3, MBN, MF1, MD7
+     - 519
+     - 0.34
+     - 177
+   * - biasp
+     - MR3 in the reference loop
+     - MSP1, MSP2, MTP1 to MTP3, MR3, MR4, MFN, MF2, MD8
+     - 2412
+     - 0.63
+     - 1511
+
+The light nets are the cascode gates Bias1 and Bias2. Each net follows the
+nodes it couples to, in the same direction, and the kick is largest where
+the moving node sees a large share of the net's capacitance.
+
+*Bias1.* The gate-source capacitance of MCP1 and MCP2 (7.7 to 8.4 fF each,
+a third of the net each) ties Bias1 to fp1 and fp2. While the cascodes are
+saturated, their gate-drain capacitance is only the overlap (1.5 fF) to md
+and x. In the case of the plan fp1 falls 0.67 V, so MCP1 alone moves Bias1
+by 7.7 fF x -0.67 V / 23.3 fF = -222 mV, and all couplings together by
+-257 mV, against -141.2 mV simulated. The estimate is too large because
+MCP1 turns off as fp1 falls towards Bias1 (its Vsg drops from 1.31 to
+0.79 V), and its intrinsic capacitance collapses. Along the path MCP1 moves
+Bias1 by -99 mV, MCP2 by -58 mV and MB11, which a falling Bias1 turns on
+harder, returns +14 mV, for -148 mV in all. The worst kick has a different
+path. At Vcm 0.5 V only the p pairs conduct, and the step from -40 to
+-400 mV drives x up by 0.85 V before MD4 takes the current, and lifts fp2 by
+0.28 V and fp1 by 0.17 V. The four largest couplings carry 2.34 fC (MCP2,
+8.39 fF from fp2), 1.40 fC (MCP1, 8.34 fF from fp1), 1.27 fC (MCP2, 1.48 fF
+from x) and -0.10 fC (MCP1, from md), which on 23.8 fF give +206 mV, and all
+couplings give +211.0 mV, against +209.1 mV simulated 11 ns after the step.
+Along the path MCP2 carries most of it through its drain (+130 mV), because
+its gate-drain capacitance grows as x approaches fp2 and MCP2 leaves
+saturation. A rising Bias1 turns MB11 off, so only the 0.125 uA of MF1 pulls
+it back, -34 mV by the peak.
+
+*Bias2.* The gate-source capacitance of MCN1 and MCN2 (9.6 to 9.9 fF each,
+a quarter of the net each) ties Bias2 to fn1 and fn2, and that of MB4
+(8.9 fF) ties it to nb1. In the case of the plan fn2 rises 0.30 V, which
+gives 9.6 fF x 0.30 V / 41.0 fF = +70 mV, and +71.5 mV with all couplings,
+against +58.7 mV simulated. The worst kicks come at Vcm 0.5 V on the step
+from -40 to -400 mV, first as a rise and then as a fall. At tt_hot, 5 ns
+after the step, fn1 has risen 0.51 V, fn2 0.32 V, x 0.76 V and nb1 0.07 V:
+(9.7 x 0.51 + 9.7 x 0.32 + 1.7 x 0.76 + 8.4 x 0.07) fC / 40.3 fF = +243 mV,
++238 mV with all couplings, against +170.6 mV simulated. Along the path the
+kick comes to +169 mV, of which the branch takes back 53 mV, because a Bias2
+above its level turns the diode stack on harder. At tt MB4 carries 0.75 uA
+3 ns after the step, 6.6 times the 0.1125 uA of MF2. Then x swings back
+0.62 V below its level, fn1 and fn2 fall 0.16 and 0.17 V below theirs, and
+Bias2 reaches -177.7 mV at tt 39 ns after the step, while MB4 carries only
+8 nA. The couplings at that moment give -104 mV with the capacitances before
+the step. Along the path MCN2 gives -68 mV (from fn2) and -30 mV (from x),
+MCN1 -10 mV (from fn1) and +17 mV (from md), and the branch -80 mV, the
+charge that the diode stack drew off during the rise less what MF2 has
+returned since, for -176 mV in all. Before the resize, when MB4 was 35.88 um
+wide and Bias2 carried 79 fF, the same step gave a rise of 143 mV and a fall
+of 96 mV at tt.
+
+*biasn.* MD7 couples ns to biasn through its drain. With ns at 0.43 V
+(vd of +400 mV) MD7 sits near the edge of saturation with 21.8 fF from drain
+to gate, and with ns at 0.72 V (vd of -40 mV) only 2.3 fF remain. The n
+tails of rrin couple their drains ns1 and ns2 (the sources of the n pairs)
+the same way. The worst kick at tt, -9.8 mV at Vcm 0.5 V 31 ns after the
+step from +400 to -40 mV, comes from ns2 falling 0.35 V (MTN3, -8.3 mV along
+the path) and ns1 falling 16 mV across the 59 fF of MTN1 and of MTN2 (-1.5 mV
+each), less +1.1 mV returned by MBN. MD7 adds little, because ns has barely
+moved by then. The estimate with the capacitances before the step is only
+-4.2 mV, because MTN3 enters triode as ns2 falls to 0.28 V, and its
+drain-gate capacitance rises from 2.4 to 35 fF by the peak. On the next step
+ns rises by 0.65 V at the peak, but with MD7 saturated that moves biasn by
+only +7.3 mV, of which MD7 gives +1.5 mV. The 0.50 to 0.58 pF on biasn keeps
+its kicks small.
+
+*biasp.* MD8 runs in triode with its drain ps near 3.25 V, so its
+drain-gate capacitance is large (28 fF), but at the peaks of the biasp kicks
+at tt ps moves by at most 0.11 V (down, at Vcm 0.5 V on the step from -40 to
+-400 mV), and biasp carries 2.4 to 2.6 pF of gates, mostly the folding
+sources MSP1 and MSP2 (14.96 by 20 um each), the p tails and the reference.
+In that case MD8 moves biasp by 28 fF x -0.11 V / 2411 fF = -1.3 mV, against
+-1.5 mV simulated. The worst kick at tt, -2.2 mV at Vcm 2.8 V, comes through
+the drains of MSP1 and MSP2 (fp1 and fp2 falling 0.47 and 0.45 V across
+3.4 fF each) and the tails MTP1 and MTP2, with MD8 adding little. The design
+review estimated 27 to 48 mV on biasp from a swing of 0.3 to 0.7 V on ps.
+The measured swing is at most 0.11 V, and the 28 fF of MD8 face 2.4 pF, so
+the worst kick over the corners is 2.5 mV (ff_hot). Both folding sources
+share biasp, so a kick of 2.5 mV moves their currents by about 1.5% (gm/ID of 5.9) in the same
+direction, which does not reverse the summer's output.
+
+No capacitor was added for these figures. The mirror was resized for the
+offset, and MB1 and MB4 changed with it, not for the kicks. The plan gives
+each of the four nets a decoupling capacitor sized from its measured kick,
+and that change comes next.
+
 Refinement
 ----------
 
-``illrail refine --kit sky130 --jobs 7`` was run on the design that the tool
-sizes without trims, and its trims are the ones committed. It first trimmed
-the unit current by +1.41%, after which the current through MR2 at tt was
-0.5000 uA against 0.4930 uA. With the resistor changed, the tool's Bias2
-search chose another MB1 and MB4, so the widths were trimmed on that design.
-Of 39 pairs of width factors, MB1 at 0.763 and MB4 at 2 left the most room,
-26.9 mV against 21.9 mV for the untrimmed widths. The MB4 factor lies at the
-end of the trim range, so a wider MB4 might leave a little more room. MB4 is
-then 35.9 um wide, beyond the widest device of the width sweep (16 um), so
-the tool's own Bias2 estimate uses the correction of a 16 um device for it.
-The room is the least Vds less Vdsat of the mirror sources and cascodes over
-seven input states, and refinement printed these figures:
+``illrail refine --kit sky130 --jobs 4`` was run on the design with the
+mirror at 2.03/14 um, sized without trims, and its trims are the ones in the
+design file. It took 5 min 23 s on an eight-core machine shared with other
+runs. It first trimmed the unit current by +1.41%, after which the current
+through MR2 at tt was 0.5000 uA against 0.4930 uA. With the resistor
+changed, the tool's Bias2 search chose another MB1 and MB4 (2.03 and
+8.94 um wide against 1.52 and 20.28 um without the trim), so the widths were
+tried on that design. Of 49 pairs of width factors, MB1 at 0.92 with MB4 at
+1.19 left the most room, 23.6 mV, and the untrimmed pair came next with
+22.3 mV, ahead of MB1 at 1 with MB4 at 0.92 (21.8 mV) and MB1 at 0.92 with
+MB4 at 1.09 (21.0 mV). The best pairs lie along a ridge on which a narrower
+MB1 is made up by a wider MB4. The best pair gained only 1.3 mV over the
+untrimmed widths, less than the 2 mV that a trim must gain, so both widths
+stay untrimmed. That pair sits at the wide-MB4 edge of the fine grid, so the
+ridge was not followed past it. The coarse pair further along it, MB1 at 0.7
+with MB4 at 2, left 17.5 mV. The room is the least Vds less Vdsat of the mirror sources and
+cascodes over seven input states, and refinement printed these figures:
 
 .. list-table::
    :header-rows: 1
@@ -781,75 +1067,275 @@ seven input states, and refinement printed these figures:
      - gm variation before (%)
      - gm variation after (%)
    * - tt
-     - 55.1
-     - 50.6
+     - 50.9
+     - 47.7
      - 0.4930
      - 0.5000
-     - 5.30
+     - 5.29
      - 5.28
    * - tt_cold
-     - 31.7
-     - 28.4
+     - 27.9
+     - 25.1
      - 0.4210
      - 0.4268
-     - 7.26
-     - 7.26
+     - 7.25
+     - 7.25
    * - tt_hot
-     - 73.6
-     - 77.5
+     - 71.7
+     - 72.9
      - 0.5746
      - 0.5828
      - 3.50
      - 3.48
    * - ss_cold
-     - 31.0
-     - 26.9
+     - 26.6
+     - 24.3
      - 0.3773
      - 0.3824
      - 7.37
      - 7.36
    * - ss_hot
-     - 85.0
-     - 77.5
+     - 79.8
+     - 76.7
      - 0.5138
      - 0.5211
-     - 3.69
      - 3.68
+     - 3.67
    * - ff_cold
-     - 34.2
-     - 31.0
+     - 30.3
+     - 27.2
      - 0.4864
      - 0.4932
-     - 7.25
-     - 7.25
+     - 7.24
+     - 7.24
    * - ff_hot
-     - 23.6
-     - 26.9
+     - 21.4
+     - 22.3
      - 0.6662
      - 0.6760
      - 3.37
      - 3.38
 
-Before the trims the least room, 23.6 mV, was that of MSN2 at ff_hot with inp
+Before the trims the least room, 21.4 mV, was that of MSN2 at ff_hot with inp
 at vss and inn at vdd, where the mirror carries 4I + 2d, more than the 4I + d
-that the window is solved for. After them the least room is 26.9 mV at both
-ss_cold and ff_hot, so Bias2 sits in the middle of what the corners allow.
-The gm rows barely move, because no corner had a device out of saturation
-before. An earlier version of the refinement, whose room left out the
-opposite-rail states, chose MB1 at 1.4 and MB4 at 0.7 and left MSN2 with 7 mV
-at ff_hot with the inputs at opposite rails, so those states were added. The
-coarse grid alone then kept the untrimmed widths, because its best pair
-gained only 0.8 mV, so the fine grid around the best coarse pair was added.
+that the window is solved for. After them the least room is 22.3 mV, again
+that of MSN2 at ff_hot, and the next is 24.3 mV, that of MCN1 at ss_cold with
+both inputs near vdd, where the mirror carries d. The two ends of the window
+are thus within 2 mV of each other, so Bias2 sits close to the middle of what
+the corners allow. The gm rows barely move, because no corner had a device
+out of saturation before.
+
+An earlier version of the refinement, whose room left out the opposite-rail
+states, chose MB1 at 1.4 and MB4 at 0.7 on the design with the mirror at
+1.45/10 um and left MSN2 with 7 mV at ff_hot with the inputs at opposite
+rails, so those states were added. The coarse grid alone then kept the
+untrimmed widths, because its best pair gained only 0.8 mV, so the fine grid
+around the best coarse pair was added.
+
+Inputs at opposite rails
+------------------------
+
+The ramp and the lead-off references of the converter put the inputs at
+opposite rails in normal use (user guide of rrcomp, section Inputs at opposite
+rails). The diversion pairs of rrin then conduct in reverse and pass current
+from one folding node into the opposite mirror node. In rrgm the cascode on
+the node that is driven turns off and chokes that path, and the block keeps a
+DC operating point in which no bias level moves.
+
+You get the figures below with ``python3 benches/review/rrgm_states.py
+--corner tt,ss_cold,ff_hot --folder build/review/opposite_rails``, which was
+run outside CI on 2026-12-25 on the netlists of the design with MSN1 and MSN2
+at 2.03/14 um (W/L), with the kit's models. The output is held at 1.65 V by a
+bench source, and the reference state is vd of 0 at Vcm 1.65 V. The rise is
+the supply current less that of the reference state at the same corner.
+Voltages are in V and currents in uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - inp, inn
+     - fp1, fp2
+     - fn1, fn2
+     - md
+     - MCP1, MCP2
+     - MCN1, MCN2
+     - MSN1, MSN2
+     - Supply, rise
+   * - tt
+     - 1.65, 1.65
+     - 2.253, 2.256
+     - 0.806, 0.807
+     - 1.231
+     - 0.978, 0.978
+     - 0.978, 0.978
+     - 1.224, 1.224
+     - 5.721, 0
+   * - tt
+     - 3.25, 0.05
+     - 2.232, 2.267
+     - 0.824, 1.927
+     - 1.094
+     - 0.604, 1.237
+     - 0.604, 0
+     - 0.604, 0.608
+     - 5.736, 0.015
+   * - tt
+     - 0.05, 3.25
+     - 2.265, 1.591
+     - 0.797, 0.767
+     - 1.425
+     - 1.237, 0
+     - 1.237, 2.470
+     - 2.472, 2.470
+     - 5.758, 0.037
+   * - ss_cold
+     - 1.65, 1.65
+     - 2.180, 2.182
+     - 0.885, 0.886
+     - 1.211
+     - 0.739, 0.739
+     - 0.739, 0.739
+     - 0.924, 0.924
+     - 4.352, 0
+   * - ss_cold
+     - 3.25, 0.05
+     - 2.162, 2.192
+     - 0.900, 1.868
+     - 1.107
+     - 0.457, 0.938
+     - 0.457, 0
+     - 0.457, 0.460
+     - 4.368, 0.017
+   * - ss_cold
+     - 0.05, 3.25
+     - 2.190, 1.674
+     - 0.878, 0.853
+     - 1.359
+     - 0.938, 0
+     - 0.938, 1.869
+     - 1.869, 1.869
+     - 4.383, 0.031
+   * - ff_hot
+     - 1.65, 1.65
+     - 2.330, 2.333
+     - 0.718, 0.719
+     - 1.283
+     - 1.335, 1.335
+     - 1.335, 1.335
+     - 1.670, 1.670
+     - 7.767, 0
+   * - ff_hot
+     - 3.25, 0.05
+     - 2.304, 2.346
+     - 0.740, 1.994
+     - 1.098
+     - 0.822, 1.683
+     - 0.822, 0
+     - 0.822, 0.831
+     - 7.781, 0.014
+   * - ff_hot
+     - 0.05, 3.25
+     - 2.345, 1.503
+     - 0.708, 0.670
+     - 1.551
+     - 1.683, 0
+     - 1.683, 3.345
+     - 3.370, 3.345
+     - 7.812, 0.045
+
+A current of 0 is under 0.03 pA. The plan (illrail architecture, section
+Current summer and bias network) reports a study of the summer with ideal
+folding sources and ideal cascode biases at the same corners. Its figures
+compare with rrgm as follows, with I and d of the design file (0.507 and
+0.229 uA at tt, 0.388 and 0.162 uA at ss_cold, 0.686 and 0.325 uA at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Study
+     - tt
+     - ss_cold
+     - ff_hot
+     - Verdict
+   * - fn2 about 2.0 V, MCN2 off (inp high)
+     - 1.927 V, off
+     - 1.868 V, off
+     - 1.994 V, off
+     - agrees
+   * - fp2 near 1.6 V, MCP2 off (inn high)
+     - 1.591 V, off
+     - 1.674 V, off
+     - 1.503 V, off
+     - agrees
+   * - MCP1 and the mirror at about I + d, 0.557 uA at every corner (inp high)
+     - 0.604 uA, I + d is 0.736 uA
+     - 0.457 uA, I + d is 0.550 uA
+     - 0.822 uA, I + d is 1.011 uA
+     - does not agree
+   * - supply rise of about 0.03 uA, output held
+     - 0.015 uA (inp high), 0.037 uA (inn high)
+     - 0.017, 0.031 uA
+     - 0.014, 0.045 uA
+     - agrees with inn high, half of it with inp high
+
+**Nodes.** The folding and mirror nodes are set by rrin and the cascodes,
+which the study shares with rrgm, and the real bias networks hold their
+levels. The script also prints Bias1, Bias2, biasp and biasn, and none of them
+moves by 1 mV between the three states at any corner, so at DC they act as the
+study's ideal sources. With inp high, Bias2 less fn2 is -0.06 V at tt,
++0.18 V at ss_cold and -0.33 V at ff_hot, well under the threshold of MCN2.
+fn2 lies within 0.13 V of the study's 2.0 V, and fp2 within 0.1 V of its
+1.6 V.
+
+The mirror image is not symmetric. With inn high, rrin passes current from
+fp2 into fn1, but fn1 feeds the mirror diode through MCN1, so fn1 stays at
+0.67 to 0.85 V and MCN1 carries all of MSP1 (2I + d). The mirror then carries
+twice the folding source, about 4I + 2d (2.47 uA at tt, 3.37 uA at ff_hot),
+and MCP2 turns off instead. No n cascode turns off in that state, so you will
+find no counterpart of fn2 near 2.0 V on fn1.
+
+**Mirror current.** With inp high and MCN2 off, MSN2 carries only what rrin
+passes from fp1 into fn2, and MSN1 carries what that leaves of MSP1 through
+MCP1. The mirror makes the two equal, so each takes about half of the
+folding source, that is I + d/2 (0.621 uA at tt). The simulated current is
+97% of I + d/2 at all three corners, and the rest of what fp1 loses leaves
+through the tails of rrin. Against I + d it is only 81% to 83%. The study's
+0.557 uA at every corner follows from ideal folding sources at the tt value
+of I. With the real reference, I follows the corner from 0.388 to 0.686 uA
+and the mirror follows it from 0.457 to 0.822 uA. The study's figure fits
+I + d/2 with I at 0.5 uA and the first sizing's floor of about 0.25I (section
+Bias2 window), so the plan's "about I + d" reads as I + d/2. At opposite
+rails the mirror never falls under 2.5 d (0.822 uA at ff_hot), and its least
+current is 0.457 uA (ss_cold).
+
+**Supply.** With inp high the folding sources do not change, and the rise of
+0.014 to 0.017 uA is drawn by rrin. With inn high fp2 falls by 0.67 V at tt
+(0.51 V at ss_cold, 0.83 V at ff_hot), and through the output conductance of
+the real MSP2 the folding sources draw 0.014 uA more (0.010 uA at ss_cold,
+0.018 uA at ff_hot), which the study's ideal sources cannot do. Together with
+rrin's share this brings the rise to 0.031 to 0.045 uA, under 0.8% of the
+supply current. The bench source takes 1.237 uA from the output with inp high
+and gives it 2.470 uA with inn high (tt). In rrcomp the clamp carries that
+current instead.
+
+The section Operating points at the input extremes gives the tt figures of
+the earlier mirror (1.45/10 um). They differ from these by up to 12 mV on md,
+1 mV on the other nodes and 1 nA in the device currents.
 
 Corner crossings
 ----------------
 
-``PYTHONPATH=. python3 benches/crossings.py`` ran rrgm's gm, slew, psrr and
-startup benches on the schematic at the crossings of ``signoff/crossings.toml``
-outside CI, in 3 to 4 minutes. The specification gives no supply range, so the
-low-supply crossings use 3.0 V, 10% below 3.3 V. The PSRR columns give the
-least of the three Vcm, with the Vcm where it falls, and the start-up column
-the greater error of the two ramps.
+``python3 benches/crossings.py --folder build/crossings_final``, run on
+2026-12-25 on the design with the mirror at 2.03/14 um, ran rrgm's gm, slew,
+psrr and startup benches on the schematic at the crossings of
+``signoff/crossings.toml`` outside CI. The rrgm benches took 170 s of the run.
+The specification gives no supply range, so the low-supply crossings use
+3.0 V, 10% below 3.3 V. The PSRR columns give the least of the three Vcm, with
+the Vcm where it falls, and the start-up column the greater error of the two
+ramps. The same run repeated rrin's own testbench at its six crossings, and
+its figures are those of the rrin input stage guide, section Corner
+crossings, because rrin has not changed.
 
 .. list-table::
    :header-rows: 1
@@ -863,71 +1349,84 @@ the greater error of the two ramps.
    * - ss_cold (3.0 V)
      - 7.13
      - 1.98
-     - 83.3 (1.65 V)
-     - 62.2 (1.65 V)
-     - 0.0006
+     - 78.2 (1.65 V)
+     - 57.0 (1.65 V)
+     - 0.0010
    * - ff_hot (3.0 V)
      - 3.01
-     - 1.18
-     - 86.5 (2.8 V)
-     - 70.1 (1.65 V)
-     - 0.0007
+     - 1.17
+     - 85.9 (1.65 V)
+     - 64.7 (1.65 V)
+     - 0.0021
    * - sf_cold
-     - 7.59
+     - 7.58
      - 2.07
      - 94.8 (2.8 V)
-     - 84.1 (1.65 V)
-     - 0.0015
+     - 79.3 (1.65 V)
+     - 0.0010
    * - sf_hot
      - 3.60
-     - 1.49
-     - 92.2 (2.8 V)
-     - 83.2 (1.65 V)
-     - 0.0005
+     - 1.45
+     - 92.1 (2.8 V)
+     - 78.2 (1.65 V)
+     - 0.0018
    * - fs_cold
-     - 6.97
-     - 1.87
-     - 103.7 (2.8 V)
-     - 86.3 (0.5 V)
-     - 0.0025
+     - 6.96
+     - 1.86
+     - 102.4 (0.5 V)
+     - 81.3 (0.5 V)
+     - 0.0009
    * - fs_hot
-     - 3.26
+     - 3.25
      - 1.26
-     - 100.5 (2.8 V)
-     - 85.6 (0.5 V)
-     - 0.0006
+     - 98.7 (2.8 V)
+     - 80.4 (0.5 V)
+     - 0.0014
    * - ff_cold, res high
      - 7.35
-     - 2.12
-     - 100.5 (2.8 V)
-     - 84.6 (0.5 V)
-     - 0.0009
+     - 2.13
+     - 100.3 (2.8 V)
+     - 79.7 (0.5 V)
+     - 0.0007
    * - ff_hot, res high
      - 3.71
-     - 1.55
-     - 97.9 (2.8 V)
-     - 83.8 (0.5 V)
-     - 0.0012
+     - 1.54
+     - 97.2 (2.8 V)
+     - 78.7 (0.5 V)
+     - 0.0020
    * - ss_cold, res low
      - 7.35
-     - 1.80
-     - 99.1 (2.8 V)
-     - 85.7 (1.65 V)
-     - 0.0012
+     - 1.79
+     - 98.8 (2.8 V)
+     - 80.8 (1.65 V)
+     - 0.0023
    * - ss_hot, res low
-     - 3.33
+     - 3.32
      - 1.21
-     - 96.7 (2.8 V)
-     - 84.1 (1.65 V)
-     - 0.0009
+     - 96.3 (2.8 V)
+     - 79.0 (1.65 V)
+     - 0.0004
 
-No crossing misses a row, and rrgm keeps working at all of them. The 3.0 V
-supply costs PSRR at Vcm 1.65 V, because the tail sources of the p pairs leave
-saturation there (at ss_cold, 0.16 V across MTP1 against a Vdsat of 0.21 V,
-and 48 times the output conductance). The tail sources stay saturated only
-while Vcm lies about 1.2 V under the supply, so at 3.0 V the middle Vcm sits
-at the edge where the p pairs drop out. The 100 kHz figure there is 62.2 dB,
-2.2 dB above the stretch row, and the binding 10 kHz figure keeps 33 dB.
+Every binding row is met at every crossing, and rrgm keeps working at all of
+them. The stretch row ``psrr_100k`` (60 dB) is missed at ss_cold at 3.0 V,
+with 57.0 dB at Vcm 1.65 V, while the binding 10 kHz figure there keeps
+28.2 dB above its row. The 3.0 V supply costs PSRR at Vcm 1.65 V, because the
+tail sources of the p pairs leave saturation there. At ss_cold an operating
+point of the psrr deck reads 0.16 V across MTP1 against a Vdsat of 0.22 V,
+and 48 times the output conductance that MTP1 has at 3.3 V. The tail sources
+stay saturated only while Vcm lies about 1.2 V under the supply, so at 3.0 V
+the middle Vcm sits at the edge where the p pairs drop out.
+
+The larger mirror costs 4.8 to 5.4 dB at 100 kHz at every crossing, and
+5.1 dB at 10 kHz at ss_cold at 3.0 V, against the first sizing (83.3 and
+62.2 dB there). Two further runs of the psrr deck at ss_cold at 3.0 V and Vcm
+1.65 V, made on 2026-12-25 beside the script and not kept in the project,
+place the loss in the mirror. With only MSN1 and MSN2 set back to 1.45/10 um
+they give 83.3 and 62.2 dB again, and with only MB1 and MB4 set back they give
+the 78.2 and 57.0 dB of the table. The likely cause is the gate capacitance at
+md, almost twice that of the first sizing, which lowers the pole of the
+mirror, so the supply current of the two branches cancels less well at the
+output above 10 kHz.
 
 Planted faults
 --------------
@@ -962,8 +1461,11 @@ diversion pair is outside the tool's model, and its prediction error reads
 Two faults of a random draw on rrin's netlist escaped rrin's rows. Both were
 run through rrgm's gm bench on the schematic at all seven corners, with the
 netlist of rrin edited in a copy, and both escape rrgm's binding rows too.
-They stay listed as misses in the pending list until the offset row of
-rrcomp exists.
+The systematic-offset row of rrcomp, ``offset_nominal``, catches MN1 at half
+width (18.8 to 25.9 mV against 1 mV), and the fault
+``signal_pair_unbalanced`` keeps that catch in every sign-off run. MN4 at
+twice the width moves no offset and stays a listed miss (the rrcomp guide,
+section Offset).
 
 .. list-table::
    :header-rows: 1
@@ -979,4 +1481,4 @@ rrcomp exists.
    * - MN1 at half width
      - 11.63 (ss_cold)
      - 11.33 (ss_cold)
-     - by the stretch row only (10%)
+     - by ``offset_nominal`` of rrcomp

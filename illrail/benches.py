@@ -285,11 +285,37 @@ def reversals(time, q, vd, vdd, within=1e-6):
         entries = crossings(time[keep], q[keep], threshold)
         entered = entries[-1] if entries else end
         found.append({"time": end, "rising": rising, "count": len(passed), "last": last,
+                      "settled_at": entered if settled else None,
                       "correct": bool(len(passed) == 1 and settled and entered <= end + within),
                       "delay": (last - end) if last is not None else stop - end})
     if not found:
         raise IllrailError("vd never changes sign, so the run holds no decision")
     return found
+
+
+def false_edges(time, q, vd, vdd):
+    """Crossings of VDD/2 by q after every step of vd that keeps its sign, up to the next step, and the
+    largest move of q toward the other level in those windows, as a share of VDD."""
+    time, q = np.asarray(time, dtype=float), np.asarray(q, dtype=float)
+    if q.shape != time.shape:
+        raise IllrailError(f"the q column holds {q.size} points against {time.size} time points")
+    supply = supply_level(vdd)
+    transitions = held_transitions(time, vd)
+    count, peak, steps = 0, 0.0, 0
+    for number, (start, _, before, after) in enumerate(transitions):
+        if before * after <= 0:
+            continue
+        steps += 1
+        stop = transitions[number + 1][0] if number + 1 < len(transitions) else float(time[-1])
+        keep = (time >= start) & (time <= stop)
+        count += sum(1 for moment in crossings(time, q, supply / 2) if start <= moment <= stop)
+
+        # q sits low for a negative vd and high for a positive one
+        toward = q[keep] / supply if after < 0 else 1.0 - q[keep] / supply
+        peak = max(peak, float(toward.max()))
+    if steps == 0:
+        raise IllrailError("vd has no step that keeps its sign, so the run holds no window to judge")
+    return count, peak
 
 
 def decision_correct(reversal_list):
@@ -379,6 +405,44 @@ def cascode_headroom(data, suffix, tables, design):
     return worst
 
 
+def bias_kicks(data, suffixes, nets):
+    """Every excursion of each net from its value just before a step of vd, the greatest within each hold."""
+    names = ["time", "vd"] + [f"{net}_{suffix}" for suffix in suffixes for net in nets]
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise IllrailError(f"the waveform lacks the columns {', '.join(missing)}")
+    time, vd = waveform(data["time"], data["vd"], "vd")
+    transitions = held_transitions(time, vd)
+    if not transitions:
+        raise IllrailError("vd never steps, so the run holds no kick")
+
+    # each step's window runs until the next step begins
+    found = []
+    for number, (start, _, before, after) in enumerate(transitions):
+        stop = transitions[number + 1][0] if number + 1 < len(transitions) else math.inf
+        anchor = int(np.searchsorted(time, start))
+        keep = (time >= start) & (time < stop)
+        for suffix in suffixes:
+            for net in nets:
+                _, values = waveform(time, data[f"{net}_{suffix}"], f"{net}_{suffix}")
+                excursion = values[keep] - values[anchor]
+                index = int(np.argmax(np.abs(excursion)))
+                found.append({"net": net, "suffix": suffix, "step": start, "before": before, "after": after,
+                              "kick": float(excursion[index]), "after_s": float(time[keep][index] - start)})
+    return found
+
+
+def greatest_kicks(found, nets):
+    """The entry of the greatest kick by magnitude for each net."""
+    worst = {}
+    for net in nets:
+        entries = [entry for entry in found if entry["net"] == net]
+        if not entries:
+            raise IllrailError(f"no kick of {net} was measured")
+        worst[net] = max(entries, key=lambda entry: abs(entry["kick"]))
+    return worst
+
+
 def trip_point(x, y, vdd):
     """The x at which the inverter's output crosses VDD/2 on a DC sweep of its input."""
     x, y = waveform(x, y, "y", axis="x")
@@ -427,6 +491,34 @@ def starve_margin(states, table_n, design):
     if not margins:
         raise IllrailError("no state with a positive vd, so the margin of MD7 cannot be read")
     return min(margins)
+
+
+OFFSET_RESOLUTION = 1e-5
+
+
+def offset_from_trials(vd, q, vdd, resolution=OFFSET_RESOLUTION):
+    """The vd at which q crosses VDD/2, as the midpoint of the narrowest bracket of a bisection's trials."""
+    vd, q = np.asarray(vd, dtype=float), np.asarray(q, dtype=float)
+    if vd.shape != q.shape or vd.ndim != 1 or len(vd) < 2:
+        raise IllrailError("the vd and q columns differ in shape or hold fewer than two trials")
+    if not (np.all(np.isfinite(vd)) and np.all(np.isfinite(q))):
+        raise IllrailError("a trial's vd or q is not finite")
+    half = supply_level(vdd) / 2
+    high = q > half
+    if not np.any(high) or np.all(high):
+        side = "above" if np.all(high) else "below"
+        raise IllrailError(f"q stays {side} VDD/2 from vd = {vd.min() * 1e3:g} to {vd.max() * 1e3:g} mV, "
+                           f"so the search range holds no crossing")
+
+    # every trial with q high must lie above every trial with q low
+    lower, upper = float(vd[~high].max()), float(vd[high].min())
+    if lower >= upper:
+        raise IllrailError(f"q is high at vd = {upper * 1e3:g} mV but low at {lower * 1e3:g} mV, "
+                           f"so it does not rise once with vd")
+    if upper - lower > resolution:
+        raise IllrailError(f"the last bracket is {(upper - lower) * 1e6:.1f} uV wide, more than the "
+                           f"{resolution * 1e6:g} uV that the search must reach")
+    return (lower + upper) / 2, upper - lower
 
 
 def return_ratio(tv, ti):

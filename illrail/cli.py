@@ -33,7 +33,11 @@ def table_folder(args, kit):
 
 
 def command_tables(args, kit):
-    folder = tables.build(kit, args.root, table_folder(args, kit), workers=args.jobs, force=args.force)
+    extra = kits.extra_corners(kit, args.corners, args.root) if args.corners else []
+    if extra:
+        print(f"tables: {len(extra)} corners of {args.corners} beside the locked ones: "
+              + ", ".join(corner.name for corner in extra), flush=True)
+    folder = tables.build(kit, args.root, table_folder(args, kit), workers=args.jobs, force=args.force, extra=extra)
     resistors.build(kit, args.root, table_folder(args, kit), force=args.force)
     print(f"tables in {folder}")
 
@@ -158,6 +162,8 @@ def parser():
         if name == "tables":
             step.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs, one thread each")
             step.add_argument("--force", action="store_true", help="sweep again even where a table exists")
+            step.add_argument("--corners", help="configuration whose [[corner]] entries are swept as well, "
+                                                "such as signoff/crossings.toml (path under --root)")
         if name in ("size", "refine"):
             step.add_argument("--targets", help="design targets (default: designs/KIT/rrcomp.targets.toml)")
             step.add_argument("--ratio", help="measured ratio (default: designs/KIT/ratio.json)")

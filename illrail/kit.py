@@ -91,8 +91,11 @@ SKY130 = Kit(
     name="sky130",
     models="sky130A/libs.tech/combined/sky130.lib.spice",
     devices={
-        "n": Device("nfet_g5v0d10v5", "n", "sky130_fd_pr__nfet_g5v0d10v5", 8.2),
-        "p": Device("pfet_g5v0d10v5", "p", "sky130_fd_pr__pfet_g5v0d10v5", 12.0),
+        # Pelgrom A_VT of a pair: the model library's tt_mm section draws each device's threshold
+        # with 8.2 mV um (n) and 12 mV um (p) over the square root of its area, and the difference
+        # of two devices is sqrt(2) times that.
+        "n": Device("nfet_g5v0d10v5", "n", "sky130_fd_pr__nfet_g5v0d10v5", 11.6),
+        "p": Device("pfet_g5v0d10v5", "p", "sky130_fd_pr__pfet_g5v0d10v5", 17.0),
     },
     min_width=0.42,
     max_length=20.0,
@@ -130,15 +133,60 @@ def corners(kit, root="."):
         raise IllrailError(f"limits file {path} cannot be read: {error}") from None
     if data.get("kit") != kit.name:
         raise IllrailError(f"limits file {path} is for kit '{data.get('kit')}', not '{kit.name}'")
-    found = []
-    for entry in data.get("corner", []):
-        try:
-            passives = (entry.get("res", "typ"), entry.get("cap", "typ"))
-            if any(value not in ("typ", "high", "low") for value in passives):
-                raise ValueError(f"res and cap must be typ, high or low, not {passives}")
-            found.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]), *passives))
-        except (KeyError, TypeError, ValueError) as error:
-            raise IllrailError(f"limits file {path}: corner entry {entry} lacks {error}") from None
+    found = [corner_entry(entry, f"limits file {path}") for entry in data.get("corner", [])]
     if not found:
         raise IllrailError(f"limits file {path} has no corners")
     return found
+
+
+def corner_entry(entry, source):
+    try:
+        passives = (entry.get("res", "typ"), entry.get("cap", "typ"))
+        if any(value not in ("typ", "high", "low") for value in passives):
+            raise ValueError(f"res and cap must be typ, high or low, not {passives}")
+        return Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]), *passives)
+    except KeyError as error:
+        raise IllrailError(f"{source}: corner entry {entry} lacks the key {error}") from None
+    except (AttributeError, TypeError, ValueError) as error:
+        raise IllrailError(f"{source}: corner entry {entry} cannot be used ({error})") from None
+
+
+def extra_corners(kit, path, root="."):
+    """The [[corner]] entries of another configuration, such as the crossings, that the locked table lacks."""
+    path = Path(root) / path
+    data = read_configuration(path, f"corner file {path}")
+
+    # The kit may sit in the file itself or in the file it includes, as in the crossings.
+    named = data.get("kit")
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        if named is None:
+            named = read_configuration(Path(root) / name, f"file {name} included by {path}").get("kit")
+    if named is None:
+        raise IllrailError(f"corner file {path} names no kit, nor does a file it includes")
+    if named != kit.name:
+        raise IllrailError(f"corner file {path} is for kit '{named}', not '{kit.name}'")
+
+    entries = data.get("corner", [])
+    if not isinstance(entries, list) or not entries:
+        raise IllrailError(f"corner file {path} has no [[corner]] entries")
+    found = [corner_entry(entry, f"corner file {path}") for entry in entries]
+
+    # refuse a name that is given twice or that a locked corner already holds
+    locked = {corner.name for corner in corners(kit, root)}
+    names = [corner.name for corner in found]
+    for name in names:
+        if names.count(name) > 1:
+            raise IllrailError(f"corner file {path} gives corner {name} more than once")
+        if name in locked:
+            raise IllrailError(f"corner file {path}: corner {name} is already a corner of the limits file {kit.limits}")
+    return found
+
+
+def read_configuration(path, label):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise IllrailError(f"{label} not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise IllrailError(f"{label} cannot be read: {error}") from None

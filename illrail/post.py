@@ -76,6 +76,9 @@ def decision(folder, corner, prediction_path):
     time, q, vd, vdd = benches.read_curve(Path(folder) / "decision.txt", ("time", "q", "vd", "vdd"))
     found = benches.reversals(time, q, vd, vdd)
     figures = {"correct": benches.decision_correct(found)}
+    edges, peak = benches.false_edges(time, q, vd, vdd)
+    figures["false_edges"] = float(edges)
+    figures["hold_excursion_pct"] = 100.0 * peak
     for name, rising in (("delay_fall_ns", False), ("delay_rise_ns", True)):
         chosen = [entry for entry in found if entry["rising"] == rising]
         if not chosen:
@@ -85,7 +88,8 @@ def decision(folder, corner, prediction_path):
 
 
 RECOVERY_LEVELS = {"0p5": "vcm0p5", "1p65": "vcm1p65", "2p8": "vcm2p8"}
-CASCODE_NODES = ("fp1", "fp2", "md", "x", "fn1", "fn2", "bias1", "bias2")
+CASCODE_NODES = ("fp1", "fp2", "md", "x", "fn1", "fn2", "bias1", "bias2", "biasn", "biasp")
+BIAS_NETS = ("bias1", "bias2", "biasn", "biasp")
 
 
 def corner_tables(tables_folder, corner):
@@ -129,6 +133,17 @@ def recovery(folder, corner, prediction_path, tables_folder=Path("build/tables/s
     figures["spread_pct"] = benches.spread_pct(delays)
     figures["min_headroom_mv"] = min(headroom for headroom, _, _ in headrooms) * 1e3
 
+    # kicks on the bias nets at every step of vd
+    found = benches.bias_kicks(data, RECOVERY_LEVELS, BIAS_NETS)
+    for net in BIAS_NETS:
+        for suffix in RECOVERY_LEVELS:
+            steps = ", ".join(f"{entry['kick'] * 1e3:+.1f} mV {entry['after_s'] * 1e9:.0f} ns after "
+                              f"{entry['before']:+g} to {entry['after']:+g} V"
+                              for entry in found if entry["net"] == net and entry["suffix"] == suffix)
+            print(f"post recovery: kick of {net} at Vcm {suffix.replace('p', '.')} V: {steps}", file=sys.stderr)
+    for net, entry in benches.greatest_kicks(found, BIAS_NETS).items():
+        figures[f"kick_{net}_mv"] = abs(entry["kick"]) * 1e3
+
     # the tool's estimate beside each delay, where the tool sized the corner
     if prediction_path is not None:
         estimates = design.get("rrcomp", {}).get("corners", {}).get(corner, {}).get("recovery_estimate")
@@ -157,9 +172,51 @@ def trip(folder, corner, prediction_path, tables_folder=Path("build/tables/sky13
     return figures
 
 
+FULL_SWING_CASES = {"vcm0p03_fall": ("1", False), "vcm0p03_rise": ("2", True),
+                    "vcm3p27_fall": ("3", False), "vcm3p27_rise": ("4", True)}
+
+
+def fullswing(folder, corner, prediction_path):
+    names = ["time", "vdd"] + [f"{signal}_{number}" for number, _ in FULL_SWING_CASES.values() for signal in ("q", "vd")]
+    data = dict(zip(names, benches.read_curve(Path(folder) / "fullswing.txt", names)))
+
+    # take the one reversal of each case
+    decided = {}
+    for case, (number, rising) in FULL_SWING_CASES.items():
+        try:
+            found = benches.reversals(data["time"], data[f"q_{number}"], data[f"vd_{number}"], data["vdd"])
+        except IllrailError as error:
+            raise IllrailError(f"case {case}: {error}") from None
+        directions = ["rising" if entry["rising"] else "falling" for entry in found]
+        if directions != ["rising" if rising else "falling"]:
+            raise IllrailError(f"case {case}: vd_{number} must change sign once, {'rising' if rising else 'falling'}, "
+                               f"but its reversals are {', '.join(directions)}")
+        decided[case] = found[0]
+
+    # name every case that is not a clean decision
+    for case, entry in decided.items():
+        if not entry["correct"]:
+            settled = entry["settled_at"]
+            state = ("has not reached the new level at the end of the run" if settled is None
+                     else f"reaches the new level {(settled - entry['time']) * 1e9:.1f} ns after the reversal")
+            count = f"{entry['count']} crossing{'' if entry['count'] == 1 else 's'} of VDD/2"
+            print(f"post fullswing: case {case} is not a clean decision ({count}, q {state})", file=sys.stderr)
+
+    figures = {"correct": benches.decision_correct(list(decided.values())),
+               "delay_ns": benches.slower(list(decided.values())) * 1e9}
+    figures.update({f"delay_{case}_ns": entry["delay"] * 1e9 for case, entry in decided.items()})
+    return figures
+
+
+def offset(folder, corner, prediction_path):
+    vd, q, vdd = benches.read_curve(Path(folder) / "offset.txt", ("vd", "q", "vdd"))
+    found, bracket = benches.offset_from_trials(vd, q, vdd)
+    return {"vos_mv": found * 1e3, "vos_abs_mv": abs(found) * 1e3, "bracket_uv": bracket * 1e6}
+
+
 BENCHES = {"rrin": rrin, "gm": gm, "slew": slew, "reference": reference, "psrr": psrr, "startup": startup,
-           "decision": decision, "recovery": recovery, "trip": trip}
-WITHOUT_PREDICTION = ("gm", "slew", "psrr", "startup", "decision", "recovery", "trip")
+           "decision": decision, "recovery": recovery, "trip": trip, "offset": offset, "fullswing": fullswing}
+WITHOUT_PREDICTION = ("gm", "slew", "psrr", "startup", "decision", "recovery", "trip", "fullswing", "offset")
 WITH_TABLES = ("recovery", "trip")
 
 

@@ -21,7 +21,7 @@ def instance(length_index, bias_index):
 
 
 def sweep_deck(kit, device, corner):
-    """One deck per device and corner: every length and body bias on one gate sweep."""
+    """One deck per device and corner: every length and body bias on one gate sweep up to the corner's supply."""
     sign = 1 if device.polarity == "n" else -1
     lines = [f"* {device.name} sweep at {corner.name}",
              f".lib {kit.model_path()} {corner.process}",
@@ -38,7 +38,7 @@ def sweep_deck(kit, device, corner):
             lines.append(f"{name} d{i}_{j} g 0 b{j} {device.subckt} w={kit.table_width:g} l={length:g} nf=1")
             inner = f"@m.{name}.m{device.subckt}"
             saves += [f"{inner}[{quantity}]" for quantity in QUANTITIES[1:]]
-    stop = sign * kit.vdd
+    stop = sign * corner.vdd
     lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -70,7 +70,7 @@ def width_deck(kit, device, corner):
             lines.append(f"xw{i}_{j} dw{i}_{j} g 0 0 {device.subckt} w={width:g} l={length:g} nf=1")
             names.append(f"id_{i}_{j}")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"dc vg 0 {sign * kit.vdd:g} {sign * STEP:g}"]
+              f"dc vg 0 {sign * corner.vdd:g} {sign * STEP:g}"]
     lines += [f"let id_{i}_{j} = {sign}*i(vw{i}_{j})" for i in range(len(kit.widths)) for j in range(len(kit.width_lengths))]
     lines += ["wrdata widths.txt " + " ".join(names), "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -140,9 +140,9 @@ def read_sweep(path, lengths, biases, stop=3.3):
 def build_one(kit, device, corner, folder):
     run_folder = Path(folder) / f"{device.polarity}_{corner.name}"
     ngspice.run(sweep_deck(kit, device, corner), run_folder, "sweep")
-    vgs, table = read_sweep(run_folder / "sweep.txt", kit.lengths, kit.body_biases, kit.vdd)
+    vgs, table = read_sweep(run_folder / "sweep.txt", kit.lengths, kit.body_biases, corner.vdd)
     ngspice.run(width_deck(kit, device, corner), run_folder, "widths")
-    gates, currents = read_width_sweep(run_folder / "widths.txt", kit.widths, kit.width_lengths, kit.vdd)
+    gates, currents = read_width_sweep(run_folder / "widths.txt", kit.widths, kit.width_lengths, corner.vdd)
     if len(gates) != len(vgs) or np.max(np.abs(gates - vgs)) > 1e-6:
         raise IllrailError(f"the width sweep of {device.name} at {corner.name} does not share the gate points")
     return {"device": device.name, "polarity": device.polarity, "corner": corner.name, "temp": corner.temp,
@@ -155,10 +155,10 @@ def table_path(folder, polarity, corner):
     return Path(folder) / f"{polarity}_{corner}.json"
 
 
-def build(kit, root=".", folder=None, workers=2, force=False):
-    """Sweep both devices at every corner of the locked table; cached by file."""
+def build(kit, root=".", folder=None, workers=2, force=False, extra=()):
+    """Sweep both devices at every corner of the locked table and at the extra corners; cached by file."""
     folder = Path(folder or Path(root) / "build" / "tables" / kit.name)
-    corners = kits.corners(kit, root)
+    corners = kits.corners(kit, root) + list(extra)
     jobs = [(device, corner) for corner in corners for device in kit.devices.values()
             if force or not table_path(folder, device.polarity, corner.name).exists()]
 

@@ -140,3 +140,96 @@ def test_table_without_width_sweep_is_refused(tmp_path):
     del data["width_id"]
     with pytest.raises(IllrailError, match="illrail tables --force"):
         tables.Table(data, "old table")
+
+
+CROSSING = ('\n[[corner]]\nname = "fs_low_supply"\nprocess = "fs"\nvdd = 3.0\ntemp = -20\n'
+            'res = "high"\ncap = "high"\n')
+
+
+def corner_file(project, text, include=True):
+    path = project / "signoff" / "extra.toml"
+    head = 'include = "signoff/rrcomp_sky130.limits.toml"\n' if include else ""
+    path.write_text(head + text)
+    return "signoff/extra.toml"
+
+
+def test_extra_corners_read(project):
+    print("reading one extra corner from a file that includes the limits")
+    found = kits.extra_corners(kits.get("sky130"), corner_file(project, CROSSING), project)
+    assert found == [kits.Corner("fs_low_supply", "fs", -20.0, 3.0, "high", "high")]
+
+
+def test_extra_corners_need_entries(project):
+    print("a corner file with no [[corner]] entries")
+    with pytest.raises(IllrailError, match=r"has no \[\[corner\]\] entries"):
+        kits.extra_corners(kits.get("sky130"), corner_file(project, '[library]\ncells = ["rrcomp"]\n'), project)
+
+
+@pytest.mark.parametrize("key", ["name", "process", "vdd", "temp"])
+def test_extra_corner_lacking_a_key(project, key):
+    print(f"an extra corner without its {key}")
+    text = "\n".join(line for line in CROSSING.splitlines() if not line.startswith(f"{key} ="))
+    with pytest.raises(IllrailError, match=f"lacks the key '{key}'"):
+        kits.extra_corners(kits.get("sky130"), corner_file(project, text), project)
+
+
+def test_extra_corners_of_another_kit(project):
+    print("a corner file for the kit nokit")
+    with pytest.raises(IllrailError, match="is for kit 'nokit', not 'sky130'"):
+        kits.extra_corners(kits.get("sky130"), corner_file(project, 'kit = "nokit"\n' + CROSSING, include=False), project)
+
+
+def test_extra_corners_missing_garbled_or_clashing(project):
+    print("a corner file that is missing, garbled, names a locked corner or gives a corner twice")
+    kit = kits.get("sky130")
+    with pytest.raises(IllrailError, match="not found"):
+        kits.extra_corners(kit, "signoff/none.toml", project)
+    with pytest.raises(IllrailError, match="cannot be read"):
+        kits.extra_corners(kit, corner_file(project, "[[corner]\n"), project)
+    with pytest.raises(IllrailError, match="names no kit"):
+        kits.extra_corners(kit, corner_file(project, CROSSING, include=False), project)
+    with pytest.raises(IllrailError, match="corner tt is already a corner"):
+        kits.extra_corners(kit, corner_file(project, CROSSING.replace("fs_low_supply", "tt")), project)
+    with pytest.raises(IllrailError, match="more than once"):
+        kits.extra_corners(kit, corner_file(project, CROSSING + CROSSING), project)
+    with pytest.raises(IllrailError, match="cannot be used"):
+        kits.extra_corners(kit, corner_file(project, CROSSING.replace('cap = "high"', 'cap = "worst"')), project)
+
+
+def test_sweep_stops_at_the_corner_supply():
+    print("gate sweeps at a 3.0 V corner and at the locked 3.3 V")
+    kit = kits.get("sky130")
+    low = kits.Corner("fs_low_supply", "fs", -20.0, 3.0)
+    locked = kits.Corner("tt", "tt", 27.0, 3.3)
+    assert "dc vg 0 3 0.01" in tables.sweep_deck(kit, kit.device("n"), low)
+    assert "dc vg 0 -3 -0.01" in tables.width_deck(kit, kit.device("p"), low)
+    assert "dc vg 0 3.3 0.01" in tables.sweep_deck(kit, kit.device("n"), locked)
+    assert "dc vg 0 -3.3 -0.01" in tables.width_deck(kit, kit.device("p"), locked)
+
+
+def test_build_sweeps_the_extra_corner_only(project, monkeypatch):
+    print("building tables with one extra corner, the locked tt table already in place")
+    kit = kits.get("sky130")
+    swept = []
+
+    def sweep(kit, device, corner, folder):
+        swept.append((device.polarity, corner.name, corner.vdd))
+        return {"corner": corner.name}
+
+    monkeypatch.setattr(tables, "build_one", sweep)
+    folder = project / "build" / "tables" / "sky130"
+    locked = (folder / "n_tt.json").read_bytes()
+    extra = kits.extra_corners(kit, corner_file(project, CROSSING), project)
+    tables.build(kit, project, extra=extra)
+    assert sorted(swept) == [("n", "fs_low_supply", 3.0), ("p", "fs_low_supply", 3.0)]
+    assert json.loads((folder / "p_fs_low_supply.json").read_text()) == {"corner": "fs_low_supply"}
+    assert (folder / "n_tt.json").read_bytes() == locked
+
+
+def test_tables_command_refuses_another_kit(project, monkeypatch, capsys):
+    print("illrail tables --corners with a file for the kit nokit, before any sweep")
+    from illrail import cli
+    monkeypatch.setattr(tables, "build_one", lambda *args: pytest.fail("a sweep ran"))
+    name = corner_file(project, 'kit = "nokit"\n' + CROSSING, include=False)
+    assert cli.main(["tables", "--kit", "sky130", "--root", str(project), "--corners", name]) == 1
+    assert "is for kit 'nokit'" in capsys.readouterr().err

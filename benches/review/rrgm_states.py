@@ -18,7 +18,8 @@ from illrail.refine import STATES, probe  # noqa: E402
 DEVICES = {"mcp1": "pfet", "mcp2": "pfet", "mcn1": "nfet", "mcn2": "nfet", "msn1": "nfet", "msn2": "nfet",
            "msp1": "pfet", "msp2": "pfet"}
 NODES = ("fp1", "fp2", "fn1", "fn2", "md")
-MIRROR = ("msn1", "msn2", "mcp1", "mcp2")
+MIRROR = ("msn1", "msn2", "mcp1", "mcp2", "mcn1", "mcn2")
+BIAS = {"bias1": "xdut.bias1", "bias2": "xdut.bias2", "biasp": "biasp", "biasn": "biasn"}
 FULL_SWING = ("middle", "rails_positive", "rails_negative")
 
 
@@ -33,6 +34,8 @@ def deck(kit, corner, seed=None, states=STATES):
                   "let value = -i(vsup)", f'echo "{state}.supply = $&value"']
         for node in NODES:
             lines += [f"let value = v(xdut.{node})", f'echo "{state}.{node} = $&value"']
+        for net, node in BIAS.items():
+            lines += [f"let value = v({node})", f'echo "{state}.{net} = $&value"']
         for name, kind in DEVICES.items():
             for quantity in ("id", "vds", "vdsat"):
                 lines += [f"let value = {probe(name, kind)}[{quantity}]", f'echo "{state}.{name}.{quantity} = $&value"']
@@ -58,9 +61,13 @@ def margins(values, states=STATES):
 def run_corner(kit, corner, folder, seed=None, states=STATES):
     name = corner.name if seed is None else f"{corner.name}_{seed}"
     run = ngspice.run(deck(kit, corner, seed, states), Path(folder) / name, "states")
-    names = [f"{state}.supply" for state in states] + [f"{state}.{node}" for state in states for node in NODES]
+    names = [f"{state}.supply" for state in states] + [f"{state}.{node}" for state in states for node in [*NODES, *BIAS]]
     names += [f"{state}.{name}.{quantity}" for state in states for name in DEVICES for quantity in ("id", "vds", "vdsat")]
-    return margins(benches.read_values((run / "states.log").read_text(), names), states)
+    values = benches.read_values((run / "states.log").read_text(), names)
+    rows = margins(values, states)
+    for state in states:
+        rows[state].update({f"{net}_v": values[f"{state}.{net}"] for net in BIAS})
+    return rows
 
 
 def mismatch(kit, corners, folder, samples, jobs):
@@ -88,7 +95,7 @@ def full_swing(results, currents):
     # Print one row per corner and state
     print()
     print("corner   state              fp1    fp2    fn1    fn2     md  supply   rise   msn1   msn2   mcp1   mcp2"
-          "      I      d")
+          "   mcn1   mcn2      I      d")
     for corner, rows in results.items():
         unit, floor = currents[corner]
         for state in FULL_SWING:
@@ -97,6 +104,16 @@ def full_swing(results, currents):
             print(f"{corner:8s} {state:15s} " + " ".join(f"{row[f'{node}_v']:6.3f}" for node in NODES)
                   + f" {row['supply_ua']:7.3f} {rise:6.3f} " + " ".join(f"{row[f'{name}_ua']:6.3f}" for name in MIRROR)
                   + f" {unit:6.3f} {floor:6.3f}")
+
+    # Print the bias nets and the folding sources
+    print()
+    print("corner   state            bias1  bias2  biasp  biasn   msp1   msp2   rise in msp1 + msp2")
+    for corner, rows in results.items():
+        for state in FULL_SWING:
+            row = rows[state]
+            rise = sum(row[f"{name}_ua"] - rows["middle"][f"{name}_ua"] for name in ("msp1", "msp2"))
+            print(f"{corner:8s} {state:15s} " + " ".join(f"{row[f'{net}_v']:6.3f}" for net in BIAS)
+                  + f" {row['msp1_ua']:6.3f} {row['msp2_ua']:6.3f} {rise:6.3f}")
 
     # Flag a mirror under the floor at opposite rails
     rails = [(corner, state) for corner in results for state in FULL_SWING[1:]]
@@ -120,9 +137,16 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build" / "review" / "rrgm_states"))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--samples", type=int, default=0, help="mismatch samples of the floor at the cold corners")
+    parser.add_argument("--corner", help="comma-separated corners to run, all of the limits file by default")
     args = parser.parse_args()
     kit = kits.get("sky130")
     corners = kits.corners(kit, ROOT)
+    if args.corner:
+        wanted = args.corner.split(",")
+        unknown = sorted(set(wanted) - {corner.name for corner in corners})
+        if unknown:
+            parser.error(f"unknown corner {', '.join(unknown)}")
+        corners = [corner for corner in corners if corner.name in wanted]
     if args.samples:
         mismatch(kit, [corner for corner in corners if corner.temp < 0], args.folder, args.samples, args.jobs)
         return 0

@@ -14,7 +14,16 @@ SCHEDULE = ((0.0, 0.4), (2e-6, -0.04), (4e-6, -0.4), (6e-6, 0.04))
 FALL = 2e-6 + RAMP
 RISE = 6e-6 + RAMP
 SWINGS = {"0p5": 0.2, "1p65": 0.3, "2p8": 0.25}
-NODES = {"fp1": 2.8, "fp2": 2.8, "md": 1.65, "bias1": 1.8, "fn1": 0.5, "fn2": 0.5, "bias2": 1.5}
+NODES = {"fp1": 2.8, "fp2": 2.8, "md": 1.65, "bias1": 1.8, "fn1": 0.5, "fn2": 0.5, "bias2": 1.5, "biasn": 1.0,
+         "biasp": 2.3}
+KICK_DECAY = 20e-9
+
+# Kicks on the bias nets in mV at the steps of 2, 4 and 6 us. bias1 only rises and bias2 only falls, which widens
+# the cascodes' room, so the kicks leave the least headroom where it was.
+KICKS = {("bias1", "0p5"): (12, 4, 6), ("bias1", "1p65"): (30, 5, 9), ("bias1", "2p8"): (8, 3, 25),
+         ("bias2", "0p5"): (-3, -2, -4), ("bias2", "1p65"): (-6, -2, -5), ("bias2", "2p8"): (-4, -3, -12),
+         ("biasn", "0p5"): (5, -8, 2), ("biasn", "1p65"): (3, 4, -6), ("biasn", "2p8"): (-2, 7, 1),
+         ("biasp", "0p5"): (4, -3, 6), ("biasp", "1p65"): (-5, 2, 20), ("biasp", "2p8"): (-15, 9, -11)}
 
 
 def time_points(end):
@@ -30,6 +39,15 @@ def input_wave(time):
     for start, level in SCHEDULE[1:]:
         corners += [start, start + RAMP]
         levels += [levels[-1], level]
+    return np.interp(time, corners, levels)
+
+
+def kick_wave(time, level, sizes):
+    # jump at the end of each input ramp and fall back linearly
+    corners, levels = [0.0], [level]
+    for (start, _), size in zip(SCHEDULE[1:], sizes):
+        corners += [start, start + RAMP, start + RAMP + KICK_DECAY]
+        levels += [level, level + size * 1e-3, level]
     return np.interp(time, corners, levels)
 
 
@@ -87,7 +105,9 @@ def main():
     columns.update({f"q_{suffix}": output_wave(time, corners) for suffix, corners in outputs.items()})
     for suffix in outputs:
         nodes = dict(NODES, x=1.65 + SWINGS[suffix] * (1 - 2 * columns[f"q_{suffix}"] / VDD))
-        for node in ("fp1", "fp2", "md", "x", "fn1", "fn2", "bias1", "bias2"):
+        for node in ("bias1", "bias2", "biasn", "biasp"):
+            nodes[node] = kick_wave(time, NODES[node], KICKS[node, suffix])
+        for node in ("fp1", "fp2", "md", "x", "fn1", "fn2", "bias1", "bias2", "biasn", "biasp"):
             columns[f"{node}_{suffix}"] = np.broadcast_to(nodes[node], time.shape)
     (HERE / "mixed").mkdir(exist_ok=True)
     write(HERE / "mixed" / "recovery.txt", columns)
