@@ -1792,3 +1792,344 @@ The budget reads low mostly through the folding sources, whose fitted
 sensitivity is 10% above gm/Gm. The test accepts a budget of 0.75 to 1.33
 times the simulated sigma, which refuses a factor of 2, and also the sqrt(2)
 of a per-device constant taken for a pair coefficient.
+
+Random fault draw
+-----------------
+
+The design review drew 11 faults at random (seeds 2512202601 and
+2512202602), each one device's width or length doubled or halved, and ran
+every rrgm and rrcomp bench at tt on the schematic. Three faults were caught.
+The eight survivors were then run through every row at tt, the offset,
+full-swing and false-edge rows included. The output inverter appears twice,
+as the separate faults MD5_double_length and MD6_double_width. A row catches
+a fault when it is met on the clean design and not met with the fault.
+
+You run the draw with::
+
+    python3 benches/review/survivors.py
+
+The script copies the working tree once (benches, cells, designs, illrail,
+signoff and tests/faults, with build/tables and build/gds linked), so that
+the clean design and every fault run on the same files while others edit the
+checkout. For each design it copies that snapshot to a temporary folder,
+scales the one parameter on the instance line in cells/sky130 (it stops if
+the instance or the parameter is not found exactly once), and runs each of
+the 12 benches with ``signoff sim signoff/rrcomp_sky130.toml BENCH --corner
+tt --schematic -j 2`` from the copy's root. It reads the row lines that
+signoff prints, and it stops with a non-zero exit and keeps the copy when a
+bench gives no value for one of its rows. The figures, the logs and
+``table.md`` go to ``build/survivors``. ``--faults``, ``--benches`` and
+``--corner`` select part of the draw, and ``--table`` prints the stored
+figures again. The table is refused when the stored figures come from
+different snapshots or corners. A design takes 3.0 to 3.2 min with two
+ngspice runs at a time, and the whole draw 28 min.
+
+The figures below come from ``python3 benches/review/survivors.py``, run on
+25 December 2026 on a working tree whose cells and designs are those of
+commit 7df1a5f (the rrgm mirror at 2.03/14 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Edit
+     - Verdict at tt
+     - Closest row
+     - Figure (clean)
+     - Margin left
+   * - MF1_double_width
+     - XMF1 w 0.55 to 1.1 um
+     - miss
+     - psrr_10k
+     - 95.1 dB (98.7 dB)
+     - 92.6%
+   * - MB10_half_length
+     - XMB10 l 4 to 2 um
+     - miss
+     - gm_variation
+     - 5.29% (5.28%)
+     - 99.9%
+   * - MSU2_double_width
+     - XMSU2 w 0.42 to 0.84 um
+     - miss
+     - startup_mismatch
+     - 0.0032% (0.0027%)
+     - 100.0%
+   * - MCP1_double_length
+     - XMCP1 l 1 to 2 um
+     - miss
+     - psrr_10k
+     - 85.2 dB (98.7 dB)
+     - 72.3%
+   * - MCN2_half_length
+     - XMCN2 l 1 to 0.5 um
+     - miss
+     - offset_nominal
+     - 0.429 mV (0.011 mV)
+     - 57.7%
+   * - MD2_half_length
+     - XMD2 l 3.7 to 1.85 um
+     - miss
+     - trip_point
+     - 1.897 V (1.680 V)
+     - 1.3%
+   * - MD5_double_length
+     - XMD5 l 2 to 4 um
+     - miss
+     - recovery_vcm2p8
+     - 128.9 ns (120.1 ns)
+     - 70.6%
+   * - MD6_double_width
+     - XMD6 w 0.42 to 0.84 um
+     - miss
+     - recovery_vcm2p8
+     - 134.4 ns (120.1 ns)
+     - 52.1%
+
+No row catches any of the eight at tt. The margin left is the distance of
+the fault's figure from its limit as a fraction of the clean design's
+distance, over the binding and project rows that the clean design meets.
+The rows with a 0/1 figure (decision, no_false_edge, full_swing_reversal)
+have no margin, and every fault keeps them met. The rows that are
+not met on the clean design at tt (min_headroom at -451.4 mV, trip_md1_room
+at -242.5 mV, and the stretch row full_swing_delay at 197.7 ns) cannot catch
+a fault. The stretch row recovery_spread goes from 16.7% to 28.5% (MD2),
+25.1% (MD5) and 29.6% (MD6), but a stretch row gates nothing.
+
+The rows that move are listed below. Every other row (gm_variation,
+reference_current, psrr_10k_mismatch, startup_mismatch, offset_sigma and the
+0/1 rows) moves by less than 1.5% of its limit for every fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - clean
+     - MF1
+     - MB10
+     - MSU2
+     - MCP1
+     - MCN2
+     - MD2
+     - MD5
+     - MD6
+   * - gm_prediction (15%)
+     - 0.95
+     - 0.92
+     - 0.96
+     - 0.95
+     - 0.93
+     - 1.05
+     - 0.95
+     - 0.95
+     - 0.95
+   * - slew_prediction (15%)
+     - 1.49
+     - 1.49
+     - 1.49
+     - 1.49
+     - 1.61
+     - 1.76
+     - 1.49
+     - 1.49
+     - 1.49
+   * - psrr_10k (50 dB)
+     - 98.7
+     - 95.1
+     - 100.7
+     - 98.7
+     - 85.2
+     - 94.2
+     - 98.7
+     - 98.7
+     - 98.7
+   * - startup (5%)
+     - 0.0015
+     - 0.0035
+     - 0.0014
+     - 0.0016
+     - 0.0018
+     - 0.0003
+     - 0.0015
+     - 0.0015
+     - 0.0015
+   * - recovery_vcm0p5 (150 ns)
+     - 102.9
+     - 102.8
+     - 102.8
+     - 102.9
+     - 103.1
+     - 102.4
+     - 94.5
+     - 103.0
+     - 103.7
+   * - recovery_vcm1p65 (150 ns)
+     - 105.3
+     - 105.7
+     - 105.2
+     - 105.3
+     - 106.1
+     - 105.7
+     - 106.7
+     - 114.0
+     - 119.8
+   * - recovery_vcm2p8 (150 ns)
+     - 120.1
+     - 120.3
+     - 120.1
+     - 120.1
+     - 121.1
+     - 120.4
+     - 121.4
+     - 128.9
+     - 134.4
+   * - quiescent (12 uA)
+     - 6.889
+     - 7.001
+     - 6.886
+     - 6.889
+     - 6.887
+     - 6.898
+     - 6.891
+     - 6.889
+     - 6.889
+   * - supply_any_state (12 uA)
+     - 9.013
+     - 9.125
+     - 9.010
+     - 9.013
+     - 9.010
+     - 9.022
+     - 9.014
+     - 9.013
+     - 9.013
+   * - trip_point (1.4 to 1.9 V)
+     - 1.680
+     - 1.680
+     - 1.680
+     - 1.680
+     - 1.680
+     - 1.680
+     - 1.897
+     - 1.680
+     - 1.680
+   * - trip_md2_room (0 mV)
+     - 84.0
+     - 84.0
+     - 84.0
+     - 84.0
+     - 84.0
+     - 83.8
+     - 10.5
+     - 84.0
+     - 84.0
+   * - trip_md7_room (0 mV)
+     - 161.6
+     - 161.6
+     - 161.6
+     - 161.6
+     - 161.5
+     - 161.7
+     - 415.0
+     - 161.6
+     - 161.6
+   * - clamp_pm (45 degrees)
+     - 87.7
+     - 87.8
+     - 87.7
+     - 87.7
+     - 87.7
+     - 87.2
+     - 82.4
+     - 88.0
+     - 90.0
+   * - offset_nominal (1 mV)
+     - 0.011
+     - 0.014
+     - 0.011
+     - 0.011
+     - 0.136
+     - 0.429
+     - 0.020
+     - 0.011
+     - 0.011
+   * - offset_nominal_rails, stretch (1 mV)
+     - 0.014
+     - 0.017
+     - 0.014
+     - 0.014
+     - 0.169
+     - 0.816
+     - 0.020
+     - 0.014
+     - 0.014
+
+The offset bench finds the crossing by bisection to 3.05 uV, so figures of
+0.011 to 0.017 mV lie within two steps of each other, and a change of that
+size is not a shift of the design.
+
+``benches/review/survivor_points.py`` reads the operating points of the clean
+design and of the five rrgm survivors at tt, with the comparator at Vcm 1.65,
+0.25 and 3.05 V and vd of +40 and -40 mV and with the inputs at opposite
+rails. The analysis below uses its figures, run on the same day and cells.
+
+**Bias1 stack (MF1, MB10).** Bias1 sets the gates of the p cascodes MCP1 and
+MCP2. With MF1 at twice the width the branch carries 0.24 uA instead of
+0.13 uA, Bias1 falls from 0.925 to 0.802 V, and fp1 and fp2 follow it by
+about 100 mV. The cascodes lose 100 mV of Vds over Vdsat and the folding
+sources MSP1 and MSP2 gain as much. The least margin of a p cascode that
+carries current falls from 466 to 365 mV (MCP2 with the inputs at opposite
+rails), so every device stays saturated, and the supply rises by the extra
+0.11 uA of the branch. MB10 at half length raises Bias1 by 86 mV, which moves
+the same margins the other way (MSP1 and MSP2 keep at least 693 mV). gm,
+slew and recovery therefore do not change. The only row on the cascode
+headroom, min_headroom, reads the dips of the recovery transient and is not
+met on the clean design, so it cannot tell a static shift of 100 mV. The
+function of the circuit is unchanged at tt. A row on the static margin of
+the cascodes in the clamped states would see these faults.
+
+**Start-up branch (MSU2).** Once the reference runs, bias2 sits 0.11 V below
+biasp, so MSU2 is off, su stays at 0 V and MSU1 carries no current. MSU2
+acts only during the supply ramp, while bias2 is still low, and a wider MSU2
+only pulls su up harder there. On the 1 us ramp the reference settles 3.98
+us after the end of the ramp, against 3.99 us on the clean design. The
+start-up rows can see the branch only when the reference has not started 20
+us after the ramp or when the branch keeps conducting afterwards, and a
+wider MSU2 does neither. The function is unchanged.
+
+**Cascodes (MCP1, MCN2).** A longer MCP1 needs a larger Vsg, which raises
+fp1 by about 60 mV and takes that from the Vds of MSP1 alone. A shorter MCN2
+needs a smaller Vgs, which raises fn2 by about 123 mV and adds it to the Vds
+of MSN2 alone. Through the output conductance of the folding source or the
+mirror, the two sides of the summer no longer balance, which gives a
+systematic offset of -0.136 mV (MCP1) and 0.429 mV (MCN2) at Vcm 1.65 V and
+0.816 mV for MCN2 at Vcm 0.25 V on the stretch row. The same imbalance lowers
+psrr_10k at Vcm 2.8 V to 85.2 dB for MCP1. offset_nominal is the only row
+that sees these faults. offset_sigma cannot, because a systematic offset
+moves the mean of the mismatch samples and not their spread. Every decision
+stays correct.
+
+**MD2 at half length.** The trip point rises to 1.897 V, 3 mV inside the
+1.9 V limit, and the room of MD2 falls from 84.0 to 10.5 mV. At tt the fault
+is a miss by 3 mV.
+
+**Output inverter (MD5, MD6).** MD5 at twice the length and MD6 at twice the
+width both halve the ratio of pull-up to pull-down strength, so the inverter
+switches at a lower y, and both add gate area on y (0.84 um2 for MD5, 2.39
+um2 for MD6). The offset, the clamp levels and the trip point (within 0.5
+mV) do not move. The recovery at Vcm 1.65 and 2.8 V grows by 8.7 to 14.5 ns,
+more for MD6 with its larger gate, and at Vcm 0.5 V by under 1 ns. Every
+decision stays correct, so the faults slow the comparator without changing
+its function.
+
+The tt draw is not the corner table. The clean design and the three
+comparator faults were also run on the trip and recovery benches at all
+seven corners with ``python3 benches/review/survivors.py --faults
+clean,MD2_half_length,MD5_double_length,MD6_double_width --benches
+trip,recovery --corner tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot
+--results build/survivors/corners`` on the same day and cells. There
+trip_point catches MD2 (1.944 V at ff_hot, three corners above 1.9 V) and so
+does trip_md2_room (-25.9 mV at ss_hot, two corners below zero), and
+recovery_vcm2p8 catches MD6 at ss_cold (157.9 ns against 137.9 ns clean).
+MD5 stays inside at 147.5 ns at ss_cold. At tt all eight are listed misses
+of the draw, a score and not a gate.
