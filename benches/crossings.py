@@ -298,6 +298,9 @@ def decision_line(printed, corner, levels, limits):
         words.append(f"{correct:3.0f} {fall:6.1f} {rise:6.1f}")
         if not meets(limits["decision"], correct):
             missed.append(f"decision at {level:g} V")
+        edges = printed_figure(printed, key, "false_edges")
+        if not meets(limits["no_false_edge"], edges):
+            missed.append(f"no_false_edge {edges:.0f} at {level:g} V")
 
         # The decision deck runs the transient of the recovery rows, so its slower delay stands for them.
         row = RECOVERY_ROWS.get(level)
@@ -343,7 +346,7 @@ def bounds(limits):
 
 
 def run_decision(corners, folder):
-    limits = row_limits(["decision", *RECOVERY_ROWS.values()])
+    limits = row_limits(["decision", "no_false_edge", *RECOVERY_ROWS.values()])
     supply = supplies()
 
     # one signoff run per supply, since the top level sits below each supply
@@ -356,7 +359,7 @@ def run_decision(corners, folder):
 
     labels = [f"{level:g} V" for level in DECISION_LEVELS] + [f"VDD-{RAIL_GAP:g} V"]
     header = (" ".join(f"{label:>17s}" for label in labels) + "  misses   (per level: correct, fall and rise delay in ns; "
-              f"decision {bounds(limits['decision'])}; the slower delay at 0.5, 1.65 and 2.8 V against the recovery "
+              f"decision {bounds(limits['decision'])}, no_false_edge {bounds(limits['no_false_edge'])}; the slower delay at 0.5, 1.65 and 2.8 V against the recovery "
               f"rows, {bounds(limits['recovery_vcm1p65'])} ns)")
     return table(corners, header, lambda corner: decision_line(printed, corner, decision_levels(supply[corner]), limits))
 

@@ -18,6 +18,8 @@ cload q 0 10f
 * starts from vd of -100 and +100 mV and halves the bracket 16 times, to 3 uV, far under the 0.1 mV
 * that the sigma row needs. alter changes only the source, so one run keeps its mismatch sample.
 * Every trial is written to offset.txt for the post, which takes the midpoint of the last bracket.
+* On mismatch sample 1 at tt, 26 halvings read 1 uV from these 16, and slow ramps of vd up and down
+* through the offset averaged within 9 uV of it, while a one-way ramp at 0.02 mV/us lagged by 0.11 mV.
 .control
 set num_threads=1
 set low = -0.1

@@ -17,7 +17,7 @@ xdut vdd vss inp inn q rrcomp
 * this circuit, and 3.3 ms is slow enough that the ramp reads the same trip point as a DC sweep
 vfree cmfree 0 1.65
 xfree vdd vss cmfree cmfree qfree rrcomp
-vx xfree.x 0 pwl(0 0 3.3m 3.3)
+vx xfree.x 0 pwl(0 0 3.3m {vdd})
 
 .control
 set num_threads=1

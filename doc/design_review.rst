@@ -22,7 +22,8 @@ is not met, and a test or run that is not built yet, is also on the sign-off
 pending list. rrin, rrgm and rrcomp are built on the schematic, and rrin
 alone is laid out. Figures of rrcomp quoted below come from
 ``signoff run signoff/rrcomp_sky130.toml`` on the schematic, as CI runs it,
-with the mirror at 2.03/14 um (2026-12-25).
+with the mirror at 2.03/14 um (2026-12-25), unless they are named as figures
+of the first sizing (mirror 1.45/10 um).
 
 First review
 ------------
@@ -160,7 +161,8 @@ First review
        where the mirror carries only d), for a recovery of 140 to 235 ns at tt
        and a spread near 40%.
      - High
-     - MSN1 and MSN2 are kept near 15 um2 each at a gm/ID near 4. The folding
+     - MSN1 and MSN2 are kept near 15 um2 each at a gm/ID near 4 (28.4 um2
+       since finding 27). The folding
        sources, whose gates sit at a fixed bias, stay large for matching, and
        larger input devices hold the offset estimate near 2 mV. The tool's
        recovery estimate includes the mirror slew and pole.
@@ -375,8 +377,12 @@ longer.
        (0.05, 3.25) V and then moves only the crossing input, in 1 ns, so the
        pair ends at Vcm 0.05 or 3.25 V with 40 mV of the opposite sign.
      - ``benches/fullswing.sp``, which holds the inputs at (3.25, 0.05) V
-       or (0.05, 3.25) V and moves only the crossing input, and
-       ``tests/test_fullswing.py``
+       or (0.05, 3.25) V and moves only the crossing input to 40 mV past the
+       held one, so the pair ends at Vcm 0.03 or 3.27 V (a held input at
+       0.05 V and a pair at Vcm 0.05 V cannot both hold), and
+       ``tests/test_fullswing.py``. ``signoff run
+       signoff/rrcomp_sky130.toml`` reads all four cases correct at every
+       corner (2026-12-25)
 
 Review of the rrgm bias networks and reference
 ----------------------------------------------
@@ -437,8 +443,9 @@ nominal, 77 dB or more over 12 mismatch samples at ss_cold and ff_hot).
        the first measure, the reverse blocker the second.
      - ``rrcomp_sky130:spec:quiescent`` (met, 9.82 uA at ff_hot),
        ``rrcomp_sky130:spec:supply_any_state`` (not met, 12.21 uA at ff_hot).
-       I_s at 1I met it in a copy run outside CI (11.84 uA) but slowed the
-       recovery to 146.4 ns at ss_cold, so it was not taken
+       I_s at 1I met it in a copy of the first sizing run outside CI
+       (11.84 uA) but slowed the recovery to 146.4 ns at ss_cold, so it was
+       not taken
    * - 23
      - Bias2 sat above the upper edge of its window at every corner: with
        Vcm at 3.25 V and vd of +400 mV MCN1 ran at a Vds 2 to 20 mV against
@@ -457,8 +464,11 @@ nominal, 77 dB or more over 12 mismatch samples at ss_cold and ff_hot).
 
 The reviewer also noted, without showing it as a fault, that a swing of
 0.3 to 0.7 V on the drain of MD8 in 20 ns could pull biasp by 27 to 48 mV
-and reverse the summer's output for about 10 ns. That is listed for the
-decision bench of rrcomp under ``rrcomp:test:bias_kick``.
+and reverse the summer's output for about 10 ns. The recovery bench now
+prints the kick of each bias net. On the schematic ps swings by at most
+0.14 V at tt and biasp moves by at most 2.5 mV (ff_hot), so the case does
+not occur. The kicks stay listed under ``rrcomp:test:bias_kick`` until a row
+judges them.
 
 Review of the bias nets, supply, offset and layout labels
 ---------------------------------------------------------

@@ -377,7 +377,8 @@ limit, with 12.1 ns in hand at ss_cold and Vcm 2.8 V. The slower direction is
 the one in which q rises, from vd of -400 mV to +40 mV, at every level but
 Vcm 0.5 V, and it grows with Vcm. The spread meets the 25% stretch at every
 corner, at most 24.8% at tt_cold. The slowest decision of all, 142.9 ns at
-ss_cold, falls at Vcm 2.2 V, a level that the recovery rows do not judge.
+ss_cold, falls at Vcm 2.2 V, a level that the recovery rows do not judge,
+and it is 7.1 ns inside 150 ns.
 
 The mirror was enlarged from 1.45/10 um to 2.03/14 um for the offset (see
 Offset), and that cost 19.3 ns of recovery at ss_cold and Vcm 2.8 V
@@ -387,8 +388,8 @@ The project row ``no_false_edge`` counts the crossings of VDD/2 by q after
 the step of vd from -40 to -400 mV, which keeps the sign of vd, so q must stay
 low. It is not met at four of the 91 points: at Vcm 0.5 V at tt_hot, ss_hot
 and ff_hot and at 0.25 V at ff_hot, q rises in a pulse of 4 to 6 ns to up to
-2.11 V, 31 to 39 ns after the step, while the 360 mV step of the p input
-gates kicks the folding and bias nets (the rrgm guide, section Bias-net
+2.11 V, 31 to 39 ns after the step, while the step of the p input gates
+(180 mV each) kicks the folding and bias nets (the rrgm guide, section Bias-net
 kick). The decision post also prints ``hold_excursion_pct``, the largest
 move of q toward the other level in that window, as a share of VDD. It is
 at most 64% (ff_hot, Vcm 0.5 V). The decoupling of the bias nets in the next
@@ -466,11 +467,12 @@ The quiescent row is met with 2.2 uA in hand at ff_hot. With inp at 0.05 V
 and inn at 3.25 V the mirror of rrgm carries 4I + 2d, all of which MD3
 supplies from vdd, and at ff_hot that state draws 12.21 uA, just above the
 12 uA of the project row ``supply_any_state``. The design review names I_s
-at 1I as the first measure (finding 22). A copy of the project sized with
-I_s at 1I, run outside CI with ``signoff sim`` on the supply and recovery
-benches, drew 11.84 uA in that state at ff_hot, but its recovery at ss_cold
-and Vcm 2.8 V took 146.4 ns, 3.6 ns from the binding limit before any
-extraction, so I_s stays at 1.5I. The second measure, the reverse blocker in
+at 1I as the first measure (finding 22). A copy of the first sizing (mirror
+1.45/10 um) with I_s at 1I, run outside CI with ``signoff sim`` on the supply
+and recovery benches, drew 11.84 uA in that state at ff_hot, but its recovery
+at ss_cold and Vcm 2.8 V took 146.4 ns against 118.6 ns, 3.6 ns from the
+binding limit before any extraction, so I_s stays at 1.5I. It has not been
+tried with the enlarged mirror, which already takes 137.9 ns there. The second measure, the reverse blocker in
 rrin, changes the architecture, so it needs its own review and a new layout
 of rrin, and it is not built yet.
 
@@ -660,11 +662,11 @@ reversal).
    * - Row
      - Stimulus
      - Requirement at every corner
-   * - ``rrcomp:spec:full_swing_reversal``
+   * - ``rrcomp_sky130:spec:full_swing_reversal``
      - The inputs sit at opposite rails for 2 us, (inp, inn) at
        (3.25, 0.05) V or (0.05, 3.25) V. Only the crossing input then moves,
-       in 1 ns, so the pair ends at Vcm 0.05 or 3.25 V with 40 mV of the
-       opposite sign.
+       in 1 ns, to 40 mV past the held one, so the pair ends at Vcm 0.03 or
+       3.27 V with 40 mV of the opposite sign.
      - A correct decision, with exactly one transition of q and the new
        level reached and kept within 1 us. The delay is printed against a
        goal of 150 ns, which is not a gate.
@@ -960,7 +962,9 @@ Planted fault
 hand calculation beside it (``tests/faults/follower_narrowed.rst``) shows
 that a narrower follower makes the recovery faster, because the gate it
 removes from y outweighs the higher clamp levels, and the run on the
-schematic confirms it: the recovery falls by 18 to 25% at every corner. The
+schematic of the first sizing (mirror 1.45/10 um) confirms it: the recovery
+falls by 18 to 25% at every corner. It has not been rerun on the enlarged
+mirror. The
 two faults that the specification asks for, on the recovery rows at Vcm
 0.5 V and 2.8 V, therefore escape and stay on the pending list. The higher
 clamp level leaves MD2 below its Vdsat at six of the seven corners, and the
@@ -1137,6 +1141,14 @@ ff_cold_res_cap_high and Vcm 2.8 V, 9.3 ns slower than ss_cold and only
 temperature (the locked corners taken from section Results). The likely
 cause is the reference resistor, whose high corner lowers the unit current
 and with it the currents that slew the mirror and y.
+
+The script also judges ``no_false_edge`` on the same runs (rerun on
+2026-12-25 with ``python3 benches/crossings.py --cells rrcomp --folder
+build/crossings_final2``, after the row was added). q pulses across VDD/2
+after the step from -40 to -400 mV at Vcm 0.5 V at ff_hot_low_supply, sf_hot
+and ss_hot_res_cap_low, and at Vcm 0.05 V at ff_hot_low_supply, as it does
+at the hot locked corners. Every other figure of that rerun equals the first
+run, apart from the trip point at ss_cold_low_supply (1.380 V).
 
 .. list-table::
    :header-rows: 1
@@ -1337,9 +1349,10 @@ sf_hot the hot Vdsat of MD7 (0.333 V) just exceeds ns (0.328 V at +400 mV).
 
 ``trip_point`` is missed at the two low-supply crossings, at 1.381 and
 1.369 V against 1.4 V. The row's window of 1.4 to 1.9 V is set for the
-3.3 V supply of the limits, and the trip point tracks the supply. Note that
-the trip deck ramps the forced x to a fixed 3.3 V, above the 3.0 V supply
-of these crossings, and the trip point is read well below the supply.
+3.3 V supply of the limits, and the trip point tracks the supply. The trip
+deck ramped the forced x to a fixed 3.3 V in this run, above the 3.0 V supply
+of these crossings. It now ramps to VDD, and the rerun reads 1.380 V at
+ss_cold_low_supply and the same figures elsewhere.
 
 The recovery bench gives the figures below. Its delays agree within 0.1 ns
 with the decision bench's slower delays above, because the two run the same
@@ -1502,7 +1515,7 @@ references are run outside CI too, with 30 samples each.
 All runs are on the schematic, on 2026-12-25, with the mirror at 2.03/14 um,
 and ``tests/cases/offset/sigma_sim.toml`` keeps their figures for the budget
 test. The 60-sample sigma of 2.249 mV meets the 3 mV limit, and the 95%
-upper bound that it puts on the true sigma is 2.72 mV, but it misses the
+upper bound that it puts on the true sigma is 2.74 mV (chi-square, two-sided, 59 degrees of freedom), but it misses the
 plan's 2.2 mV by 0.05 mV (see the attempts below). At Vcm 0.25 V only the p
 pairs conduct, and the sigma there is the largest. At 3.05 V the n pairs
 carry the signal, and the sigma is the smallest.
@@ -1514,7 +1527,44 @@ tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0
 ``offset_nominal`` at 1.65 V and the stretch row ``offset_nominal_rails`` at
 0.25 and 3.05 V. It is the small difference between the drain voltages of
 the mirror's two sides seen through the cascodes. The largest figure,
-19.8 uV, is at ff_hot and Vcm 0.25 V.
+19.8 uV, is at ff_hot and Vcm 0.25 V. Each figure below is the midpoint of
+the testbench's last bracket of 3.05 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vcm (V)
+     - tt (uV)
+     - tt_cold (uV)
+     - tt_hot (uV)
+     - ss_cold (uV)
+     - ss_hot (uV)
+     - ff_cold (uV)
+     - ff_hot (uV)
+   * - 0.25
+     - 13.7
+     - 13.7
+     - 16.8
+     - 10.7
+     - 13.7
+     - 13.7
+     - 19.8
+   * - 1.65
+     - 10.7
+     - 10.7
+     - 13.7
+     - 10.7
+     - 10.7
+     - 13.7
+     - 16.8
+   * - 3.05
+     - 13.7
+     - 13.7
+     - 16.8
+     - 10.7
+     - 13.7
+     - 13.7
+     - 16.8
 
 Mirror attempts
 ~~~~~~~~~~~~~~~
@@ -1652,8 +1702,9 @@ threshold sigma is 1.77 mV.
 
 where e is the ratio error of the mirror MSN1, MSN2. A threshold error of a
 device with transconductance gm_i is referred to the input as dVt gm_i / Gm,
-with Gm = gm(MN1) + gm(MP1), because only the two signal pairs conduct at
-1.65 V. The unit current I (0.507 uA) and the floor d (0.229 uA) are the
+with Gm = gm(MN1) + gm(MP1), because only the two signal pairs drive the
+summer at 1.65 V (the diversion pairs conduct there too, but their shared
+drains cancel). The unit current I (0.507 uA) and the floor d (0.229 uA) are the
 design file's tt figures. The signal devices carry I/2, the folding sources
 and the mirror 2I + d, and the cascodes 1.5I + d. Every gm comes from the
 tables, with the input devices at the body bias of their own source, and Gm
@@ -1789,16 +1840,16 @@ residual of 0.028 mV rms.
      - 0.007 or less
 
 The budget reads low mostly through the folding sources, whose fitted
-sensitivity is 10% above gm/Gm. The test accepts a budget of 0.75 to 1.33
+sensitivity is 12% above gm/Gm. The test accepts a budget of 0.75 to 1.33
 times the simulated sigma, which refuses a factor of 2, and also the sqrt(2)
 of a per-device constant taken for a pair coefficient.
 
 Random fault draw
 -----------------
 
-The design review drew 11 faults at random (seeds 2512202601 and
-2512202602), each one device's width or length doubled or halved, and ran
-every rrgm and rrcomp bench at tt on the schematic. Three faults were caught.
+A seeded random draw at review (seeds 2512202601 and 2512202602) picked 11
+faults, each one device's width or length doubled or halved, and every rrgm
+and rrcomp bench was run on them at tt on the schematic. Three faults were caught.
 The eight survivors were then run through every row at tt, the offset,
 full-swing and false-edge rows included. The output inverter appears twice,
 as the separate faults MD5_double_length and MD6_double_width. A row catches

@@ -724,8 +724,9 @@ pair MP1 and MP2 dominates (0.36 nA per volt per mV), then the n input pair
 MN1 and MN2 (0.17), the folding sources MSP1 and MSP2 (0.09) and the mirror
 sources MSN1 and MSN2 (0.07), while the cascodes and the bias devices give
 under 0.002. Each device's threshold spread in the model library is 8.2 mV um
-(n) or 12 mV um (p) over the square root of its area, which are the kit's
-pair coefficients of 11.6 and 17.0 mV um divided by the square root of 2.
+(n) or 12 mV um (p) over the square root of its area, so a pair differs by
+sqrt(2) times that (11.6 and 17.0 mV um, the coefficients that the sizing
+of rrin holds).
 Weighted by these spreads, the sensitivities gave a typical 0.68 nA per volt,
 about 83 dB, consistent with 74 dB as the least of 30 samples. The resize
 narrows the spread of the mirror sources by a factor of 1.4, and they have the
@@ -788,8 +789,8 @@ and its post prints one kick figure per net:
 
 The post also writes the signed kick of every level and step, with its time
 after the step, to its standard error (``post.log`` of each run folder). No
-row judges the figures yet, and the project row ``rrcomp:test:bias_kick``
-stays on the pending list until one does.
+row judges the figures yet, and the item ``rrcomp:test:bias_kick`` stays
+on the pending list until one does.
 
 **Kicks at the corners.** The figures below come from the recovery runs of
 ``signoff run signoff/rrcomp_sky130.toml`` on the schematic, 2026-12-25, with
@@ -1319,9 +1320,8 @@ supply current. The bench source takes 1.237 uA from the output with inp high
 and gives it 2.470 uA with inn high (tt). In rrcomp the clamp carries that
 current instead.
 
-The section Operating points at the input extremes gives the tt figures of
-the earlier mirror (1.45/10 um). They differ from these by up to 12 mV on md,
-1 mV on the other nodes and 1 nA in the device currents.
+The section Operating points at the input extremes gives the same tt
+states from its own run of the script.
 
 Corner crossings
 ----------------
@@ -1432,9 +1432,11 @@ Planted faults
 --------------
 
 The faults are [[fault]] entries of the sign-off configuration, with
-patches in ``tests/faults``. Each build reruns ``make design layout``, so the
-sizing with the committed trims, the netlists, the prediction and the rrin
-layout are all remade with the fault in place. The two gm faults were first
+patches in ``tests/faults``. The builds of the faults below rerun ``make
+design layout``, so the sizing with the committed trims, the netlists, the
+prediction and the rrin layout are all remade with the fault in place. The
+fault ``signal_pair_unbalanced`` of rrcomp rebuilds only the design, because
+the rrin layout script refuses a pair drawn from two devices. The two gm faults were first
 run with ``signoff sim ... gm --schematic`` in a patched copy, and are caught
 by gm_variation at every corner in the sign-off run. The third,
 startup_removed, is described under Start-up and is caught by the startup

@@ -59,12 +59,14 @@ def test_values_file_garbled(tmp_path):
 
 
 LIMITS = {"decision": (1, None), "recovery_vcm0p5": (None, 150), "recovery_vcm1p65": (None, 150),
-          "recovery_vcm2p8": (None, 150), "clamp_pm": (45, None)}
+          "recovery_vcm2p8": (None, 150), "clamp_pm": (45, None), "no_false_edge": (None, 0)}
 
 
-def decision_text(corner, lines):
+def decision_text(corner, lines, edges=None):
+    edges = edges or {}
     return "".join(f"decision {corner} vcm={level:g}: correct={correct:g}, delay_fall_ns={fall:g}, "
-                   f"delay_rise_ns={rise:g}\n" for level, (correct, fall, rise) in lines.items())
+                   f"delay_rise_ns={rise:g}, false_edges={edges.get(level, 0):g}\n"
+                   for level, (correct, fall, rise) in lines.items())
 
 
 def test_decision_line_met_and_top_level_below_supply():
@@ -248,3 +250,15 @@ def test_trip_and_recovery_rows_of_the_project():
     assert found["trip_point"] == (1.4, 1.9) and found["min_headroom"] == (0, None)
     assert found["recovery_spread"] == (None, 25)
     assert module.stretch_rows(rows) == {"recovery_spread"}
+
+
+def test_decision_line_counts_false_edges():
+    print("a pulse of q after the step that keeps the sign of vd is two false edges, and none is met")
+    module = crossings()
+    levels = module.decision_levels(3.3)
+    lines = {level: (1, 90.0, 100.0) for level in levels}
+    clean = module.decision_line(module.read_printed(decision_text("sf_hot", lines), "decision"), "sf_hot", levels, LIMITS)
+    assert clean.endswith("none")
+    text = decision_text("sf_hot", lines, {0.5: 2})
+    line = module.decision_line(module.read_printed(text, "decision"), "sf_hot", levels, LIMITS)
+    assert line.endswith("no_false_edge 2 at 0.5 V")

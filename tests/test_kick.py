@@ -61,7 +61,7 @@ def test_kicks_on_the_mixed_fixture(tmp_path, capsys, monkeypatch):
 
 
 @pytest.mark.parametrize("sizes", [(10, 30), (30, 10)])
-def test_each_net_keeps_its_own_kick_in_both_orders(sizes):
+def test_each_net_keeps_its_own_kick_whichever_is_larger(sizes):
     print(f"bias1 kicked by {sizes[0]} mV and biasp by {sizes[1]} mV at the first step")
     data = kick_data({("bias1", "1p65"): (sizes[0], 0, 0), ("biasp", "1p65"): (sizes[1], 0, 0)})
     found = worst(data)

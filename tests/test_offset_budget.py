@@ -2,6 +2,7 @@
 
 import json
 import math
+import tomllib
 import os
 import re
 from pathlib import Path
@@ -72,6 +73,15 @@ def test_kit_threshold_coefficients():
     assert found["p"].pelgrom_vt_mv_um == pytest.approx(16.97, abs=0.01)
 
 
+def test_sizing_coefficients_follow_the_kit():
+    print("the pair coefficients that the rrin sizing holds against those of the tt_mm section")
+    found = offset_budget.kit_mismatch(KIT)
+    for polarity, entry in found.items():
+        held = KIT.device(polarity).pelgrom_mv_um
+        print(f"{polarity}: sizing {held:.2f} mV um, kit pair {entry.pelgrom_vt_mv_um:.2f} mV um")
+        assert held == pytest.approx(entry.pelgrom_vt_mv_um, rel=0.005)
+
+
 def test_kit_has_no_current_factor_mismatch():
     print("the kit varies the threshold only; its oxide term is commented out")
     for entry in offset_budget.kit_mismatch(KIT).values():
@@ -113,6 +123,14 @@ def test_budget_against_simulated_sigma(result):
         pytest.fail(f"{RECORD.relative_to(ROOT)} is missing: the simulated sigma of the 60-sample offset run must be "
                     f"recorded there before the budget can be checked")
     record = offset_budget.read_record(RECORD)
+
+    # the record must belong to the committed devices, or the comparison is stale
+    drawn = tomllib.loads(RECORD.read_text()).get("design", {})
+    for cell, device in (("rrgm", "mirror"), ("rrin", "input_n"), ("rrin", "input_p"), ("rrgm", "fold")):
+        size = design()[cell]["devices"][device]
+        assert drawn.get(device) == [size["w"], size["l"]], (
+            f"{RECORD.relative_to(ROOT)} was written for {device} at {drawn.get(device)}, but the design draws it at "
+            f"{size['w']}/{size['l']} um: rerun the 60-sample offset run and rewrite the record")
     ratio = offset_budget.compare(result.total_mv, record["sigma_mv"])
     print(f"simulated {record['sigma_mv']:.3f} mV over {record['samples']} samples, budget/simulated {ratio:.3f}")
 

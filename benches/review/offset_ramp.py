@@ -49,7 +49,7 @@ def crossing_levels(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Offset of one run of the offset testbench on slow ramps against its bisection.")
     parser.add_argument("run", type=Path, help="a run folder of the offset testbench")
     parser.add_argument("--spiceinit", type=Path, help="the simulator settings of that run "
                         "(default: the spice folder three levels above the run)")

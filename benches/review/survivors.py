@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/rrcomp_sky130.toml"
 BENCHES = ("gm", "slew", "reference", "psrr", "startup", "decision", "recovery", "supply", "trip", "clamp",
            "offset", "fullswing")
-OPTIONAL = ("fullswing",)
 COPIED = ("benches", "cells", "designs", "illrail", "signoff", "tests/faults", "Makefile", "pyproject.toml")
 LINKED = ("build/tables", "build/gds")
 
@@ -155,10 +154,6 @@ def run_design(name, fault, rows, benches, results, snapshot, tree, corner):
             print(f"{name}: {cell}: {old}  ->  {new}", flush=True)
         for bench in benches:
             expected = [row for row, spec in rows.items() if spec["figure"].split(".")[0] == bench]
-            if bench in OPTIONAL and not (folder / f"benches/{bench}.sp").exists():
-                record["not_run"][bench] = "deck not present"
-                print(f"{name}: {bench} not run, deck not present", flush=True)
-                continue
             print(f"{name}: {bench} ...", flush=True)
             logs = results / name
             logs.mkdir(parents=True, exist_ok=True)
@@ -168,10 +163,6 @@ def run_design(name, fault, rows, benches, results, snapshot, tree, corner):
             except ReviewError as error:
                 if len(error.args) > 1:
                     (logs / f"{bench}.log").write_text(error.args[1])
-                if bench in OPTIONAL and fault is None:
-                    record["not_run"][bench] = str(error.args[0])
-                    print(f"{name}: {bench} not run, {error.args[0]}", flush=True)
-                    continue
                 raise ReviewError(f"{name}: {error.args[0]}; log in {logs / (bench + '.log')}, copy kept in {folder}")
             (logs / f"{bench}.log").write_text(log)
             shutil.copy2(out / "spec/values.csv", logs / f"{bench}.values.csv")

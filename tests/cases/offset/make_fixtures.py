@@ -48,10 +48,11 @@ def main():
     write("no_crossing", search(-0.15, 16))
 
     # a run whose output stopped in the middle of a line
-    trials = search(1.234e-3, 16)
-    write("garbled", trials)
+    write("garbled", search(1.234e-3, 16))
     path = HERE / "garbled" / "offset.txt"
-    path.write_text(path.read_text().replace(f"{trials[5][1]:.6g} {VDD:g}", f"{trials[5][1]:.6g} 3.3e", 1))
+    lines = path.read_text().splitlines()
+    lines[6] = lines[6].rsplit(" ", 1)[0] + " 3.3e"
+    path.write_text("\n".join(lines) + "\n")
     print(f"wrote the offset fixtures in {HERE}")
 
 
