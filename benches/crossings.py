@@ -38,7 +38,6 @@ WIDTH = 22
 # decision levels, with the top one set below each crossing's own supply
 DECISION_LEVELS = (0.05, 0.5, 1.65, 2.8)
 RAIL_GAP = 0.05
-RECOVERY_ROWS = {0.5: "recovery_vcm0p5", 1.65: "recovery_vcm1p65", 2.8: "recovery_vcm2p8"}
 CLAMP_FIGURES = ("pm_positive_deg", "pm_negative_deg", "f_unity_positive_mhz", "f_unity_negative_mhz",
                  "gain_positive_db", "gain_negative_db")
 
@@ -302,10 +301,6 @@ def decision_line(printed, corner, levels, limits):
         if not meets(limits["no_false_edge"], edges):
             missed.append(f"no_false_edge {edges:.0f} at {level:g} V")
 
-        # The decision deck runs the transient of the recovery rows, so its slower delay stands for them.
-        row = RECOVERY_ROWS.get(level)
-        if row is not None and not meets(limits[row], max(fall, rise)):
-            missed.append(f"{row} {max(fall, rise):.1f} ns")
     return " ".join(words) + "  " + (", ".join(missed) or "none")
 
 
@@ -346,7 +341,7 @@ def bounds(limits):
 
 
 def run_decision(corners, folder):
-    limits = row_limits(["decision", "no_false_edge", *RECOVERY_ROWS.values()])
+    limits = row_limits(["decision", "no_false_edge"])
     supply = supplies()
 
     # one signoff run per supply, since the top level sits below each supply
@@ -359,8 +354,8 @@ def run_decision(corners, folder):
 
     labels = [f"{level:g} V" for level in DECISION_LEVELS] + [f"VDD-{RAIL_GAP:g} V"]
     header = (" ".join(f"{label:>17s}" for label in labels) + "  misses   (per level: correct, fall and rise delay in ns; "
-              f"decision {bounds(limits['decision'])}, no_false_edge {bounds(limits['no_false_edge'])}; the slower delay at 0.5, 1.65 and 2.8 V against the recovery "
-              f"rows, {bounds(limits['recovery_vcm1p65'])} ns)")
+              f"decision {bounds(limits['decision'])}, no_false_edge {bounds(limits['no_false_edge'])}; the recovery "
+              f"rows are judged on the recovery bench below)")
     return table(corners, header, lambda corner: decision_line(printed, corner, decision_levels(supply[corner]), limits))
 
 

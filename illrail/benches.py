@@ -252,6 +252,13 @@ def held_transitions(time, vd):
     return found
 
 
+def held_windows(time, vd):
+    """Every transition of a held input with the end of the hold that follows it, the last at the end of the run."""
+    transitions = held_transitions(time, vd)
+    stops = [following[0] for following in transitions[1:]] + [float(np.asarray(time, dtype=float)[-1])]
+    return [(*transition, stop) for transition, stop in zip(transitions, stops)]
+
+
 def supply_level(vdd):
     level = float(np.median(np.asarray(vdd, dtype=float)))
     if not level > 0:
@@ -265,12 +272,10 @@ def reversals(time, q, vd, vdd, within=1e-6):
     if q.shape != time.shape:
         raise IllrailError(f"the q column holds {q.size} points against {time.size} time points")
     supply = supply_level(vdd)
-    transitions = held_transitions(time, vd)
     found = []
-    for number, (_, end, before, after) in enumerate(transitions):
+    for _, end, before, after, stop in held_windows(time, vd):
         if before * after >= 0:
             continue
-        stop = transitions[number + 1][0] if number + 1 < len(transitions) else float(time[-1])
         if stop < end + within:
             raise IllrailError(f"the window after the reversal at {end * 1e6:.3f} us is cut short at "
                                f"{stop * 1e6:.3f} us, before {within * 1e6:g} us have passed")
@@ -300,13 +305,11 @@ def false_edges(time, q, vd, vdd):
     if q.shape != time.shape:
         raise IllrailError(f"the q column holds {q.size} points against {time.size} time points")
     supply = supply_level(vdd)
-    transitions = held_transitions(time, vd)
     count, peak, steps = 0, 0.0, 0
-    for number, (start, _, before, after) in enumerate(transitions):
+    for start, _, before, after, stop in held_windows(time, vd):
         if before * after <= 0:
             continue
         steps += 1
-        stop = transitions[number + 1][0] if number + 1 < len(transitions) else float(time[-1])
         keep = (time >= start) & (time <= stop)
         count += sum(1 for moment in crossings(time, q, supply / 2) if start <= moment <= stop)
 
@@ -412,16 +415,15 @@ def bias_kicks(data, suffixes, nets):
     if missing:
         raise IllrailError(f"the waveform lacks the columns {', '.join(missing)}")
     time, vd = waveform(data["time"], data["vd"], "vd")
-    transitions = held_transitions(time, vd)
-    if not transitions:
+    windows = held_windows(time, vd)
+    if not windows:
         raise IllrailError("vd never steps, so the run holds no kick")
 
     # each step's window runs until the next step begins
     found = []
-    for number, (start, _, before, after) in enumerate(transitions):
-        stop = transitions[number + 1][0] if number + 1 < len(transitions) else math.inf
+    for start, _, before, after, stop in windows:
         anchor = int(np.searchsorted(time, start))
-        keep = (time >= start) & (time < stop)
+        keep = (time >= start) & (time <= stop)
         for suffix in suffixes:
             for net in nets:
                 _, values = waveform(time, data[f"{net}_{suffix}"], f"{net}_{suffix}")

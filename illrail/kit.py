@@ -157,11 +157,18 @@ def extra_corners(kit, path, root="."):
     data = read_configuration(path, f"corner file {path}")
 
     # The kit may sit in the file itself or in the file it includes, as in the crossings.
-    named = data.get("kit")
     included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        if named is None:
-            named = read_configuration(Path(root) / name, f"file {name} included by {path}").get("kit")
+    included = [included] if isinstance(included, str) else included
+    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
+        raise IllrailError(f"corner file {path}: include must name a file or a list of files, not {included!r}")
+    named = {data["kit"]} if "kit" in data else set()
+    for name in included:
+        found = read_configuration(Path(root) / name, f"file {name} included by {path}").get("kit")
+        if found is not None:
+            named.add(found)
+    if len(named) > 1:
+        raise IllrailError(f"corner file {path} and the files it includes name several kits: {', '.join(sorted(named))}")
+    named = named.pop() if named else None
     if named is None:
         raise IllrailError(f"corner file {path} names no kit, nor does a file it includes")
     if named != kit.name:

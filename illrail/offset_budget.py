@@ -5,7 +5,6 @@ import json
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -254,14 +253,6 @@ def dominant(groups):
     return best.name
 
 
-def input_gm(found, device, current, vdd):
-    """gm of an input device at Vcm 1.65 V, with the body bias of its own source."""
-    table = found[device["polarity"]]
-    length = rrgm.nearest(table, device["l"] * device["series"])
-    density = current / (device["w"] / length)
-    return rrin.operating_point(table, device["polarity"], density, length, VCM, vdd)[2] * current
-
-
 def budget(kit, design, table_folder, corner=CORNER):
     """Contribution of each device group to the input offset at Vcm 1.65 V, and the total."""
     mismatch = kit_mismatch(kit)
@@ -281,12 +272,15 @@ def budget(kit, design, table_folder, corner=CORNER):
     signal_n, signal_p = get("rrin", "MN1", "MN2"), get("rrin", "MP1", "MP2")
     diversion = get("rrin", "MN3", "MN4", "MP3", "MP4")
     auxiliary = get("rrin", "MN5", "MN6", "MP5", "MP6")
-    _, n_side, p_side = rrin.gm(design, {("n", corner): found["n"], ("p", corner): found["p"]}, corner, VCM, vdd, unit)
+    for pair in (signal_n, signal_p):
+        if {(device["w"], device["l"], device["series"]) for device in pair} != {(pair[0]["w"], pair[0]["l"], pair[0]["series"])}:
+            raise IllrailError(f"{pair[0]['name']} and {pair[1]['name']} are drawn at different sizes, "
+                               f"so the pair's gm cannot be taken from the sizing's input device")
+    gm_in, n_side, p_side = rrin.gm(design, {("n", corner): found["n"], ("p", corner): found["p"]}, corner, VCM, vdd, unit)
     if not (n_side["active"] and p_side["active"]):
         raise IllrailError(f"at {corner}, Vcm = {VCM:g} V only one signal pair keeps its tail, so this budget does not apply")
-    gm_n = [input_gm(found, device, unit / 2, vdd) for device in signal_n]
-    gm_p = [input_gm(found, device, unit / 2, vdd) for device in signal_p]
-    gm_in = sum(gm_n) / 2 + sum(gm_p) / 2
+    gm_n, gm_p = 2 * [n_side["gm_us"] * 1e-6], 2 * [p_side["gm_us"] * 1e-6]
+    gm_in *= 1e-6
 
     # summer devices at 2I + d, cascodes at 1.5I + d
     fold, mirror = get("rrgm", "MSP1", "MSP2"), get("rrgm", "MSN1", "MSN2")
@@ -340,13 +334,7 @@ def budget(kit, design, table_folder, corner=CORNER):
 
 def read_record(path, level=LEVEL):
     """The simulated sigma at one level from the committed record of the mismatch run."""
-    path = Path(path)
-    if not path.exists():
-        raise IllrailError(f"simulated offset record {path} not found; it is written from the 60-sample run")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise IllrailError(f"simulated offset record {path} is garbled: {error}") from None
+    data = kits.read_configuration(path, f"simulated offset record {path}, which the 60-sample run writes,")
     if level not in data or not isinstance(data[level], dict):
         raise IllrailError(f"simulated offset record {path} has no table [{level}]")
     entry = data[level]

@@ -88,7 +88,7 @@ def decision(folder, corner, prediction_path):
 
 
 RECOVERY_LEVELS = {"0p5": "vcm0p5", "1p65": "vcm1p65", "2p8": "vcm2p8"}
-CASCODE_NODES = ("fp1", "fp2", "md", "x", "fn1", "fn2", "bias1", "bias2", "biasn", "biasp")
+RECOVERY_NODES = ("fp1", "fp2", "md", "x", "fn1", "fn2", "bias1", "bias2", "biasn", "biasp")
 BIAS_NETS = ("bias1", "bias2", "biasn", "biasp")
 
 
@@ -111,7 +111,7 @@ def design_file(path):
 def recovery(folder, corner, prediction_path, tables_folder=Path("build/tables/sky130"),
              design_path=Path("designs/sky130/rrcomp.json")):
     names = ["time", "vd", "vdd"] + [f"q_{suffix}" for suffix in RECOVERY_LEVELS]
-    names += [f"{node}_{suffix}" for suffix in RECOVERY_LEVELS for node in CASCODE_NODES]
+    names += [f"{node}_{suffix}" for suffix in RECOVERY_LEVELS for node in RECOVERY_NODES]
     data = dict(zip(names, benches.read_curve(Path(folder) / "recovery.txt", names)))
     tables = corner_tables(tables_folder, corner)
     design = design_file(design_path)

@@ -82,17 +82,6 @@ def test_decision_line_met_and_top_level_below_supply():
     assert "  1   71.2  150.0" in line
 
 
-@pytest.mark.parametrize("fall, rise", [(150.1, 90.0), (90.0, 150.1)])
-def test_decision_line_slower_delay_past_limit(fall, rise):
-    print(f"rrcomp recovery stand-in just past 150 ns, fall {fall} and rise {rise}")
-    module = crossings()
-    levels = module.decision_levels(3.3)
-    text = decision_text("sf_cold", {0.05: (1, 70, 90), 0.5: (1, 70, 90), 1.65: (1, 70, 90),
-                                     2.8: (1, fall, rise), 3.25: (1, 70, 90)})
-    line = module.decision_line(module.read_printed(text, "decision"), "sf_cold", levels, LIMITS)
-    assert line.endswith("  recovery_vcm2p8 150.1 ns")
-
-
 def test_decision_line_wrong_decision_and_missing_level():
     print("rrcomp decision line with a wrong decision at 0.05 V, then with the top level not run")
     module = crossings()
@@ -142,9 +131,10 @@ def test_row_limits_read_missing_and_garbled(tmp_path):
 def test_row_limits_of_the_project():
     print("rrcomp rows of the step in the project's limits and own rows")
     module = crossings()
-    found = module.row_limits(["decision", "recovery_vcm0p5", "recovery_vcm1p65", "recovery_vcm2p8", "clamp_pm"])
-    assert found["decision"][0] == 1 and found["clamp_pm"][0] == 45
-    assert all(found[row][1] == 150 for row in module.RECOVERY_ROWS.values())
+    rows = ["recovery_vcm0p5", "recovery_vcm1p65", "recovery_vcm2p8"]
+    found = module.row_limits(["decision", "no_false_edge", "clamp_pm", *rows])
+    assert found["decision"][0] == 1 and found["clamp_pm"][0] == 45 and found["no_false_edge"] == (None, 0)
+    assert all(found[row][1] == 150 for row in rows)
 
 
 TRIP_LIMITS = {"trip_point": (1.4, 1.9), "trip_md1_room": (0, None), "trip_md2_room": (0, None),

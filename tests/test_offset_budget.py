@@ -250,6 +250,18 @@ def test_missing_device():
         offset_budget.budget(KIT, broken, CASES / "tables")
 
 
+def test_unequal_signal_pair_is_refused():
+    print("MN1 drawn at half the width of MN2 is refused, because the pair's gm comes from one input device")
+    broken = design()
+    devices = broken["rrin"]["devices"]
+    devices["input_n_half"] = dict(devices["input_n"], w=devices["input_n"]["w"] / 2)
+    for row in broken["rrin"]["instances"]:
+        if row["name"] == "MN1":
+            row["device"] = "input_n_half"
+    with pytest.raises(IllrailError, match="MN1 and MN2 are drawn at different sizes"):
+        offset_budget.budget(KIT, broken, CASES / "tables")
+
+
 def test_missing_operating_point():
     print("a design file without the floor current at tt is refused")
     broken = design()
@@ -279,7 +291,7 @@ def test_record_is_read(tmp_path):
     (RECORD_TEXT.replace("2.2", "0.0"), "is not positive"),
     (RECORD_TEXT.replace("= 60", "= 1"), "not a count"),
     (RECORD_TEXT.replace('"signoff sim, 60 samples"', '""'), "does not name the run"),
-    (RECORD_TEXT.replace("= 2.2", "= 2.2.1"), "garbled"),
+    (RECORD_TEXT.replace("= 2.2", "= 2.2.1"), "cannot be read"),
 ])
 def test_record_refusals(tmp_path, text, message):
     print(f"a broken record is refused with: {message}")

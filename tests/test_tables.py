@@ -179,6 +179,15 @@ def test_extra_corners_of_another_kit(project):
         kits.extra_corners(kits.get("sky130"), corner_file(project, 'kit = "nokit"\n' + CROSSING, include=False), project)
 
 
+def test_extra_corners_with_two_kits_or_a_bad_include(project):
+    print("a corner file that names nokit while its included limits name sky130, and an include that is a number")
+    kit = kits.get("sky130")
+    with pytest.raises(IllrailError, match="name several kits: nokit, sky130"):
+        kits.extra_corners(kit, corner_file(project, 'kit = "nokit"\n' + CROSSING), project)
+    with pytest.raises(IllrailError, match="include must name a file"):
+        kits.extra_corners(kit, corner_file(project, 'include = 3\n' + CROSSING, include=False), project)
+
+
 def test_extra_corners_missing_garbled_or_clashing(project):
     print("a corner file that is missing, garbled, names a locked corner or gives a corner twice")
     kit = kits.get("sky130")
