@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from illrail import kit as kits
-from illrail import rrgm, rrin, tables
+from illrail import rrin, tables
 from illrail.errors import IllrailError
 
 SECTION = "tt_mm"
@@ -230,7 +230,7 @@ def gm_id_at(found, device, current, bias=0.0):
 
 def gds_at(found, device, current):
     table = found[device["polarity"]]
-    return rrgm.conductance_share(table, current, device["w"], device["l"] * device["series"]) * current
+    return tables.conductance_share(table, current, device["w"], device["l"] * device["series"]) * current
 
 
 def pair_sigma_mv(mismatch, devices, gains, currents, gm_in):

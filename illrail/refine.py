@@ -4,7 +4,7 @@ import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from illrail import benches, ngspice, sizing, trims as trimming, views
+from illrail import benches, devices, ngspice, sizing, trims as trimming, views
 from illrail import kit as kits
 from illrail.errors import IllrailError
 
@@ -36,7 +36,7 @@ def with_widths(kit, design, factors):
     trial = json.loads(json.dumps(design))
     for name, factor in factors.items():
         cell = trial["rrgm"]["devices"][DEVICE_OF[name]]
-        cell["w"] = sizing.trimmed_width(kit, cell["w"], factor)
+        cell["w"] = devices.trimmed_width(kit, cell["w"], factor)
     return trial
 
 

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from illrail import benches, ngspice, rrin, views
+from illrail.devices import check_bins, mos_rows, snap
 from illrail.errors import IllrailError
-from illrail.rrgm import mos_rows, nearest, vdsat_at, vgs_at
-from illrail.sizing import check_bins, snap
+from illrail.tables import nearest, vdsat_at, vgs_at
 
 PORTS = ["vdd", "vss", "inp", "inn", "q"]
 SUMMER_NETS = ["vdd", "vss", "inp", "inn", "x", "biasn", "biasp"]

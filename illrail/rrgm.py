@@ -6,8 +6,9 @@ from scipy import optimize
 
 from illrail import ratio as ratios
 from illrail import rrin
+from illrail.devices import check_bins, draw, mos_rows, snap, thermal_voltage, trimmed_width
 from illrail.errors import IllrailError
-from illrail.sizing import check_bins, draw, snap, thermal_voltage, trimmed_width
+from illrail.tables import conductance_share, current_at, nearest, vdsat_at, vgs_at
 
 PORTS = ["vdd", "vss", "inp", "inn", "out", "biasn", "biasp"]
 
@@ -45,11 +46,6 @@ TABLE_I = {"MB1": ("Ws(n)/2", 1 / 2), "MB4": ("Wc(n)/18", 1 / 18), "MB10": ("Ws(
            "MB11": ("Wc(p)/2", 1 / 2), "MB12": ("Wc(p)/12", 1 / 12)}
 
 
-def nearest(table, length):
-    """The table length closest to a drawn channel, whose density curve stands in for it."""
-    return min(table.lengths, key=lambda value: abs(value - length))
-
-
 def device(kit, polarity, width, length, current, table, series=1):
     total = length * series
     entry = {"model": kit.device(polarity).name, "w": width, "l": length, "units": 1, "series": series,
@@ -58,38 +54,6 @@ def device(kit, polarity, width, length, current, table, series=1):
              "vdsat_v": round(table.at_current("vdsat", current, width, total), 3)}
     entry["area_um2"] = round(width * length * series, 2)
     return entry
-
-
-def mos_rows(name, kind, drain, gate, source, body, series):
-    """One row per device, with a series stack chained through its own nets."""
-    if series == 1:
-        return [{"name": name, "kind": "mos", "device": kind, "nets": [drain, gate, source, body]}]
-    nets = [drain] + [f"{name.lower()}_{index}" for index in range(1, series)] + [source]
-    return [{"name": f"{name}_{index + 1}", "kind": "mos", "device": kind, "nets": [nets[index], gate, nets[index + 1], body]}
-            for index in range(series)]
-
-
-def vgs_at(table, current, width, length, bias=0.0):
-    return table.at_current("vgs", current, width, length, bias)
-
-
-def current_at(table, cell, vgs, bias=0.0):
-    """Drain current of a device at a gate voltage, with the width sweep's correction."""
-    length = cell["l"] * cell["series"]
-    density = table.density_at_vgs(vgs, nearest(table, length), bias) * table.width_factor(cell["w"], length, vgs)
-    return density * cell["w"] / length
-
-
-def vdsat_at(table, current, width, length, bias=0.0):
-    return table.at_current("vdsat", current, width, length, bias)
-
-
-def conductance_share(table, current, width, length):
-    """gds/ID of a device at its current, from the table taken at a drain-source voltage of 1 V."""
-    gate = vgs_at(table, current, width, length)
-    density = current / (width / length) / table.width_factor(width, length, gate)
-    scale = table.width / nearest(table, length)
-    return table.at_density("gds", density, nearest(table, length)) / (density * scale)
 
 
 def copy_factor(table, current, width, length, voltage):

@@ -2,8 +2,8 @@
 
 from scipy import optimize
 
+from illrail.devices import check_bins, size_input, size_source, smallest_length
 from illrail.errors import IllrailError
-from illrail.sizing import check_bins, size_input, size_source, smallest_length
 
 PORTS = ["vdd", "vss", "inp", "inn", "fp1", "fp2", "fn1", "fn2", "biasn", "biasp"]
 

@@ -350,6 +350,34 @@ class Table:
         return float(ratios[inside].max())
 
 
+def nearest(table, length):
+    """The table length closest to a drawn channel, whose density curve stands in for it."""
+    return min(table.lengths, key=lambda value: abs(value - length))
+
+
+def vgs_at(table, current, width, length, bias=0.0):
+    return table.at_current("vgs", current, width, length, bias)
+
+
+def current_at(table, cell, vgs, bias=0.0):
+    """Drain current of a device at a gate voltage, with the width sweep's correction."""
+    length = cell["l"] * cell["series"]
+    density = table.density_at_vgs(vgs, nearest(table, length), bias) * table.width_factor(cell["w"], length, vgs)
+    return density * cell["w"] / length
+
+
+def vdsat_at(table, current, width, length, bias=0.0):
+    return table.at_current("vdsat", current, width, length, bias)
+
+
+def conductance_share(table, current, width, length):
+    """gds/ID of a device at its current, from the table taken at a drain-source voltage of 1 V."""
+    gate = vgs_at(table, current, width, length)
+    density = current / (width / length) / table.width_factor(width, length, gate)
+    scale = table.width / nearest(table, length)
+    return table.at_density("gds", density, nearest(table, length)) / (density * scale)
+
+
 def load_all(kit, root=".", folder=None):
     folder = Path(folder or Path(root) / "build" / "tables" / kit.name)
     found = {}

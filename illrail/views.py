@@ -4,8 +4,8 @@ from pathlib import Path
 
 import jinja2
 
+from illrail.devices import check_bins
 from illrail.errors import IllrailError
-from illrail.sizing import check_bins
 
 TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("illrail", "templates"),
                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True)

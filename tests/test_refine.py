@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from illrail import cli, refine, sizing, trims
+from illrail import cli, devices, refine, sizing, trims
 from illrail import kit as kits
 from illrail.errors import IllrailError
 
@@ -35,8 +35,8 @@ def test_width_trims_scale_mb1_and_mb4_only(trimmed):
     print("MB1 twice as wide and MB4 half as wide, every other device unchanged")
     _, plain, _, widths = trimmed
     before, after = plain["rrgm"]["devices"], widths["rrgm"]["devices"]
-    assert after["bias2_bottom"]["w"] == pytest.approx(sizing.snap(before["bias2_bottom"]["w"] * 2, KIT.grid))
-    assert after["bias2_top"]["w"] == pytest.approx(max(KIT.min_width, sizing.snap(before["bias2_top"]["w"] / 2, KIT.grid)))
+    assert after["bias2_bottom"]["w"] == pytest.approx(devices.snap(before["bias2_bottom"]["w"] * 2, KIT.grid))
+    assert after["bias2_top"]["w"] == pytest.approx(max(KIT.min_width, devices.snap(before["bias2_top"]["w"] / 2, KIT.grid)))
     for name in before:
         if name not in ("bias2_bottom", "bias2_top"):
             assert after[name] == before[name], name

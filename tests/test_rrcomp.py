@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from illrail import clamp, ratio, rrcomp, rrgm, sizing, tables, views
+from illrail import clamp, ratio, rrcomp, sizing, tables, views
 from illrail import kit as kits
 from illrail.errors import IllrailError
 
@@ -35,13 +35,13 @@ def test_trip_point_sweep_hand_calculation(sized):
 
     # MD8 in deep triode: a resistor of 1 / (uCox W/L (Vsg - Vt)) at the gate voltage of biasp
     tail = design["rrin"]["devices"]["source_p"]
-    gate = rrgm.vgs_at(table_p, unit, tail["w"], tail["l"])
+    gate = tables.vgs_at(table_p, unit, tail["w"], tail["l"])
     mobility, threshold = ratio.square_law(table_p, devices["MD8"]["l"])
     drop = starve / (mobility * devices["MD8"]["w"] / devices["MD8"]["l"] * (gate - threshold))
 
     # MD2 in saturation at I_s, its source a drop below vdd
     md2 = devices["MD2"]
-    vsg = rrgm.vgs_at(table_p, starve, md2["w"], md2["l"], drop)
+    vsg = tables.vgs_at(table_p, starve, md2["w"], md2["l"], drop)
     hand = KIT.vdd - drop - vsg
     swept = design["rrcomp"]["corners"]["tt"]["trip_v"]
     print(f"hand {hand:.3f} V (drop {drop * 1e3:.0f} mV, Vsg {vsg:.3f} V), swept {swept:.3f} V")
@@ -56,7 +56,7 @@ def test_md2_takes_its_vsg_from_the_tables(sized):
     md2, starve = design["rrcomp"]["devices"]["MD2"], design["rrcomp"]["starve_ua"] * 1e-6
     target = sizing.load_targets(project / "designs" / "sky130" / "rrcomp.targets.toml")["rrcomp"]["inverter_p_vsg_v"]
     assert md2["w"] == KIT.min_width and md2["l"] > 2
-    assert rrgm.vgs_at(table_p, starve, md2["w"], md2["l"]) == pytest.approx(target, abs=0.02)
+    assert tables.vgs_at(table_p, starve, md2["w"], md2["l"]) == pytest.approx(target, abs=0.02)
 
 
 def test_md8_carries_three_times_the_starving_current(sized):
@@ -65,8 +65,8 @@ def test_md8_carries_three_times_the_starving_current(sized):
     _, table_p = corner_tables(project)
     md8, starve = design["rrcomp"]["devices"]["MD8"], design["rrcomp"]["starve_ua"] * 1e-6
     tail = design["rrin"]["devices"]["source_p"]
-    gate = rrgm.vgs_at(table_p, design["rrgm"]["corners"]["tt"]["unit_ua"] * 1e-6, tail["w"], tail["l"])
-    carried = rrgm.current_at(table_p, md8, gate)
+    gate = tables.vgs_at(table_p, design["rrgm"]["corners"]["tt"]["unit_ua"] * 1e-6, tail["w"], tail["l"])
+    carried = tables.current_at(table_p, md8, gate)
     assert carried >= 3 * starve
 
 

@@ -6,7 +6,7 @@ import re
 import pytest
 
 from illrail import kit as kits
-from illrail import post, predict, ratio, resistors, rrgm, sizing, tables
+from illrail import devices, post, predict, ratio, resistors, rrgm, sizing, tables
 from illrail.errors import IllrailError
 
 from conftest import ROOT, make_project, run_bench
@@ -127,14 +127,14 @@ def test_closed_window_fails(project):
 
 def test_narrow_bias_device_drawn_long():
     print("design-review finding 14: a W/L under the minimum width is drawn long, then in series")
-    assert sizing.draw(KIT, "wide", 5.0, 1.0) == (5.0, 1.0, 1)
-    width, length, series = sizing.draw(KIT, "long", 0.042, 1.0)
+    assert devices.draw(KIT, "wide", 5.0, 1.0) == (5.0, 1.0, 1)
+    width, length, series = devices.draw(KIT, "long", 0.042, 1.0)
     assert (width, series) == (0.42, 1) and length == pytest.approx(10.0)
-    width, length, series = sizing.draw(KIT, "stacked", 0.0084, 1.0)
+    width, length, series = devices.draw(KIT, "stacked", 0.0084, 1.0)
     assert (width, series) == (0.42, 3) and length == pytest.approx(50.0 / 3, abs=0.01)
     assert width / (length * series) == pytest.approx(0.0084, rel=0.01)
     with pytest.raises(IllrailError, match="cannot be drawn"):
-        sizing.draw(KIT, "none", 0.0, 1.0)
+        devices.draw(KIT, "none", 0.0, 1.0)
 
 
 def test_reference_current_hand_calculation(sized_project, design):

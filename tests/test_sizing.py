@@ -7,7 +7,7 @@ import pytest
 
 from illrail import cli
 from illrail import kit as kits
-from illrail import predict, sizing, views
+from illrail import devices, predict, sizing, views
 from illrail.errors import IllrailError
 
 from conftest import ROOT, listing
@@ -57,13 +57,13 @@ def test_inverted_ratio_breaks_gm(project):
 def test_size_outside_the_bins_fails(width, length, message):
     print(f"design-review finding 14: W = {width} um, L = {length} um must be refused")
     with pytest.raises(IllrailError, match=message):
-        sizing.check_bins(KIT, "device", width, length)
+        devices.check_bins(KIT, "device", width, length)
 
 
 def test_sizes_at_the_bin_edges_pass():
     print("W = 0.42 um and L = 20 um are inside the bins")
-    sizing.check_bins(KIT, "device", 0.42, 20.0)
-    sizing.check_bins(KIT, "device", 0.42, 0.5)
+    devices.check_bins(KIT, "device", 0.42, 20.0)
+    devices.check_bins(KIT, "device", 0.42, 0.5)
 
 
 def test_netlist_refuses_a_narrow_device_and_writes_nothing(project, tmp_path):
