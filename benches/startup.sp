@@ -20,11 +20,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* the reference current in its steady state, as the drop across its resistor
+* the reference current and the four bias levels in their steady state
 op
 let v_ref = v(xdut.rref_top)
+let v_bias1 = v(xdut.bias1)
+let v_bias2 = v(xdut.bias2)
+let v_biasn = v(biasn)
+let v_biasp = v(biasp)
 let ramp_s = ramp
-wrdata startup_dc.txt v_ref ramp_s
+wrdata startup_dc.txt v_ref ramp_s v_bias1 v_bias2 v_biasn v_biasp
 
 * the ramp and the settling time after it; the step follows the ramp, so the slow ramp stays short
 let t_stop = ramp + settle
@@ -33,7 +37,11 @@ let t_max = t_stop / 500
 tran $&t_step $&t_stop 0 $&t_max
 let v_ref = v(xdut.rref_top)
 let v_sup = v(vdd)
-wrdata startup.txt v_ref v_sup
+let v_bias1 = v(xdut.bias1)
+let v_bias2 = v(xdut.bias2)
+let v_biasn = v(biasn)
+let v_biasp = v(biasp)
+wrdata startup.txt v_ref v_sup v_bias1 v_bias2 v_biasn v_biasp
 .endc
 
 .end

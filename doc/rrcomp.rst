@@ -401,8 +401,89 @@ the input, when the gate steps of the input pairs kick the folding and
 mirror nodes by several hundred millivolts, and during a reversal, when x
 runs past the trip point before the other follower takes the summer's
 current (at tt up to 0.64 V above it when q rises and 0.46 V below it when
-q falls). The cascodes keep their current, and the recovery delays are
-met.
+q falls). The recovery delays are met.
+
+Two project rows judge the cascodes apart from those dips. ``settled_headroom``
+reads the same margin only at the last point of each 2 us hold, in the
+settled clamped states, and must stay above zero. ``cascode_current`` reads
+the drain current of each cascode along the whole transient from its
+terminal voltages through the device tables, as the forward less the
+reverse term, W/L (F(Vgs, Vsb) - F(Vgd, Vdb)) with F the table's current
+per square at Vds = 1 V. The least current over the four devices and the
+three levels, as a share of the floor current d (the fold floor times the
+corner's unit current in the design file), must stay above 0.5. The post
+writes the device, level and hold or time of each least value to its
+standard error. At the operating points that the tests compare with
+ngspice (``tests/cases/cascode_current``, tt), the table current agrees
+within 15% in saturation at a Vds of 0.8 to 1.15 V and within 30% in
+triode or reversed. The table is taken at a Vds of 1 V, which overstates
+the current of a 1 um channel at a lower Vds.
+
+The figures below come from ``signoff sim signoff/rrcomp_sky130.toml
+recovery --corner tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot
+--schematic -j 3`` on the cells of commit 34ffebc, without decoupling
+capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled headroom (mV)
+     - Least cascode current (nA)
+     - d (nA)
+     - Floor share
+   * - tt
+     - 45.4
+     - -1463
+     - 228.2
+     - -6.41
+   * - tt_cold
+     - 23.4
+     - -2343
+     - 194.7
+     - -12.04
+   * - tt_hot
+     - 77.4
+     - -993
+     - 266.1
+     - -3.73
+   * - ss_cold
+     - 23.8
+     - -2090
+     - 174.5
+     - -11.98
+   * - ss_hot
+     - 76.7
+     - -837
+     - 237.9
+     - -3.52
+   * - ff_cold
+     - 24.6
+     - -2532
+     - 224.9
+     - -11.26
+   * - ff_hot
+     - 81.2
+     - -1080
+     - 308.7
+     - -3.50
+
+``settled_headroom`` is met at every corner. Its least value is always
+MCN1's at Vcm 2.8 V at the end of the +400 mV hold. ``cascode_current`` is
+missed at every corner. At Vcm 1.65 V the step of vd from -40 to -400 mV
+lifts x above fp2, so MCP2 conducts backwards from 1.2 to 2.2 ns after the
+start of the step for 3 ns (ff_hot) to 19 ns (ss_cold), and it stays under
+d/2 until 17 to 33 ns after the step. Apart from that reversal, every one
+of the four cascodes falls below d/2 at some point of the transient at
+every level and corner, so the row is missed even without it.
+
+In the settled states of an ngspice run at tt with a sense source in the
+drain of each cascode (integration method gear, because the trapezoidal
+method rings in those sources), the table current reads 16 to 31% above
+ngspice's drain current for the p cascodes and 12% below to 7% above it
+for the n cascodes. During the steps the drain current also carries the
+charging current of the drain capacitance, so it is no check of the
+channel current there.
 
 Supply current
 --------------
@@ -926,8 +1007,9 @@ Testbenches
    * - recovery
      - ``benches/recovery.sp``, post ``python3 -m illrail.post recovery``
      - delay_vcm0p5_ns, delay_vcm1p65_ns, delay_vcm2p8_ns, spread_pct,
-       min_headroom_mv, kick_bias1_mv, kick_bias2_mv, kick_biasn_mv,
-       kick_biasp_mv, estimate_vcm0p5_ns, estimate_vcm1p65_ns,
+       min_headroom_mv, settled_headroom_mv, cascode_min_na,
+       cascode_floor_share, kick_bias1_mv, kick_bias2_mv, kick_biasn_mv,
+       kick_biasp_mv, kick_max_mv, estimate_vcm0p5_ns, estimate_vcm1p65_ns,
        estimate_vcm2p8_ns
    * - supply
      - ``benches/supply.sp``

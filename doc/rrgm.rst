@@ -751,6 +751,36 @@ current at the end of the ramp and settles within 5% in 3.4 to 4.2 us. On the
 ramp. The project row startup_mismatch repeats both ramps over 30 fixed-seed
 mismatch samples at tt, and the greatest error is 0.003%.
 
+The same runs save Bias1, Bias2, biasn and biasp. A decoupled bias net
+settles as a slew from its own branch and can still be low after the
+reference has settled. The project row startup_bias therefore requires each
+of the four within 5% of its own level at the operating point, 20 us after
+the end of the ramp, at every corner and on both ramps, and
+startup_bias_mismatch repeats it over the 30 samples. The post prints these
+figures, and writes the net with the greatest error, its level and its
+steady level to ``post.log``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - startup.bias_err_pct
+     - the greatest of 100 |V - V_steady| / V_steady over the four nets at
+       the end of the run
+   * - startup.bias1_err_pct, bias2_err_pct, biasn_err_pct, biasp_err_pct
+     - the same error for each net
+   * - startup.bias1_settle_us (and the three others), bias_settle_us
+     - the time from the end of the ramp to the last moment outside 5% for
+       each net, and the latest of the four, left out where a net ends
+       outside its band
+
+Run with ``signoff sim signoff/rrcomp_sky130.toml startup --schematic`` at
+the seven corners and with 30 samples at tt, on the cells of commit 34ffebc
+without decoupling, the greatest error is 0.0087% (Bias1 at tt_cold on the
+1 us ramp) and 0.0126% over the samples. On the 1 us ramp Bias1 settles last,
+2.2 to 3.1 us after the ramp, still ahead of the reference.
+
 The 1 ms ramp runs with a time step of a thousandth of the ramp and at most
 1/500 of the run, so it takes about 2 s of ngspice time, about the same as the
 1 us ramp.
@@ -786,11 +816,14 @@ and its post prints one kick figure per net:
      - the largest excursion of the net from its value just before a step
        of vd, up to the next step, as a magnitude in mV over the three
        levels and the three steps
+   * - recovery.kick_max_mv
+     - the greatest of the four
 
 The post also writes the signed kick of every level and step, with its time
-after the step, to its standard error (``post.log`` of each run folder). No
-row judges the figures yet, and the item ``rrcomp:test:bias_kick`` stays
-on the pending list until one does.
+after the step, to its standard error (``post.log`` of each run folder). The
+project row ``bias_kick`` holds kick_max_mv within 20 mV at every corner. It
+is missed on the schematic without decoupling, by the Bias1 kicks in the
+table below.
 
 **Kicks at the corners.** The figures below come from the recovery runs of
 ``signoff run signoff/rrcomp_sky130.toml`` on the schematic, 2026-12-25, with

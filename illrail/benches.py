@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from illrail.errors import IllrailError
+from illrail.tables import nearest
 
 WINDOW = (0.2, 3.1)
 
@@ -186,13 +187,56 @@ def startup_figures(time, v_ref, v_steady, ramp, band=STARTUP_BAND):
     if not time[-1] > ramp:
         raise IllrailError(f"the run ends at {time[-1]:g} s, before the end of the ramp at {ramp:g} s")
     error = np.abs(v_ref / v_steady - 1.0)
-    error_pct = 100.0 * float(error[-1])
-    after = time >= ramp
-    outside = np.nonzero(after & (error > band))[0]
+    return 100.0 * float(error[-1]), settling(time, error, ramp, band)
+
+
+def settling(time, error, ramp, band):
+    """Time from the end of the ramp to the last moment outside the band, or None when the end is outside it."""
     if error[-1] > band:
-        return error_pct, None
-    settle = 0.0 if len(outside) == 0 else float(time[outside[-1] + 1] - ramp)
-    return error_pct, settle
+        return None
+    outside = np.nonzero((time >= ramp) & (error > band))[0]
+    return 0.0 if len(outside) == 0 else float(time[outside[-1] + 1] - ramp)
+
+
+STARTUP_BIAS_NETS = ("bias1", "bias2", "biasn", "biasp")
+
+
+def startup_bias_figures(time, levels, steady, ramp, band=STARTUP_BAND):
+    """Each bias net's error at the end of the run against its level at VDD, in percent, and its settling time.
+
+    levels maps each net to its waveform and steady to its level at the operating point. The result maps each
+    net to (error_pct, settle), where settle is None when the net ends outside the band."""
+    time = np.asarray(time, dtype=float)
+    if not levels or set(levels) != set(steady):
+        raise IllrailError(f"the bias waveforms ({', '.join(levels) or 'none'}) and steady levels "
+                           f"({', '.join(steady) or 'none'}) name different nets")
+    if time.ndim != 1 or len(time) < 2 or not np.all(np.isfinite(time)):
+        raise IllrailError("the time column holds fewer than two points or a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise IllrailError("the time points are not ascending")
+    if not time[-1] > ramp:
+        raise IllrailError(f"the run ends at {time[-1]:g} s, before the end of the ramp at {ramp:g} s")
+
+    # compare each net with its own level
+    found = {}
+    for net, values in levels.items():
+        values, level = np.asarray(values, dtype=float), float(steady[net])
+        if not (math.isfinite(level) and level > 0):
+            raise IllrailError(f"the steady level of {net} is {level:g} V, not a positive voltage to compare with")
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise IllrailError(f"the {net} waveform differs in length from the time column or holds a value "
+                               f"that is not finite")
+        error = np.abs(values / level - 1.0)
+        found[net] = (100.0 * float(error[-1]), settling(time, error, ramp, band))
+    return found
+
+
+def greatest_bias_error(found):
+    """The net with the greatest error at the end of the run, as (net, error_pct); the first one wins a tie."""
+    if not found:
+        raise IllrailError("no bias levels to judge")
+    net = max(found, key=lambda name: found[name][0])
+    return net, found[net][0]
 
 
 def crossings(time, values, level):
@@ -358,6 +402,13 @@ def vdsat_at_vgs(table, vgs, length, body):
     # Clamp the gate voltage to the table's range. A device driven outside 0 to VDD in a transient is either off
     # or fully on, and the end values stand for both.
     curves = np.array([np.interp(vgs, table.vgs, table.curve("vdsat", nearest, bias)) for bias in table.body_biases])
+    return between_biases(table, curves, body)
+
+
+def between_biases(table, curves, body):
+    """One value per point from curves taken at every body bias of the table, blended linearly in body bias.
+
+    A body bias outside the table takes the end curve."""
     if len(table.body_biases) == 1:
         return curves[0]
 
@@ -379,33 +430,178 @@ def channel_length(design, section, name):
         raise IllrailError(f"the design has no usable length for {section} device {name} ({error!r})") from None
 
 
-def cascode_headroom(data, suffix, tables, design):
-    """The least Vds - Vdsat of the four rrgm cascodes over a waveform, as (volts, device, time)."""
-    names = ["time", "vdd"] + [f"{node}_{suffix}" for node in ("fp1", "fp2", "md", "x", "fn1", "fn2", "bias1", "bias2")]
+CASCODE_NODES = ("fp1", "fp2", "md", "x", "fn1", "fn2", "bias1", "bias2")
+CASCODE_SECTIONS = {"p": "cascode_p", "n": "cascode_n"}
+
+
+def cascode_voltages(data, suffix):
+    """Vds, Vgs and source-body bias by magnitude of each rrgm cascode over a waveform, with the time column.
+
+    Each device maps to (polarity, vds, vgs, body)."""
+    names = ["time", "vdd"] + [f"{node}_{suffix}" for node in CASCODE_NODES]
     missing = [name for name in names if name not in data]
     if missing:
         raise IllrailError(f"the waveform lacks the columns {', '.join(missing)}")
     columns = {name.removesuffix(f"_{suffix}"): np.asarray(data[name], dtype=float) for name in names}
     if len({column.shape for column in columns.values()}) != 1:
         raise IllrailError("the waveform's columns differ in length")
-    table_n, table_p = tables
-    length_p = channel_length(design, "rrgm", "cascode_p")
-    length_n = channel_length(design, "rrgm", "cascode_n")
+    for name in names:
+        if not np.all(np.isfinite(data[name])):
+            raise IllrailError(f"a point of {name} is not finite")
     fp1, fp2, md, x = columns["fp1"], columns["fp2"], columns["md"], columns["x"]
     fn1, fn2, bias1, bias2, vdd = columns["fn1"], columns["fn2"], columns["bias1"], columns["bias2"], columns["vdd"]
 
     # Vds, Vgs and body bias by magnitude
-    devices = {"MCP1": (table_p, length_p, fp1 - md, fp1 - bias1, vdd - fp1),
-               "MCP2": (table_p, length_p, fp2 - x, fp2 - bias1, vdd - fp2),
-               "MCN1": (table_n, length_n, md - fn1, bias2 - fn1, fn1),
-               "MCN2": (table_n, length_n, x - fn2, bias2 - fn2, fn2)}
+    return columns["time"], {"MCP1": ("p", fp1 - md, fp1 - bias1, vdd - fp1),
+                             "MCP2": ("p", fp2 - x, fp2 - bias1, vdd - fp2),
+                             "MCN1": ("n", md - fn1, bias2 - fn1, fn1),
+                             "MCN2": ("n", x - fn2, bias2 - fn2, fn2)}
+
+
+def cascode_margins(data, suffix, tables, design):
+    """Vds - Vdsat of each rrgm cascode over a waveform, as the time column and one array per device."""
+    time, devices = cascode_voltages(data, suffix)
+    chosen = dict(zip(("n", "p"), tables))
+    lengths = {polarity: channel_length(design, "rrgm", section) for polarity, section in CASCODE_SECTIONS.items()}
+    return time, {name: vds - vdsat_at_vgs(chosen[polarity], vgs, lengths[polarity], body)
+                  for name, (polarity, vds, vgs, body) in devices.items()}
+
+
+def cascode_headroom(data, suffix, tables, design):
+    """The least Vds - Vdsat of the four rrgm cascodes over a waveform, as (volts, device, time)."""
+    time, margins = cascode_margins(data, suffix, tables, design)
     worst = None
-    for name, (table, length, vds, vgs, body) in devices.items():
-        margin = vds - vdsat_at_vgs(table, vgs, length, body)
+    for name, margin in margins.items():
         index = int(np.argmin(margin))
         if worst is None or margin[index] < worst[0]:
-            worst = (float(margin[index]), name, float(columns["time"][index]))
+            worst = (float(margin[index]), name, float(time[index]))
     return worst
+
+
+def hold_ends(time, vd):
+    """The last point of every hold of vd as (index, vd): the point before each step, and the end of the run."""
+    time, vd = waveform(time, vd, "vd")
+    windows = held_windows(time, vd)
+    if not windows:
+        raise IllrailError("vd never steps, so the run holds no settled state to judge")
+    stops = [windows[0][0]] + [stop for *_, stop in windows]
+    levels = [windows[0][2]] + [after for _, _, _, after, _ in windows]
+    return [(int(np.searchsorted(time, stop)), level) for stop, level in zip(stops, levels)]
+
+
+def settled_headroom(data, suffixes, tables, design):
+    """The least Vds - Vdsat of the rrgm cascodes at the end of every hold of vd, over the levels.
+
+    Returns a dict of the margin in volts, the device, the level's suffix, and the time and vd of the hold's end."""
+    missing = [name for name in ("time", "vd") if name not in data]
+    if missing:
+        raise IllrailError(f"the waveform lacks the columns {', '.join(missing)}")
+    ends = hold_ends(data["time"], data["vd"])
+    worst = None
+    for suffix in suffixes:
+        time, margins = cascode_margins(data, suffix, tables, design)
+        for name, margin in margins.items():
+            for index, level in ends:
+                if worst is None or margin[index] < worst["margin"]:
+                    worst = {"margin": float(margin[index]), "device": name, "suffix": suffix,
+                             "time": float(time[index]), "vd": level}
+    if worst is None:
+        raise IllrailError("no common-mode level to judge")
+    return worst
+
+
+def device_size(design, section, name):
+    """Width and channel length in um of one device of the design file."""
+    length = channel_length(design, section, name)
+    try:
+        width = float(design[section]["devices"][name]["w"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise IllrailError(f"the design has no usable width for {section} device {name} ({error!r})") from None
+    if not width > 0 or not length > 0:
+        raise IllrailError(f"{section} device {name} is {width:g}/{length:g} um, not a positive size")
+    return width, length
+
+
+def saturated_density(table, gate, length, body):
+    """The table's current per square at Vds = 1 V over arrays of gate voltage and body bias, at the nearest length.
+
+    Curves are blended in log current, as in Table.density_at_vgs."""
+    gate, body = np.broadcast_arrays(np.asarray(gate, dtype=float), np.asarray(body, dtype=float))
+    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(body))):
+        raise IllrailError(f"{table.device}: a gate voltage or body bias is not finite")
+    at = nearest(table, length)
+
+    # A gate voltage under the rising part of the sweep, negative ones included, takes the lowest current of that
+    # part and one above VDD the top, which np.interp does at its ends. A body bias outside the table takes the end
+    # curve, so a forward-biased junction counts as no body bias.
+    logs = []
+    for bias in table.body_biases:
+        gates, densities = table.rising_curve(at, bias)
+        logs.append(np.interp(gate, gates, np.log(densities)))
+    return np.exp(between_biases(table, np.array(logs), body))
+
+
+def width_factors(table, width, length, gate):
+    """Table.width_factor over an array of gate voltages, interpolated between the table's gate points."""
+    gate = np.asarray(gate, dtype=float)
+    points = np.array([table.width_factor(width, length, value) for value in table.vgs])
+    return np.interp(gate, table.vgs, points)
+
+
+def terminal_current(table, width, length, vds, vgs, body):
+    """Drain current by magnitude of a device from its terminal voltages, as the forward less the reverse term.
+
+    W/L (F(Vgs, Vsb) - F(Vgd, Vdb)) with F the table's saturated current per square and its width correction,
+    all voltages as magnitudes, so a negative result flows from drain to source."""
+    vds, vgs, body = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vds, vgs, body)))
+    forward = saturated_density(table, vgs, length, body) * width_factors(table, width, length, vgs)
+    reverse = saturated_density(table, vgs - vds, length, body + vds) * width_factors(table, width, length, vgs - vds)
+    return width / length * (forward - reverse)
+
+
+def cascode_currents(data, suffix, tables, design):
+    """Drain current of each rrgm cascode over a waveform, as the time column and one array per device."""
+    time, devices = cascode_voltages(data, suffix)
+    chosen = dict(zip(("n", "p"), tables))
+    sizes = {polarity: device_size(design, "rrgm", section) for polarity, section in CASCODE_SECTIONS.items()}
+    return time, {name: terminal_current(chosen[polarity], *sizes[polarity], vds, vgs, body)
+                  for name, (polarity, vds, vgs, body) in devices.items()}
+
+
+def least_cascode_current(data, suffixes, tables, design):
+    """The least drain current of the rrgm cascodes over the waveforms of every level, as a dict of the current
+    in amperes, the device, the level's suffix and the time."""
+    worst = None
+    for suffix in suffixes:
+        time, currents = cascode_currents(data, suffix, tables, design)
+        for name, current in currents.items():
+            index = int(np.argmin(current))
+            if worst is None or current[index] < worst["current"]:
+                worst = {"current": float(current[index]), "device": name, "suffix": suffix,
+                         "time": float(time[index])}
+    if worst is None:
+        raise IllrailError("no common-mode level to judge")
+    return worst
+
+
+def floor_current(design, corner):
+    """d in amperes, the floor current that the folding sources carry above 2I: the fold floor times the
+    corner's unit current from the sizing."""
+    try:
+        share = float(design["rrgm"]["fold_floor"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise IllrailError(f"the design has no usable rrgm fold_floor ({error!r})") from None
+    corners = design["rrgm"].get("corners", {})
+    if corner not in corners:
+        raise IllrailError(f"the design has no rrgm sizing at corner {corner}, so its floor current d is unknown; "
+                           f"run 'illrail size'")
+    try:
+        unit = float(corners[corner]["unit_ua"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise IllrailError(f"the design has no usable rrgm unit_ua at corner {corner} ({error!r})") from None
+    if not (math.isfinite(share) and math.isfinite(unit) and share > 0 and unit > 0):
+        raise IllrailError(f"the floor current at {corner} is {share:g} times {unit:g} uA, not a positive current")
+    return share * unit * 1e-6
 
 
 def bias_kicks(data, suffixes, nets):
@@ -443,6 +639,13 @@ def greatest_kicks(found, nets):
             raise IllrailError(f"no kick of {net} was measured")
         worst[net] = max(entries, key=lambda entry: abs(entry["kick"]))
     return worst
+
+
+def greatest_kick(worst):
+    """The entry of the greatest kick by magnitude over the nets of greatest_kicks."""
+    if not worst:
+        raise IllrailError("no kick was measured")
+    return max(worst.values(), key=lambda entry: abs(entry["kick"]))
 
 
 def trip_point(x, y, vdd):

@@ -15,6 +15,7 @@ class Device:
     polarity: str
     subckt: str
     pelgrom_mv_um: float
+    inversion_cap_ff_um2: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -93,9 +94,10 @@ SKY130 = Kit(
     devices={
         # Pelgrom A_VT of a pair: the model library's tt_mm section draws each device's threshold
         # with 8.2 mV um (n) and 12 mV um (p) over the square root of its area, and the difference
-        # of two devices is sqrt(2) times that.
-        "n": Device("nfet_g5v0d10v5", "n", "sky130_fd_pr__nfet_g5v0d10v5", 11.6),
-        "p": Device("pfet_g5v0d10v5", "p", "sky130_fd_pr__pfet_g5v0d10v5", 17.0),
+        # of two devices is sqrt(2) times that. The gate capacitance per area is the model's cgg of a
+        # 10 by 10 um device at 2 V across it with drain, source and body tied, at tt.
+        "n": Device("nfet_g5v0d10v5", "n", "sky130_fd_pr__nfet_g5v0d10v5", 11.6, 2.82),
+        "p": Device("pfet_g5v0d10v5", "p", "sky130_fd_pr__pfet_g5v0d10v5", 17.0, 2.74),
     },
     min_width=0.42,
     max_length=20.0,

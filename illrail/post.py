@@ -60,8 +60,10 @@ def psrr(folder, corner, prediction_path):
 
 
 def startup(folder, corner, prediction_path):
-    steady = benches.read_point(Path(folder) / "startup_dc.txt", ("v_ref", "ramp_s"))
-    time, v_ref = benches.read_curve(Path(folder) / "startup.txt", ("time", "v_ref"))
+    nets = benches.STARTUP_BIAS_NETS
+    columns = tuple(f"v_{net}" for net in nets)
+    steady = benches.read_point(Path(folder) / "startup_dc.txt", ("v_ref", "ramp_s", *columns))
+    time, v_ref, *waves = benches.read_curve(Path(folder) / "startup.txt", ("time", "v_ref", *columns))
     error_pct, settle = benches.startup_figures(time, v_ref, steady["v_ref"], steady["ramp_s"])
     figures = {"i_err_pct": error_pct}
     if settle is None:
@@ -69,6 +71,27 @@ def startup(folder, corner, prediction_path):
               file=sys.stderr)
     else:
         figures["settle_us"] = settle * 1e6
+
+    # judge the bias levels at the end of the run
+    levels = dict(zip(nets, waves))
+    targets = {net: steady[f"v_{net}"] for net in nets}
+    found = benches.startup_bias_figures(time, levels, targets, steady["ramp_s"])
+    worst, worst_pct = benches.greatest_bias_error(found)
+    figures["bias_err_pct"] = worst_pct
+    figures.update({f"{net}_err_pct": found[net][0] for net in nets})
+    print(f"post startup: {worst} ends at {levels[worst][-1]:.4f} V against {targets[worst]:.4f} V at VDD, "
+          f"{worst_pct:.2f}% away, the greatest of the four bias levels", file=sys.stderr)
+
+    # time the settling of each bias net, left out where it ends outside its band
+    settles = {net: found[net][1] for net in nets}
+    for net, moment in settles.items():
+        if moment is None:
+            print(f"post startup: {net} is {found[net][0]:.1f}% away from its steady level at the end of the run",
+                  file=sys.stderr)
+        else:
+            figures[f"{net}_settle_us"] = moment * 1e6
+    if None not in settles.values():
+        figures["bias_settle_us"] = max(settles.values()) * 1e6
     return figures
 
 
@@ -133,6 +156,26 @@ def recovery(folder, corner, prediction_path, tables_folder=Path("build/tables/s
     figures["spread_pct"] = benches.spread_pct(delays)
     figures["min_headroom_mv"] = min(headroom for headroom, _, _ in headrooms) * 1e3
 
+    # read the cascode room in the settled clamped states
+    settled = benches.settled_headroom(data, RECOVERY_LEVELS, tables, design)
+    figures["settled_headroom_mv"] = settled["margin"] * 1e3
+    print(f"post recovery: least settled headroom {settled['margin'] * 1e3:.1f} mV, {settled['device']} at "
+          f"{RECOVERY_LEVELS[settled['suffix']]} at the end of the hold at vd {settled['vd'] * 1e3:+g} mV "
+          f"({settled['time'] * 1e6:.3f} us)", file=sys.stderr)
+
+    # compare the least cascode current with the floor current d
+    least = benches.least_cascode_current(data, RECOVERY_LEVELS, tables, design)
+    figures["cascode_min_na"] = least["current"] * 1e9
+    where = f"{least['device']} at {RECOVERY_LEVELS[least['suffix']]} at {least['time'] * 1e6:.4f} us"
+    if prediction_path is None:
+        print(f"post recovery: least cascode current {least['current'] * 1e9:.2f} nA, {where}; the floor share is "
+              f"left out, because d comes from the tool's sizing at the corner", file=sys.stderr)
+    else:
+        floor = benches.floor_current(design, corner)
+        figures["cascode_floor_share"] = least["current"] / floor
+        print(f"post recovery: least cascode current {least['current'] * 1e9:.2f} nA, {where}, against "
+              f"d = {floor * 1e9:.2f} nA", file=sys.stderr)
+
     # kicks on the bias nets at every step of vd
     found = benches.bias_kicks(data, RECOVERY_LEVELS, BIAS_NETS)
     for net in BIAS_NETS:
@@ -141,8 +184,10 @@ def recovery(folder, corner, prediction_path, tables_folder=Path("build/tables/s
                               f"{entry['before']:+g} to {entry['after']:+g} V"
                               for entry in found if entry["net"] == net and entry["suffix"] == suffix)
             print(f"post recovery: kick of {net} at Vcm {suffix.replace('p', '.')} V: {steps}", file=sys.stderr)
-    for net, entry in benches.greatest_kicks(found, BIAS_NETS).items():
+    worst = benches.greatest_kicks(found, BIAS_NETS)
+    for net, entry in worst.items():
         figures[f"kick_{net}_mv"] = abs(entry["kick"]) * 1e3
+    figures["kick_max_mv"] = abs(benches.greatest_kick(worst)["kick"]) * 1e3
 
     # the tool's estimate beside each delay, where the tool sized the corner
     if prediction_path is not None:

@@ -35,8 +35,9 @@ def predict_rrin(design, found, corners, vdd):
 
 
 def supply_units(cell):
-    """Current from vdd in units of I: tails, folding sources, the two reference branches and biasn, bias networks."""
-    return 3 + 2 * cell["fold_ratio"] + 3 + cell["bias2_current"] + cell["bias1_current"]
+    """Current from vdd in units of I: tails, folding sources, the two reference branches at their share, biasn and
+    the bias networks."""
+    return 3 + 2 * cell["fold_ratio"] + 2 * cell["reference_share"] + 1 + cell["bias2_current"] + cell["bias1_current"]
 
 
 def predict_rrgm(design, found, found_resistors, corners, vdd):
@@ -48,11 +49,13 @@ def predict_rrgm(design, found, found_resistors, corners, vdd):
     for corner in corners:
         resistance = count * found_resistors[corner.name].segment(segment)
         table = found[("n", corner.name)]
-        guess = design["unit_current_ua"] * 1e-6
-        current = rrgm.reference_current(table, reference, cell["reference_units"], resistance, guess)
+        share = cell["reference_share"]
+        guess = design["unit_current_ua"] * 1e-6 * share
+        branch = rrgm.reference_current(table, reference, cell["reference_units"], resistance, guess)
         weak = rrgm.weak_reference_current(table, reference, cell["reference_units"], resistance, corner.temp)
-        entry = {"r_ref_kohm": round(resistance / 1e3, 3), "i_ref_ua": round(current * 1e6, 4),
-                 "i_ref_weak_ua": round(weak * 1e6, 4),
+        current = rrgm.unit_current(found[("p", corner.name)], cell["devices"], branch)
+        entry = {"r_ref_kohm": round(resistance / 1e3, 3), "i_ref_ua": round(branch * 1e6, 4),
+                 "i_ref_weak_ua": round(weak * 1e6, 4), "unit_ua": round(current * 1e6, 4),
                  "iq_ua": round(supply_units(cell) * current * 1e6, 3)}
         for vcm in POINTS:
             gm, n_side, p_side = rrin.gm(design, found, corner.name, vcm, vdd, current)

@@ -44,7 +44,7 @@ def probe(name, kind):
     return f"@m.xdut.x{name}.msky130_fd_pr__{kind}_g5v0d10v5"
 
 
-def states_deck(kit, corner, folder, units):
+def states_deck(kit, corner, folder):
     lines = [f"* rrgm refinement states at {corner.name}", *kit.model_lines(corner),
              f".include {folder}/rrin.spice", f".include {folder}/rrgm.spice", f".option temp={corner.temp:g}",
              f"vsup vdd 0 {corner.vdd:g}", "vinp inp 0 1.65", "vinn inn 0 1.65", f"vout out 0 {corner.vdd / 2:g}",
@@ -52,8 +52,7 @@ def states_deck(kit, corner, folder, units):
     for state, (positive, negative) in STATES.items():
         lines += [f"alter vinp dc={positive}", f"alter vinn dc={negative}", "op"]
         if state == "middle":
-            total = " + ".join(f"{probe(f'mr2_{index}', 'nfet')}[id]" for index in range(1, units + 1))
-            lines += [f"let value = {total}", 'echo "unit = $&value"']
+            lines += [f"let value = abs(@m.xdut.xin.xmtp3.msky130_fd_pr__pfet_g5v0d10v5[id])", 'echo "unit = $&value"']
         for name, kind in MIRROR.items():
             for quantity in ("vds", "vdsat"):
                 lines += [f"let value = {probe(name, kind)}[{quantity}]", f'echo "{state}.{name}.{quantity} = $&value"']
@@ -74,7 +73,7 @@ def room(values):
 
 
 def evaluate(kit, design, corners, folder, root, jobs, gm=False):
-    """Per corner: the least mirror room, the reference current through MR2 and, when asked, the gm variation."""
+    """Per corner: the least mirror room, the unit current in the p tail MTP3 and, when asked, the gm variation."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in views.netlist(kit, design, "a refinement trial").items():
@@ -82,7 +81,7 @@ def evaluate(kit, design, corners, folder, root, jobs, gm=False):
     names = ["unit"] + [f"{state}.{name}.{quantity}" for state in STATES for name in MIRROR for quantity in ("vds", "vdsat")]
 
     def one(corner):
-        run = ngspice.run(states_deck(kit, corner, folder, design["rrgm"]["reference_units"]), folder / corner.name, "states")
+        run = ngspice.run(states_deck(kit, corner, folder), folder / corner.name, "states")
         values = benches.read_values((run / "states.log").read_text(), names)
         entry = {"room_v": room(values), "unit_ua": values["unit"] * 1e6}
         if gm:

@@ -4,6 +4,7 @@ import math
 
 from scipy import optimize
 
+from illrail import decaps
 from illrail import ratio as ratios
 from illrail import rrin
 from illrail.devices import check_bins, draw, mos_rows, snap, thermal_voltage, trimmed_width
@@ -32,7 +33,7 @@ REFERENCE = [
     ("MSU3", "startup_sink", "su", "nr", "vss", "vss"),
 ]
 BIAS = [
-    ("MFN", "copy_p", "biasn", "biasp", "vdd", "vdd"),
+    ("MFN", "feed_n", "biasn", "biasp", "vdd", "vdd"),
     ("MBN", "copy_n", "biasn", "biasn", "vss", "vss"),
     ("MF2", "feed2", "bias2", "biasp", "vdd", "vdd"),
     ("MB4", "bias2_top", "bias2", "bias2", "nb1", "vss"),
@@ -192,6 +193,12 @@ def reference_current(table, reference, units, resistance, guess):
     return optimize.brentq(loop, low, high, xtol=1e-13)
 
 
+def unit_current(table_p, cells, reference):
+    """Current of a p tail at the gate voltage that the reference branch gives MR3, with both widths' corrections."""
+    copy, tail = cells["copy_p"], cells["tail_p"]
+    return current_at(table_p, tail, vgs_at(table_p, reference, copy["w"], copy["l"] * copy["series"]))
+
+
 def weak_reference_current(table, reference, units, resistance, temp):
     """n UT ln(K) / R, with n from the weak-inversion peak of gm/ID."""
     slope_factor = 1.0 / (thermal_voltage(temp) * table.plateau(reference["l"]))
@@ -235,20 +242,22 @@ def drawn_diode(kit, table, name, vgs, bias, current, length, tolerance=0.01):
     return best[1]
 
 
-def size(kit, targets, found, resistors, corners, nominal, design, trims):
+def size(kit, targets, found, resistors, corners, nominal, design, trims, kicks):
     settings = targets["rrgm"]
     unit = targets["unit_current_ua"] * 1e-6
+    share = settings["reference_share"]
     floor = settings["fold_floor"] * unit
     table_n, table_p = found[("n", nominal.name)], found[("p", nominal.name)]
     tail_n, tail_p = design["rrin"]["devices"]["source_n"], design["rrin"]["devices"]["source_p"]
     cells = {}
     notes = []
 
-    # the reference and biasn branches copy the tail geometry, since a narrower copy carries another density
+    # the biasn branch copies the tail geometry at I, so that the n tails see the same p copy as the p tails
     cells["tail_p"] = dict(tail_p, series=1)
     cells["tail_n"] = dict(tail_n, series=1)
-    cells["copy_p"] = device(kit, "p", tail_p["w"], tail_p["l"], unit, table_p)
+    cells["feed_n"] = device(kit, "p", tail_p["w"], tail_p["l"], unit, table_p)
     cells["copy_n"] = device(kit, "n", tail_n["w"], tail_n["l"], unit, table_n)
+    branch = share * unit
 
     # mirror sources near the area target at the gm/ID target, at 2I + d
     density = lambda length: table_n.density_for_gm_id(settings["mirror_gm_id"], length)
@@ -267,7 +276,6 @@ def size(kit, targets, found, resistors, corners, nominal, design, trims):
     # reference devices in moderate inversion, and the resistor that gives I at tt, times its trim
     units = int(settings["reference_k"])
     reference_length = settings["reference_length_um"]
-    branch = unit
     target = settings["reference_gm_id_share"] * table_n.plateau(reference_length)
     density = table_n.density_for_gm_id(target, reference_length)
     width = snap(branch / density * reference_length, kit.grid)
@@ -277,6 +285,17 @@ def size(kit, targets, found, resistors, corners, nominal, design, trims):
     for _ in range(30):
         drop = first - vgs_at(table_n, trimmed / units, width, reference_length, drop)
     resistor = _segments(kit, resistors, nominal.name, drop / trimmed, settings["resistor_segment_um"])
+
+    # The two reference branches run at a share of I, so MR3 and MR4 are narrower copies of the tails. A narrower
+    # copy carries another density, so it is drawn through the width sweep for the tails' gate voltage, at the
+    # corner where the reference runs highest, because the supply limit binds there.
+    highest = {corner.name: reference_current(found[("n", corner.name)], cells["reference_n"], units,
+                                              resistor["ohm"][corner.name], branch) for corner in corners}
+    copy_corner = max(highest, key=highest.get)
+    corner_p = found[("p", copy_corner)]
+    gate = vgs_at(corner_p, highest[copy_corner] / share, tail_p["w"], tail_p["l"])
+    width, length, series = drawn_diode(kit, corner_p, "copy_p", gate, 0.0, highest[copy_corner], tail_p["l"])
+    cells["copy_p"] = device(kit, "p", width, length, branch, table_p, series)
 
     # start-up: MSU1 pulls biasp down until Bias2 turns MSU2 off, and MSU3 then holds su low
     width, length = settings["startup_width_um"], settings["startup_length_um"]
@@ -324,7 +343,8 @@ def size(kit, targets, found, resistors, corners, nominal, design, trims):
     windows = {}
     for corner in corners:
         corner_n, corner_p = found[("n", corner.name)], found[("p", corner.name)]
-        current = reference_current(corner_n, cells["reference_n"], units, resistor["ohm"][corner.name], branch)
+        reference = reference_current(corner_n, cells["reference_n"], units, resistor["ohm"][corner.name], branch)
+        current = unit_current(corner_p, cells, reference)
         feed1 = current_at(corner_n, cells["feed1"], vgs_at(corner_n, current, tail_n["w"], tail_n["l"]))
         feed2 = current_at(corner_p, cells["feed2"], vgs_at(corner_p, current, tail_p["w"], tail_p["l"]))
         level1 = bias1_level(corner_p, cells, feed1, kit.vdd)
@@ -333,7 +353,7 @@ def size(kit, targets, found, resistors, corners, nominal, design, trims):
             raise IllrailError(f"the n pairs draw more than the folding sources supply at {corner.name}, "
                                f"so no floor is left in MCP1 ({least * 1e9:.1f} nA)")
         lower, upper = open_window(corner_n, mirror, cascode, current, least, corner.name)
-        windows[corner.name] = {"current": current, "feed2": feed2, "level1": level1, "floor": least, "drop": drop,
+        windows[corner.name] = {"reference": reference, "current": current, "feed2": feed2, "level1": level1, "floor": least, "drop": drop,
                                 "lower": lower, "upper": upper}
 
     # MB1 and MB4 for the Bias2 that keeps the most room to both bounds over all corners, with MB1 at or
@@ -370,34 +390,6 @@ def size(kit, targets, found, resistors, corners, nominal, design, trims):
     # Table I ratios beside the drawn ones
     table_i = _table_i(found, nominal, cells, unit, floor, settings)
 
-    # levels, square-law bounds and start-up at every corner
-    checks = {}
-    for corner in corners:
-        corner_n, corner_p = found[("n", corner.name)], found[("p", corner.name)]
-        tables = (corner_n, corner_p)
-        entry = windows[corner.name]
-        current, least, lower, upper = entry["current"], entry["floor"], entry["lower"], entry["upper"]
-        level, level1 = bias2_level(corner_n, cells["bias2_bottom"], cells["bias2_top"], entry["feed2"]), entry["level1"]
-        law = square_law_window(ratios.square_law(corner_n, mirror["l"]), ratios.square_law(corner_n, cascode_length),
-                                mirror, cascode, current, least)
-        lower1, upper1 = bias1_window(tables, design, cells, current, least, kit.vdd)
-        leak, across = startup_current(tables, cells, current, kit.vdd)
-        checks[corner.name] = {"i_ref_ua": round(current * 1e6, 4), "unit_ua": round(current * 1e6, 4),
-                               "floor_ua": round(least * 1e6, 4), "fold_drop_v": round(entry["drop"], 3),
-                               "bias2_lower_v": round(lower, 3), "bias2_upper_v": round(upper, 3),
-                               "bias2_window_mv": round((upper - lower) * 1e3, 1), "bias2_v": round(level, 3),
-                               "bias2_square_law_v": [round(law[0], 3), round(law[1], 3)],
-                               "bias1_lower_v": round(lower1, 3), "bias1_upper_v": round(upper1, 3),
-                               "bias1_v": round(level1, 3), "startup_drive_v": round(across, 3),
-                               "startup_current_na": round(float(leak) * 1e9, 4)}
-        if not lower <= level <= upper:
-            notes.append(f"Bias2 of {level:.3f} V lies outside its window {lower:.3f} to {upper:.3f} V at {corner.name}")
-        elif min(upper - level, level - lower) < settings["bias2_room_v"]:
-            notes.append(f"Bias2 of {level:.3f} V keeps only {min(upper - level, level - lower) * 1e3:.0f} mV from its "
-                         f"window {lower:.3f} to {upper:.3f} V at {corner.name} by the tables, after the trims")
-        if not lower1 <= level1 <= upper1:
-            notes.append(f"Bias1 of {level1:.3f} V lies outside its window {lower1:.3f} to {upper1:.3f} V at {corner.name}")
-
     # instances
     rows = [{"name": "XIN", "kind": "cell", "cell": "rrin", "nets": rrin.PORTS}]
     for name, kind, drain, gate, source, body in SUMMER + REFERENCE + BIAS:
@@ -409,10 +401,59 @@ def size(kit, targets, found, resistors, corners, nominal, design, trims):
     for index in range(resistor["segments"]):
         rows.append({"name": f"RR{index + 1}", "kind": "res", "device": "resistor", "nets": [nets[index], nets[index + 1], "vss"]})
 
+    # decoupling capacitors from the recorded kicks, each for the greatest kick over the corners
+    decoupling = {}
+    for net, (name, polarity, rail) in decaps.NETS.items():
+        own = decaps.gate_capacitance_ff(kit, decaps.gate_area(design["rrin"], cells, rows, net))
+        recorded = [entry[net] for entry in kicks["kick_mv"].values()]
+        needed = decaps.required_ff(recorded, kicks["net_capacitance_ff"][net], own, settings["decap_kick_mv"])
+        cells[f"decap_{net}"] = decaps.size(kit, f"decap_{net}", polarity, needed, settings["decap_length_um"])
+        decoupling[net] = {"own_ff": round(own, 1), "required_ff": round(needed, 1)}
+        rows += mos_rows(name, f"decap_{net}", rail, net, rail, rail, 1)
+
+    # levels, square-law bounds, start-up and the capacitors' inversion at every corner
+    checks = {}
+    for corner in corners:
+        corner_n, corner_p = found[("n", corner.name)], found[("p", corner.name)]
+        tables = (corner_n, corner_p)
+        entry = windows[corner.name]
+        current, least, lower, upper = entry["current"], entry["floor"], entry["lower"], entry["upper"]
+        level, level1 = bias2_level(corner_n, cells["bias2_bottom"], cells["bias2_top"], entry["feed2"]), entry["level1"]
+        law = square_law_window(ratios.square_law(corner_n, mirror["l"]), ratios.square_law(corner_n, cascode_length),
+                                mirror, cascode, current, least)
+        lower1, upper1 = bias1_window(tables, design, cells, current, least, kit.vdd)
+        leak, across = startup_current(tables, cells, current, kit.vdd)
+        checks[corner.name] = {"i_ref_ua": round(entry["reference"] * 1e6, 4), "unit_ua": round(current * 1e6, 4),
+                               "floor_ua": round(least * 1e6, 4), "fold_drop_v": round(entry["drop"], 3),
+                               "bias2_lower_v": round(lower, 3), "bias2_upper_v": round(upper, 3),
+                               "bias2_window_mv": round((upper - lower) * 1e3, 1), "bias2_v": round(level, 3),
+                               "bias2_square_law_v": [round(law[0], 3), round(law[1], 3)],
+                               "bias1_lower_v": round(lower1, 3), "bias1_upper_v": round(upper1, 3),
+                               "bias1_v": round(level1, 3), "startup_drive_v": round(across, 3),
+                               "startup_current_na": round(float(leak) * 1e9, 4)}
+
+        # gate voltage across each capacitor, by magnitude
+        capacitors = {"bias1": (corner_p, kit.vdd - level1), "bias2": (corner_n, level),
+                  "biasn": (corner_n, vgs_at(corner_n, current, tail_n["w"], tail_n["l"])),
+                  "biasp": (corner_p, vgs_at(corner_p, current, tail_p["w"], tail_p["l"]))}
+        checks[corner.name]["decap_inversion"] = {}
+        for net, (table, vgs) in capacitors.items():
+            coefficient = decaps.inversion(table, vgs, settings["decap_length_um"], corner.temp)
+            decaps.check_inversion(coefficient, net, corner.name, vgs)
+            checks[corner.name]["decap_inversion"][net] = round(float(coefficient), 1)
+        if not lower <= level <= upper:
+            notes.append(f"Bias2 of {level:.3f} V lies outside its window {lower:.3f} to {upper:.3f} V at {corner.name}")
+        elif min(upper - level, level - lower) < settings["bias2_room_v"]:
+            notes.append(f"Bias2 of {level:.3f} V keeps only {min(upper - level, level - lower) * 1e3:.0f} mV from its "
+                         f"window {lower:.3f} to {upper:.3f} V at {corner.name} by the tables, after the trims")
+        if not lower1 <= level1 <= upper1:
+            notes.append(f"Bias1 of {level1:.3f} V lies outside its window {lower1:.3f} to {upper1:.3f} V at {corner.name}")
+
     for name, cell in cells.items():
         check_bins(kit, name, cell["w"], cell["l"])
     return {"ports": PORTS, "fold_floor": settings["fold_floor"], "bias1_current": settings["bias1_current"],
             "bias2_current": settings["fold_floor"] / 2, "bias2_bottom_share": best[3], "reference_units": units,
+            "reference_share": share, "copy_corner": copy_corner, "decoupling": decoupling, "kick_record": kicks["run"],
             "fold_ratio": round(cells["fold"]["w"] / tail_p["w"], 4),
             "resistor": {key: value for key, value in resistor.items() if key != "ohm"},
             "table_i": table_i, "corners": checks, "warnings": notes, "devices": cells, "instances": rows}

@@ -245,6 +245,11 @@ class Table:
             raise IllrailError(f"{self.device} at {self.corner}, L = {length:g}: current does not rise with gate voltage")
         return np.arange(start, len(densities))
 
+    def rising_curve(self, length, bias=0.0):
+        """Gate voltages and current per square over the part of the sweep above the leakage floor."""
+        usable = self._rising(length, bias)
+        return self.vgs[usable], self.density(length, bias)[usable]
+
     def _at_density(self, quantity, density, length, bias):
         usable = self._rising(length, bias)
         logs = np.log(self.density(length, bias)[usable])

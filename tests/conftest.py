@@ -19,6 +19,7 @@ def make_project(tmp_path):
     shutil.copytree(CASES / "tables", tmp_path / "build" / "tables" / "sky130")
     (tmp_path / "designs" / "sky130").mkdir(parents=True)
     shutil.copy(ROOT / "designs" / "sky130" / "rrcomp.targets.toml", tmp_path / "designs" / "sky130")
+    shutil.copy(ROOT / "designs" / "sky130" / "kicks.toml", tmp_path / "designs" / "sky130")
     return tmp_path
 
 

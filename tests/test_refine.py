@@ -38,8 +38,14 @@ def test_width_trims_scale_mb1_and_mb4_only(trimmed):
     assert after["bias2_bottom"]["w"] == pytest.approx(devices.snap(before["bias2_bottom"]["w"] * 2, KIT.grid))
     assert after["bias2_top"]["w"] == pytest.approx(max(KIT.min_width, devices.snap(before["bias2_top"]["w"] / 2, KIT.grid)))
     for name in before:
-        if name not in ("bias2_bottom", "bias2_top"):
+        if name not in ("bias2_bottom", "bias2_top", "decap_bias2"):
             assert after[name] == before[name], name
+
+    # the capacitor on Bias2 gives back the gate area that MB4 loses
+    change = 2 / 3 * KIT.device("n").inversion_cap_ff_um2 * (after["bias2_top"]["w"] - before["bias2_top"]["w"]) * before["bias2_top"]["l"]
+    grown = after["decap_bias2"]["capacitance_ff"] - before["decap_bias2"]["capacitance_ff"]
+    print(f"MB4 changes Bias2's own capacitance by {change:.1f} fF and its capacitor by {grown:+.1f} fF")
+    assert grown == pytest.approx(-change, abs=0.5)
     assert widths["rrgm"]["resistor"] == plain["rrgm"]["resistor"]
     assert widths["rrin"] == plain["rrin"]
 

@@ -101,7 +101,9 @@ ESTIMATES = {level: {"total_ns": total} for level, total in (("0.5", 31.0), ("1.
 
 
 def recovery_project(tmp_path, estimates=True):
-    design = {"rrgm": {"devices": {"cascode_p": {"l": 1.0, "series": 1}, "cascode_n": {"l": 1.0, "series": 1}}}}
+    design = {"rrgm": {"fold_floor": 0.45, "corners": {"tt": {"unit_ua": 0.5}},
+                       "devices": {"cascode_p": {"w": 6.85, "l": 1.0, "series": 1},
+                                   "cascode_n": {"w": 5.33, "l": 1.0, "series": 1}}}}
     if estimates:
         design["rrcomp"] = {"corners": {"tt": {"recovery_estimate": ESTIMATES}}}
     (tmp_path / "designs" / "sky130").mkdir(parents=True)

@@ -1,5 +1,6 @@
 # Transconductor sizing and prediction
 
+import json
 import math
 import re
 
@@ -155,14 +156,27 @@ def test_reference_current_hand_calculation(sized_project, design):
 
     # moderate inversion lowers the current below the weak-inversion value, by well under a factor of 2
     assert 0.7 < result["i_ref_ua"] / (written_out * 1e6) < 1.0
-    assert result["i_ref_ua"] == pytest.approx(design["unit_current_ua"], rel=0.02)
+
+    # The reference branches run at a share of I. The p tails copy MR3 in the ratio of their widths, each width
+    # with its own correction from the width sweep at the gate voltage between them.
+    share = cell["reference_share"]
+    copy, tail = cell["devices"]["copy_p"], cell["devices"]["tail_p"]
+    table_p = tables.load_all(KIT, project)[("p", "tt")]
+    gate = tables.vgs_at(table_p, result["i_ref_ua"] * 1e-6, copy["w"], copy["l"])
+    ratio = (tail["w"] * table_p.width_factor(tail["w"], tail["l"], gate)
+             / (copy["w"] * table_p.width_factor(copy["w"], copy["l"], gate)))
+    print(f"branch {result['i_ref_ua']:.4f} uA at a share of {share:g}, copy ratio {ratio:.4f}, "
+          f"unit {result['unit_ua']:.4f} uA")
+    assert result["i_ref_ua"] == pytest.approx(share * design["unit_current_ua"], rel=0.05)
+    assert result["unit_ua"] == pytest.approx(result["i_ref_ua"] * ratio, rel=2e-3)
+    assert 0.95 < result["unit_ua"] * share / result["i_ref_ua"] < 1.05
 
 
 def test_slewing_current_hand_calculation(sized_project, design):
     project = sized_project
-    print("slewing current at Vcm 1.65 V: two tails of the reference current")
+    print("slewing current at Vcm 1.65 V: two tails of the unit current")
     result = predict.predict(KIT, design, project)["rrgm"]["corners"]["tt"]
-    assert result["1.65"]["slew_ua"] == pytest.approx(2 * result["i_ref_ua"], rel=1e-3)
+    assert result["1.65"]["slew_ua"] == pytest.approx(2 * result["unit_ua"], rel=1e-3)
     assert result["1.65"]["slew_ua"] == pytest.approx(1.0, rel=0.05)
 
 
@@ -172,7 +186,8 @@ def test_reference_bench_against_prediction(tmp_path):
     figures = post.reference(tmp_path, "tt", ROOT / "designs" / "sky130" / "prediction.json")
     print(f"figures {figures}")
     assert figures["i_ref_err_pct"] < 5
-    assert 0.4 < figures["i_ref_pred_ua"] < 0.6
+    share = json.loads((ROOT / "designs" / "sky130" / "rrcomp.json").read_text())["rrgm"]["reference_share"]
+    assert 0.4 < figures["i_ref_pred_ua"] / share < 0.6
 
 
 def test_bias1_hand_calculation(sized_project, design):
