@@ -20,10 +20,14 @@ architecture, where the two cases of the second review are findings 15 and 16.
 A test that exists is named by its file and a row by its key. A row that
 is not met, and a test or run that is not built yet, is also on the sign-off
 pending list. rrin, rrgm and rrcomp are built on the schematic, and rrin
-alone is laid out. Figures of rrcomp quoted below come from
-``signoff run signoff/rrcomp_sky130.toml`` on the schematic, as CI runs it,
-with the mirror at 2.03/14 um (2026-12-25), unless they are named as figures
-of the first sizing (mirror 1.45/10 um).
+alone is laid out. Figures of rrcomp quoted below come from ``signoff sim
+signoff/rrcomp_sky130.toml rrin gm slew reference psrr startup decision
+recovery supply trip clamp offset fullswing --schematic -j 6``, run on
+2026-12-25 on the schematic of commit 8ad4a1b (bias nets decoupled, the two
+reference branches of rrgm at I/2, mirror at 2.03/14 um), here called the run
+of commit 8ad4a1b, unless they are named as figures of an earlier design.
+Figures of commit 2463b8d come from ``signoff run
+signoff/rrcomp_sky130.toml`` on that design, run on the same day.
 
 First review
 ------------
@@ -44,11 +48,13 @@ First review
        to 290 ns at ss_cold, against the 150 ns limit.
      - High
      - Each folding source carries 2I + d, with d about I/4.
-     - ``rrcomp_sky130:spec:recovery_vcm2p8`` (met, 137.9 ns at ss_cold).
+     - ``rrcomp_sky130:spec:recovery_vcm2p8`` (met, 142.5 ns at ss_cold).
        ``rrcomp_sky130:spec:min_headroom`` is not met: the cascodes leave
-       saturation for 10 to 30 ns after each 1 ns input step and while x
-       overshoots during a reversal, down to -577.7 mV at ss_cold, without
-       losing their current
+       saturation after the input steps and while x overshoots during a
+       reversal, down to -566.5 mV at ss_cold.
+       ``rrcomp_sky130:spec:cascode_current`` is not met either, because
+       MCP2 conducts backwards for several nanoseconds after the step from
+       -40 to -400 mV (finding 24)
    * - 2
      - The clamp loop (x, MD1 and MD2, y, MD3 or MD4) rings, so q crosses
        VDD/2 three to seven times after a reversal. A delay taken at the first
@@ -57,7 +63,7 @@ First review
      - A project row requires a phase margin of 45 degrees or more in both
        clamped states at every corner. The delay is taken at the last
        crossing, and a correct decision needs exactly one transition of q.
-     - ``rrcomp_sky130:spec:clamp_pm`` (met, least 85.7 degrees at
+     - ``rrcomp_sky130:spec:clamp_pm`` (met, least 85.0 degrees at
        ff_cold), ``rrcomp_sky130:spec:decision`` (91 of 91 correct),
        ``tests/test_rrcomp_benches.py`` (ringing fixture read as a wrong
        decision at its last crossing), the three recovery rows
@@ -72,8 +78,8 @@ First review
      - ``rrcomp_sky130:spec:recovery_vcm0p5``,
        ``rrcomp_sky130:spec:recovery_vcm1p65`` and
        ``rrcomp_sky130:spec:recovery_vcm2p8`` at every corner (met, worst
-       117.1, 121.9 and 137.9 ns), ``rrcomp_sky130:spec:quiescent`` at
-       ff_hot with I_s included (met, 9.82 uA)
+       114.6, 126.1 and 142.5 ns), ``rrcomp_sky130:spec:quiescent`` at
+       ff_hot with I_s included (met, 9.50 uA)
    * - 4
      - The quiescent ledger left out four branches. The reference rises by
        30 to 60% at ff_hot, the bias network at Table I current densities
@@ -166,8 +172,10 @@ First review
        sources, whose gates sit at a fixed bias, stay large for matching, and
        larger input devices hold the offset estimate near 2 mV. The tool's
        recovery estimate includes the mirror slew and pole.
-     - The three recovery rows (met), ``recovery_spread`` (stretch, met,
-       24.8% at tt_cold), ``rrcomp_sky130:spec:offset_sigma`` (met, 2.274 mV),
+     - The three recovery rows (met), ``recovery_spread`` (stretch,
+       exceeded at tt_cold with 25.3%, against 24.8% on the design of commit
+       2463b8d, met at the other six corners),
+       ``rrcomp_sky130:spec:offset_sigma`` (met, 2.276 mV),
        ``tests/test_rrcomp.py::test_mirror_term_hand_calculation``. The
        offset later took the mirror from 14.5 to 28.4 um2 (finding 27),
        which cost 19.3 ns of recovery at ss_cold and Vcm 2.8 V
@@ -183,8 +191,8 @@ First review
        point, the clamp levels and the travel of x from a DC sweep of the
        x-to-y transfer curve.
      - ``tests/test_rrcomp.py::test_trip_point_sweep_hand_calculation``,
-       ``rrcomp_sky130:spec:trip_point`` (met, 1.608 to 1.736 V), the three
-       recovery rows, ``rrcomp_sky130:spec:offset_sigma`` (met, 2.274 mV)
+       ``rrcomp_sky130:spec:trip_point`` (met, 1.595 to 1.747 V), the three
+       recovery rows, ``rrcomp_sky130:spec:offset_sigma`` (met, 2.276 mV)
    * - 12
      - Figures defined as device currents (min_branch_na, i_ref_ua) cannot be
        read on the extracted netlist, where devices are renumbered, so the
@@ -271,9 +279,9 @@ Second review
      - ``rrcomp_sky130:spec:full_swing_reversal`` on the fullswing bench
        of rrcomp (met, all four cases correct at every corner),
        ``full_swing_delay`` (stretch, 258.1 ns at ss_hot against the
-       150 ns goal, met only at ff_cold), and
+       150 ns goal and 160.7 ns at best at ff_cold, so met at no corner), and
        ``rrcomp_sky130:spec:supply_any_state`` (iq_any_ua of 12 uA or less,
-       not met at ff_hot, see finding 18). The operating points of rrgm at
+       met, 11.94 uA at ff_hot, see finding 18). The operating points of rrgm at
        opposite rails, from ``benches/review/rrgm_states.py`` at tt,
        ss_cold and ff_hot, agree with the study on fn2 (1.87 to 1.99 V), fp2
        (1.50 to 1.67 V) and the cascode that turns off, but the mirror
@@ -296,8 +304,8 @@ Second review
        x of 1.65 V. The trip point must lie between 1.4 and 1.9 V, and it
        and both clamp levels are gated at every corner from the DC sweep of
        x to y.
-     - ``rrcomp_sky130:spec:trip_point`` (met, 1.608 to 1.736 V),
-       ``rrcomp_sky130:spec:trip_md2_room`` (met, least 62.7 mV),
+     - ``rrcomp_sky130:spec:trip_point`` (met, 1.595 to 1.747 V),
+       ``rrcomp_sky130:spec:trip_md2_room`` (met, least 65.8 mV),
        ``rrcomp_sky130:spec:trip_md1_room`` (not met, see the user guide of
        rrcomp, section Transfer curve and clamp levels),
        ``tests/test_rrcomp.py::test_trip_point_sweep_hand_calculation``
@@ -333,8 +341,8 @@ longer.
        triode at balance, so the quiescent current does not change. The
        tool's recovery estimate takes both currents that move y,
        I(MD2) - I(MD1) and I_s - I(MD2), from the transfer curve.
-     - The three recovery rows at ss_cold on the schematic (met, 111.0,
-       121.9 and 137.9 ns), after extraction once rrcomp is laid out,
+     - The three recovery rows at ss_cold on the schematic (met, 114.2,
+       126.1 and 142.5 ns), after extraction once rrcomp is laid out,
        ``tests/test_rrcomp.py::test_md8_carries_three_times_the_starving_current``,
        ``tests/test_rrcomp.py::test_y_slew_at_constant_current_in_both_directions``
    * - 18
@@ -350,9 +358,11 @@ longer.
        at every corner. The reverse blocker is the first measure if the row
        fails.
      - ``rrcomp_sky130:spec:supply_any_state`` (iq_any_ua of 12 uA or
-       less) is not met: 12.21 uA at ff_hot with (inp, inn) at (0.05,
-       3.25) V, and at most 10.53 uA at the other corners. The reverse
-       blocker is not built yet
+       less) is met, with 11.94 uA at ff_hot and (inp, inn) at (0.05, 3.25) V,
+       and at most 10.25 uA at the other corners. On the design of commit
+       2463b8d it read 12.21 uA at ff_hot. Running the two reference
+       branches of rrgm at I/2 met it (finding 22), so the reverse blocker
+       was not needed and has not been built
    * - 19
      - The recovery after full swing is likely to miss its goal. The
        summer's 94 to 135 ns and the comparator's own 50 to 100 ns add up to
@@ -365,9 +375,9 @@ longer.
        correctness row is expected to hold (about 300 ns at ss_cold).
      - ``rrcomp_sky130:spec:full_swing_reversal`` with the real bias
        networks (met at every corner, at most 258.1 ns to the last crossing
-       of q), and ``full_swing_delay``, which misses the 150 ns goal at six
-       of the seven corners as expected, worst when inn rises to 3.29 V past
-       inp at 3.25 V
+       of q), and ``full_swing_delay``, which misses the 150 ns goal at
+       every corner as expected (160.7 ns at best, ff_cold), worst when inn
+       rises to 3.29 V past inp at 3.25 V
    * - 20
      - A vd of 3.2 V applied symmetrically about a Vcm of 0.05 V puts inn at
        -1.55 V, and about 3.25 V it puts inp at 4.85 V. A bench built like
@@ -436,16 +446,26 @@ nominal, 77 dB or more over 12 mismatch samples at ss_cold and ff_hot).
        9.1 uA at ff_hot and the opposite-rail state 11.6 to 12.0 uA, with
        nothing left for the leakage of MD5 and MD6.
      - Medium
-     - No change in rrgm. Copies at half the width were tried for the
-       reference and biasn branches, but the narrow-width effect put the n
-       tails 14% above the unit current, so the branches keep the tail
-       geometry. The supply rows of rrcomp judge the total, and I_s at 1I is
-       the first measure, the reverse blocker the second.
-     - ``rrcomp_sky130:spec:quiescent`` (met, 9.82 uA at ff_hot),
-       ``rrcomp_sky130:spec:supply_any_state`` (not met, 12.21 uA at ff_hot).
-       I_s at 1I met it in a copy of the first sizing run outside CI
-       (11.84 uA) but slowed the recovery to 146.4 ns at ss_cold, so it was
-       not taken
+     - rrgm was first left unchanged. Copies at half the width were tried
+       for the reference and biasn branches, but the narrow-width effect put
+       the n tails 14% above the unit current, so the branches kept the tail
+       geometry. The supply rows of rrcomp judge the total, with I_s at 1I as
+       the first measure and the reverse blocker as the second. Since commit
+       8ad4a1b the two reference branches run at I/2 and the biasn branch
+       stays at I, which takes about I from the supply (the rrgm guide,
+       section Reference branches and supply current).
+     - ``rrcomp_sky130:spec:quiescent`` (met, 9.50 uA at ff_hot) and
+       ``rrcomp_sky130:spec:supply_any_state`` (met, 11.94 uA at ff_hot,
+       against 12.21 uA on the design of commit 2463b8d), both from the run
+       of commit 8ad4a1b. I_s at 1I met the row in a copy of the first
+       sizing run outside CI (11.84 uA) but slowed the recovery to 146.4 ns
+       at ss_cold, so it was not taken. With the reference and biasn branches
+       at I/2, plainly halved copies gave 11.13 uA but emptied the folding
+       floor at Vcm 2.8 V (recovery 302 to 442 ns at five corners), and
+       copies drawn through the width sweep at tt gave 11.73 uA but parted
+       the n and p tail currents by up to 7.5% and raised the gm variation
+       to 12.47%, so neither was taken (user guide of rrcomp, section Supply
+       current). The reverse blocker was not needed and has not been built
    * - 23
      - Bias2 sat above the upper edge of its window at every corner: with
        Vcm at 3.25 V and vd of +400 mV MCN1 ran at a Vds 2 to 20 mV against
@@ -460,15 +480,23 @@ nominal, 77 dB or more over 12 mismatch samples at ss_cold and ff_hot).
      - ``tests/test_rrgm.py::test_bias2_inside_its_window``,
        ``tests/test_refine.py``,
        ``benches/review/rrgm_states.py`` (Vds less Vdsat of MCN1, MCN2,
-       MSN1 and MSN2 in seven input states at every corner)
+       MSN1 and MSN2 in seven input states at every corner).
+       ``rrcomp_sky130:spec:settled_headroom`` now reads the room of MCN1
+       and MCN2 in the clamped states of the recovery bench at Vcm 0.5, 1.65
+       and 2.8 V at every corner (met, least 18.3 mV, MCN1 at Vcm 2.8 V at
+       the end of the +400 mV hold at ss_cold, in the run of commit
+       8ad4a1b). The design file of that commit warns that Bias2 keeps only
+       25 mV from its window at ss_cold by the tables after the trims
 
 The reviewer also noted, without showing it as a fault, that a swing of
 0.3 to 0.7 V on the drain of MD8 in 20 ns could pull biasp by 27 to 48 mV
 and reverse the summer's output for about 10 ns. The recovery bench now
-prints the kick of each bias net. On the schematic ps swings by at most
-0.14 V at tt and biasp moves by at most 2.5 mV (ff_hot), so the case does
-not occur. The kicks stay listed under ``rrcomp:test:bias_kick`` until a row
-judges them.
+prints the kick of each bias net. On the schematic of commit 2463b8d ps
+swung by at most 0.14 V at tt and biasp moved by at most 2.5 mV (ff_hot), so
+the case does not occur. The project row ``rrcomp_sky130:spec:bias_kick`` now
+holds the kick of each of the four bias nets to 20 mV at every corner. In the
+run of commit 8ad4a1b it is met, with 16.0 mV at most (Bias1 at tt) and
+2.6 mV at most on biasp (ff_hot).
 
 Review of the bias nets, supply, offset and layout labels
 ---------------------------------------------------------
@@ -502,9 +530,24 @@ are numbered as in the design review of the architecture.
        claimed as the cure. The transient row stays printed and is
        attempted. New project rows hold the least cascode current during
        the transient above d/2 and the settled headroom above zero.
-     - Not built yet. ``rrcomp_sky130:spec:min_headroom`` stays pending
-       (-577.7 mV at ss_cold). The settled-headroom and least-current rows
-       come with the decoupled bias nets in the next issue
+     - Three project rows on the recovery bench, all from the run of commit
+       8ad4a1b. ``rrcomp_sky130:spec:settled_headroom`` is met (least
+       18.3 mV, MCN1 at Vcm 2.8 V at the end of the +400 mV hold, ss_cold).
+       ``rrcomp_sky130:spec:cascode_current`` is not met at any corner
+       (least -9.61 d at tt_cold, -1.29 d at ss_hot at best), because MCP2
+       at Vcm 1.65 V conducts from x into fp2 for several nanoseconds after
+       the step from -40 to -400 mV, which kicks x up by about 0.5 V while
+       fp2 falls. ``rrcomp_sky130:spec:min_headroom`` is not met either
+       (-566.5 mV at ss_cold, -577.7 mV before the decoupling). The case
+       holds as the finding expected. The worst dip comes after that step
+       rather than after the reversal, but x again runs ahead of the clamp,
+       and the decoupling holds every bias net within 16.1 mV without curing
+       it. The measures left (a faster y, less capacitance on y, more on x)
+       touch only the comparator and come with its layout, so both missed
+       rows stay pending (user guide of rrcomp, section Cascode headroom).
+       ``tests/test_cascode_rows.py`` tests the readings, the current
+       against the ngspice points of ``tests/cases/cascode_current``
+       included
    * - 25
      - A 1 pF decoupling capacitor settles as a slew, not as R C. Bias2,
        charged by MF2's 0.063 uA to 2.05 V, takes about 25 us after the
@@ -516,10 +559,24 @@ are numbered as in the design review of the architecture.
      - Each capacitor is sized from the measured kick and no larger, drawn
        as a g5v0d10v5 transistor with tied terminals. The start-up row also
        reads the four bias levels at its 20 us point.
-     - The kicks are printed by the recovery bench
-       (``recovery.kick_bias1_mv`` and the three others, worst 209.1 mV on
-       bias1 at tt) and listed under ``rrcomp:test:bias_kick``. The
-       capacitors and the start-up levels come in the next issue
+     - ``rrcomp_sky130:spec:startup_bias`` and
+       ``rrcomp_sky130:spec:startup_bias_mismatch`` read Bias1, Bias2, biasn
+       and biasp 20 us after the end of both the 1 us and the 1 ms ramp,
+       each within 5% of its steady value (met, worst 0.080% at ss_hot on
+       the 1 us ramp, and 0.062% over the 30 mismatch samples at tt). Every
+       net is inside 5% of its level 6.9 us after the end of the 1 us ramp
+       at the latest (ss_hot). ``rrcomp_sky130:spec:bias_kick`` holds the
+       greatest kick of the recovery bench to 20 mV (met, 16.0 mV on Bias1
+       at tt, against 209.1 mV before the decoupling). All figures are from
+       the run of commit 8ad4a1b. The capacitors, sized for 16 mV, are CB1
+       (pfet 8.9/10 um, 243.9 fF) on Bias1, CB2 (nfet 12.39/10 um, 349.4 fF)
+       on Bias2 and the smallest device (0.42/10 um, about 12 fF) on biasn
+       and biasp, whose own gates already hold the kick under 16 mV (the
+       rrgm guide, section Decoupling capacitors).
+       ``tests/test_startup_bias.py`` reads the fixture
+       ``tests/cases/startup_bias_low``, in which Bias2 ends 10% low while
+       the reference passes, and ``tests/test_decaps.py`` tests the sizing
+       of the capacitors
    * - 26
      - The trip rows, the only catch of the narrowed-follower fault, read
        nets inside rrcomp's subcells, and the recovery bench reads rrgm's
@@ -540,14 +597,16 @@ are numbered as in the design review of the architecture.
      - The design is held to a sample sigma of 2.2 mV or less over 60
        samples outside CI. The mirror is the first knob, paid for in the
        recovery rows.
-     - ``rrcomp_sky130:spec:offset_sigma`` (met, 2.274 mV over the locked 30
-       samples) and the 60-sample run of the user guide of rrcomp, section
-       Offset: 2.583 mV on the first sizing, 2.249 mV with the mirror at
-       2.03/14 um, which cost 19.3 ns of recovery at ss_cold. The next step
+     - ``rrcomp_sky130:spec:offset_sigma`` (met, 2.276 mV over the locked 30
+       samples in the run of commit 8ad4a1b) and the 60-sample run of the
+       user guide of rrcomp, section Offset: 2.583 mV on the first sizing,
+       2.249 mV with the mirror at 2.03/14 um on the design of commit
+       2463b8d (not run again), which cost 19.3 ns of recovery at
+       ss_cold. The next step
        of the mirror (2.155 mV) would leave 2.5 ns of the recovery limit,
        so the 2.2 mV stays missed and pending.
-       ``tests/test_offset_budget.py`` compares the budget (1.91 mV) with
-       the 60-sample sigma
+       ``tests/test_offset_budget.py`` compares the budget (1.92 mV on the
+       design of commit 8ad4a1b) with the 60-sample sigma
    * - 28
      - The systematic-offset row cannot catch MN4 at twice its width. At
        vd = 0, MN1 and MN2 have the same gate voltage and share ns1, so they
@@ -556,5 +615,6 @@ are numbered as in the design review of the architecture.
      - The row is claimed for MN1 at half width only. MN4 at twice its width
        stays a listed miss that only moves gm.
      - ``rrcomp_sky130:spec:offset_nominal`` reads 18.8 to 25.9 mV with MN1
-       at half width, against 1 mV, at every corner. MN4 at twice its width
+       at half width, against 1 mV, at every corner (design of commit
+       2463b8d). MN4 at twice its width
        reads 0.011 to 0.017 mV and stays listed as ``rrcomp:miss:mn4_double_width``

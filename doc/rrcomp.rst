@@ -70,7 +70,8 @@ ratio (5.69 um), so the inverter switches near mid-supply. Both are weak on
 purpose, because y sits between the rails in every state: about 0.4 V and
 2.7 V when clamped, and near 2 V in the balanced state that the quiescent row
 reaches at vd of 0. A first sizing with MD5 at 1.19 um and MD6 at 0.42 um,
-both 2 um long, drew 11.19 uA in that state at ff_hot, against 9.82 uA now.
+both 2 um long, drew 11.19 uA in that state at ff_hot, 1.37 uA more than the
+present inverter on the same rrgm.
 
 Devices
 -------
@@ -98,7 +99,7 @@ at I_s and tt.
      - 0.42
      - 3.7
      - y, x, ps, vdd
-     - inverter p device, sets the trip point, gm/ID 3.3 S/A, Vdsat 0.48 V
+     - inverter p device, sets the trip point, gm/ID 3.3 S/A, Vdsat 0.47 V
    * - MD3
      - nfet_g5v0d10v5
      - 6
@@ -128,7 +129,7 @@ at I_s and tt.
      - 3.16
      - 20
      - ns, biasn, vss, vss
-     - starving source, I_s = 1.5I (0.76 uA at tt)
+     - starving source, I_s = 1.5I (0.75 uA at tt)
    * - MD8
      - pfet_g5v0d10v5
      - 5.9
@@ -159,8 +160,8 @@ ramp reads the trip point within 2 mV of the tool's DC sweep. The bench
 also reads the room of MD2 at the upper level, and of MD7 and MD1 at the
 lower level, as Vds less Vdsat from the tables at the voltages of the nets.
 
-The tool's figures are in the design file. The bench's figures come from
-``signoff run signoff/rrcomp_sky130.toml`` on the schematic.
+The tool's figures are in the design file of commit 8ad4a1b. The bench's
+figures come from the run of that commit named under Results.
 
 .. list-table::
    :header-rows: 1
@@ -178,89 +179,89 @@ The tool's figures are in the design file. The bench's figures come from
      - MD7 room (mV)
      - MD1 room (mV)
    * - tt
-     - 1.678
      - 1.680
-     - 0.440
-     - 2.676
-     - 1.664 to 1.690
+     - 1.681
+     - 0.442
+     - 2.678
+     - 1.665 to 1.691
      - 21.5
      - 6.8
      - 11.7
      - 84
-     - 162
+     - 163
      - -242
    * - tt_cold
-     - 1.710
-     - 1.711
-     - 0.397
-     - 2.772
-     - 1.697 to 1.719
-     - 19.7
+     - 1.723
+     - 1.724
+     - 0.414
+     - 2.785
+     - 1.710 to 1.732
+     - 19.1
      - 6.8
-     - 11.2
-     - 89
-     - 174
-     - -240
+     - 11.3
+     - 86
+     - 195
+     - -236
    * - tt_hot
-     - 1.644
-     - 1.645
-     - 0.497
-     - 2.563
-     - 1.627 to 1.658
-     - 24.2
-     - 6.8
+     - 1.630
+     - 1.631
+     - 0.480
+     - 2.549
+     - 1.613 to 1.645
+     - 25.0
+     - 6.9
      - 12.0
-     - 77
-     - 146
-     - -239
+     - 80
+     - 125
+     - -243
    * - ss_cold
-     - 1.671
-     - 1.673
-     - 0.301
-     - 2.788
-     - 1.657 to 1.687
-     - 24.5
+     - 1.686
+     - 1.688
+     - 0.318
+     - 2.802
+     - 1.672 to 1.699
+     - 23.0
      - 6.9
      - 10.8
-     - 74
-     - 86
-     - -254
+     - 71
+     - 108
+     - -250
    * - ss_hot
-     - 1.606
-     - 1.608
-     - 0.405
-     - 2.578
-     - 1.588 to 1.627
-     - 29.2
+     - 1.594
+     - 1.595
+     - 0.392
+     - 2.565
+     - 1.576 to 1.618
+     - 30.7
      - 7.0
      - 11.8
-     - 63
-     - 69
-     - -254
+     - 66
+     - 51
+     - -257
    * - ff_cold
-     - 1.735
-     - 1.736
-     - 0.481
-     - 2.740
-     - 1.723 to 1.743
-     - 17.4
+     - 1.745
+     - 1.747
+     - 0.495
+     - 2.751
+     - 1.734 to 1.753
+     - 17.0
      - 6.7
-     - 11.7
-     - 110
-     - 246
-     - -228
+     - 11.8
+     - 108
+     - 264
+     - -225
    * - ff_hot
-     - 1.660
-     - 1.662
-     - 0.568
-     - 2.524
-     - 1.645 to 1.672
-     - 21.7
-     - 6.7
+     - 1.644
+     - 1.646
+     - 0.548
+     - 2.508
+     - 1.629 to 1.657
+     - 22.4
+     - 6.8
      - 12.2
-     - 99
-     - 198
-     - -229
+     - 103
+     - 172
+     - -234
 
 At the lower level y sits a Vsg of MD4 (about 1.25 V) below x, while MD1's
 source ns sits a Vgs of MD1 below x. y is then within 10 mV of ns, so MD1
@@ -272,13 +273,16 @@ saturated there, is therefore not met at any corner. The row
 Results
 -------
 
-Every figure below comes from ``signoff run signoff/rrcomp_sky130.toml`` on
-the schematic, on 2026-12-25, with the mirror MSN1 and MSN2 at 2.03/14 um. The decision row runs the transient of the locked table at 13
-levels of Vcm from 0.05 to 3.25 V. The recovery bench runs the same
-transient on three comparators at Vcm 0.5, 1.65 and 2.8 V in one deck. The
-delay is taken from each reversal to the last crossing of VDD/2 by q, the
-slower of the two directions, and the headroom is the least Vds less Vdsat
-of MCP1, MCP2, MCN1 and MCN2 during the whole transient.
+The figures in this section come from ``signoff sim
+signoff/rrcomp_sky130.toml rrin gm slew reference psrr startup decision
+recovery supply trip clamp offset fullswing --schematic -j 6``, run on
+2026-12-25 on the schematic of commit 8ad4a1b (the bias nets of rrgm
+decoupled, its two reference branches at I/2, the mirror MSN1 and MSN2 at
+2.03/14 um). This guide calls it the run of commit 8ad4a1b. The decision row
+runs the transient of the locked table at 13 levels of Vcm from 0.05 to
+3.25 V. The recovery bench runs the same transient on three comparators at
+Vcm 0.5, 1.65 and 2.8 V in one deck. The delay is taken from each reversal
+to the last crossing of VDD/2 by q, the slower of the two directions.
 
 .. list-table::
    :header-rows: 1
@@ -290,192 +294,246 @@ of MCP1, MCP2, MCN1 and MCN2 during the whole transient.
      - At 1.65 V (ns)
      - At 2.8 V (ns)
      - Spread (%)
-     - Headroom (mV)
-     - Quiescent (uA)
-     - Any state (uA)
      - Phase margin, +40 and -40 mV (degrees)
    * - tt
      - 13 of 13
-     - 123.2
-     - 102.9
-     - 105.3
-     - 120.1
-     - 16.7
-     - -451
-     - 6.89
-     - 9.01
-     - 90.9, 87.7
+     - 122.6
+     - 102.7
+     - 104.8
+     - 119.5
+     - 16.4
+     - 90.7, 88.8
    * - tt_cold
      - 13 of 13
-     - 129.6
-     - 101.2
-     - 111.7
-     - 126.3
-     - 24.8
-     - -551
-     - 5.92
-     - 7.67
-     - 91.5, 87.5
+     - 133.2
+     - 103.7
+     - 115.0
+     - 129.9
+     - 25.3
+     - 89.5, 88.2
    * - tt_hot
      - 13 of 13
-     - 120.0
-     - 107.7
-     - 101.8
-     - 117.5
-     - 15.4
-     - -289
-     - 8.27
-     - 10.52
-     - 90.4, 88.5
+     - 116.4
+     - 105.1
+     - 98.6
+     - 113.9
+     - 15.6
+     - 92.4, 90.6
    * - ss_cold
      - 13 of 13
-     - 142.9
-     - 111.0
-     - 121.9
-     - 137.9
-     - 24.2
-     - -578
-     - 5.30
-     - 6.86
-     - 102.8, 90.4
+     - 147.8
+     - 114.2
+     - 126.1
+     - 142.5
+     - 24.8
+     - 99.5, 90.6
    * - ss_hot
      - 13 of 13
-     - 130.7
-     - 117.1
-     - 110.9
-     - 127.7
+     - 127.0
+     - 114.6
+     - 107.6
+     - 124.0
      - 15.2
-     - -332
-     - 7.28
-     - 9.41
-     - 99.3, 92.7
+     - 101.5, 95.4
    * - ff_cold
      - 13 of 13
-     - 115.3
-     - 90.5
-     - 99.6
-     - 112.5
-     - 24.3
-     - -514
-     - 6.84
-     - 8.88
-     - 85.7, 86.2
+     - 117.8
+     - 92.1
+     - 101.8
+     - 114.9
+     - 24.8
+     - 85.0, 87.0
    * - ff_hot
      - 13 of 13
-     - 107.2
-     - 97.5
-     - 91.0
-     - 105.3
-     - 15.7
-     - -219
-     - 9.82
-     - 12.21
-     - 86.4, 87.0
+     - 103.7
+     - 94.8
+     - 87.9
+     - 101.8
+     - 15.8
+     - 88.4, 89.0
 
 All 91 decisions are correct, and every recovery delay meets the 150 ns
-limit, with 12.1 ns in hand at ss_cold and Vcm 2.8 V. The slower direction is
+limit, with 7.5 ns in hand at ss_cold and Vcm 2.8 V. The slower direction is
 the one in which q rises, from vd of -400 mV to +40 mV, at every level but
-Vcm 0.5 V, and it grows with Vcm. The spread meets the 25% stretch at every
-corner, at most 24.8% at tt_cold. The slowest decision of all, 142.9 ns at
+Vcm 0.5 V, and it grows with Vcm. The slowest decision of all, 147.8 ns at
 ss_cold, falls at Vcm 2.2 V, a level that the recovery rows do not judge,
-and it is 7.1 ns inside 150 ns.
+and it is 2.2 ns inside 150 ns. The stretch row ``recovery_spread`` (25%) is
+exceeded at tt_cold, with 25.3%, and met at the other six corners.
 
-The mirror was enlarged from 1.45/10 um to 2.03/14 um for the offset (see
-Offset), and that cost 19.3 ns of recovery at ss_cold and Vcm 2.8 V
-(118.6 ns before).
+In the run of commit 2463b8d, before the bias nets were decoupled and the
+reference branches halved, the worst delays at Vcm 0.5, 1.65 and 2.8 V were
+117.1, 121.9 and 137.9 ns, and the spread at tt_cold was 24.8%. Before that
+the mirror was enlarged from 1.45/10 um to 2.03/14 um for the offset (see
+Offset), which cost 19.3 ns of recovery at ss_cold and Vcm 2.8 V (118.6 ns
+with the first mirror).
+
+The supply currents are given under Supply current.
+
+False edges
+~~~~~~~~~~~
 
 The project row ``no_false_edge`` counts the crossings of VDD/2 by q after
-the step of vd from -40 to -400 mV, which keeps the sign of vd, so q must stay
-low. It is not met at four of the 91 points: at Vcm 0.5 V at tt_hot, ss_hot
-and ff_hot and at 0.25 V at ff_hot, q rises in a pulse of 4 to 6 ns to up to
-2.11 V, 31 to 39 ns after the step, while the step of the p input gates
-(180 mV each) kicks the folding and bias nets (the rrgm guide, section Bias-net
-kick). The decision post also prints ``hold_excursion_pct``, the largest
-move of q toward the other level in that window, as a share of VDD. It is
-at most 64% (ff_hot, Vcm 0.5 V). The decoupling of the bias nets in the next
-step of the plan is the first measure.
+the step of vd from -40 to -400 mV, which keeps the sign of vd, so q must
+stay low. It is missed at one of the 91 points. At ff_hot and Vcm 0.5 V, q
+rises to 1.69 V, 37 mV past VDD/2, 29 ns after the step, and the row counts
+two crossings. Before the bias nets were decoupled, the row was missed at four
+points (Vcm 0.5 V at tt_hot, ss_hot and ff_hot, and 0.25 V at ff_hot), with q
+up to 2.11 V. The decision post also prints ``hold_excursion_pct``, the
+largest move of q toward the other level in that window, as a share of VDD.
+It is at most 51.1% (ff_hot, Vcm 0.5 V), against 64% before, and 42.7% at
+tt_hot and 41.9% at ss_hot at the same level.
 
-The cascode headroom is below zero at every corner, so the project row
-``min_headroom`` is not met. It dips for 10 to 30 ns after each 1 ns step of
-the input, when the gate steps of the input pairs kick the folding and
-mirror nodes by several hundred millivolts, and during a reversal, when x
-runs past the trip point before the other follower takes the summer's
-current (at tt up to 0.64 V above it when q rises and 0.46 V below it when
-q falls). The recovery delays are met.
+The pulse is not a bias-net kick. More capacitance on Bias1 and Bias2 moves
+its peak by under 20 mV on the decision bench at ff_hot and Vcm 0.5 V, run
+outside CI:
 
-Two project rows judge the cascodes apart from those dips. ``settled_headroom``
-reads the same margin only at the last point of each 2 us hold, in the
-settled clamped states, and must stay above zero. ``cascode_current`` reads
-the drain current of each cascode along the whole transient from its
-terminal voltages through the device tables, as the forward less the
-reverse term, W/L (F(Vgs, Vsb) - F(Vgd, Vdb)) with F the table's current
-per square at Vds = 1 V. The least current over the four devices and the
-three levels, as a share of the floor current d (the fold floor times the
-corner's unit current in the design file), must stay above 0.5. The post
-writes the device, level and hold or time of each least value to its
-standard error. At the operating points that the tests compare with
-ngspice (``tests/cases/cascode_current``, tt), the table current agrees
-within 15% in saturation at a Vds of 0.8 to 1.15 V and within 30% in
-triode or reversed. The table is taken at a Vds of 1 V, which overstates
-the current of a 1 um channel at a lower Vds.
+.. list-table::
+   :header-rows: 1
 
-The figures below come from ``signoff sim signoff/rrcomp_sky130.toml
-recovery --corner tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot
---schematic -j 3`` on the cells of commit 34ffebc, without decoupling
-capacitors.
+   * - Capacitors on Bias1 and Bias2
+     - Peak of q (V)
+   * - as built
+     - 1.687
+   * - CB2 doubled
+     - 1.705
+   * - CB1 doubled
+     - 1.677
+   * - both tripled
+     - 1.698
+
+The pulse follows the swing of x after the step has kicked the folding nodes
+(see Cascode headroom below). The row stays on the pending list.
+
+Cascode headroom
+~~~~~~~~~~~~~~~~
+
+Three project rows judge the folding cascodes MCP1, MCP2, MCN1 and MCN2 on
+the transient of the recovery bench at its three levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``min_headroom``
+     - least Vds less Vdsat over the whole transient (``min_headroom_mv``)
+     - 0 mV or more
+   * - ``settled_headroom``
+     - least Vds less Vdsat at the last point of each 2 us hold, in the
+       settled clamped states (``settled_headroom_mv``)
+     - 0 mV or more
+   * - ``cascode_current``
+     - least drain current over the whole transient, as a share of the
+       floor current d (``cascode_floor_share``)
+     - 0.5 or more
+
+Vdsat comes from the device tables at the voltages of the labelled nets.
+``cascode_current`` reads each drain current from the terminal voltages
+through the tables, as the forward less the reverse term,
+W/L (F(Vgs, Vsb) - F(Vgd, Vdb)), with F the table's current per square at
+Vds = 1 V. A branch that restarts from zero therefore reads near zero, and a
+reversed one reads below zero. d is the fold floor times the corner's unit
+current in the design file. The post also prints the least current as
+``cascode_min_na``, and it writes the device, level and hold or time of each
+least value to ``post.log`` in the run folder of the corner.
+
+At the operating points that ``tests/cases/cascode_current`` compares with
+ngspice at tt, the table current agrees within 15% in saturation (Vds of 0.8
+to 1.15 V). The triode and reversed points read 9 to 27% high, because the
+tables are taken at a Vds of 1 V, and the test accepts 30% there.
+
+The figures below come from the run of commit 8ad4a1b.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Settled headroom (mV)
-     - Least cascode current (nA)
+     - min_headroom_mv (mV)
+     - settled_headroom_mv (mV)
+     - cascode_min_na (nA)
      - d (nA)
-     - Floor share
+     - cascode_floor_share
    * - tt
-     - 45.4
-     - -1463
-     - 228.2
-     - -6.41
+     - -409.8
+     - 40.6
+     - -934
+     - 224.5
+     - -4.16
    * - tt_cold
-     - 23.4
-     - -2343
-     - 194.7
-     - -12.04
+     - -524.1
+     - 19.9
+     - -1777
+     - 185.0
+     - -9.61
    * - tt_hot
-     - 77.4
-     - -993
-     - 266.1
-     - -3.73
+     - -288.7
+     - 70.6
+     - -403
+     - 269.1
+     - -1.50
    * - ss_cold
-     - 23.8
-     - -2090
-     - 174.5
-     - -11.98
+     - -566.5
+     - 18.3
+     - -1510
+     - 165.3
+     - -9.13
    * - ss_hot
-     - 76.7
-     - -837
-     - 237.9
-     - -3.52
+     - -290.5
+     - 68.0
+     - -311
+     - 240.8
+     - -1.29
    * - ff_cold
-     - 24.6
-     - -2532
-     - 224.9
-     - -11.26
+     - -483.9
+     - 22.1
+     - -1973
+     - 215.0
+     - -9.18
    * - ff_hot
-     - 81.2
-     - -1080
-     - 308.7
-     - -3.50
+     - -290.7
+     - 74.9
+     - -514
+     - 312.7
+     - -1.64
 
 ``settled_headroom`` is met at every corner. Its least value is always
-MCN1's at Vcm 2.8 V at the end of the +400 mV hold. ``cascode_current`` is
-missed at every corner. At Vcm 1.65 V the step of vd from -40 to -400 mV
-lifts x above fp2, so MCP2 conducts backwards from 1.2 to 2.2 ns after the
-start of the step for 3 ns (ff_hot) to 19 ns (ss_cold), and it stays under
-d/2 until 17 to 33 ns after the step. Apart from that reversal, every one
-of the four cascodes falls below d/2 at some point of the transient at
-every level and corner, so the row is missed even without it.
+MCN1's at Vcm 2.8 V at the end of the +400 mV hold, 18.3 mV at ss_cold.
+
+``min_headroom`` and ``cascode_current`` are missed at every corner, and
+both are worst after the step of vd from -40 to -400 mV. ``min_headroom`` is
+worst at ss_cold, for MCP2 at Vcm 1.65 V 8.9 ns after the step. At the other
+corners its least value falls at Vcm 0.5 V, 8.7 to 12.7 ns after the same
+step (MCN1 at tt, tt_cold and ff_cold, MCP2 at the hot corners). The least
+cascode current is MCP2's at Vcm 1.65 V, 1.6 to 3.1 ns after the step, at
+every corner. The step kicks x up by about 0.5 V within 1 ns (from 1.674 to
+2.19 V at ss_cold), while fp2 falls from 2.35 to 1.46 V over 11 ns as MN2 and
+MN6 take their new current. x therefore stays above fp2 until the clamp has
+pulled x back, about 17 ns after the step at ss_cold (x at 1.455 V and fp2
+at 1.599 V 21 ns after it), and x is back at its clamped level 41 ns after
+the step. This is the case of finding 24 of the design review (section
+Review of the bias nets, supply, offset and layout labels). The decoupling
+capacitors hold every bias net within 16.1 mV (row ``bias_kick``, see the
+rrgm guide, section Decoupling capacitors), and they move ``min_headroom``
+only from -577.7 to -566.5 mV at ss_cold. The margin also dips during each
+reversal, when x runs past the trip point before the other follower takes
+the summer's current (at tt up to 0.69 V above it when q rises and 0.50 V
+below it when q falls).
+
+``cascode_current`` is missed for the same reason, because MCP2 conducts
+from x into fp2 while x is above it. The reversal starts 1.2 to 2.2 ns after
+the step and lasts 4.5 ns (tt_hot, ff_hot) to 11 ns (ss_cold), and MCP2
+stays under d/2 until 17 ns (ff_hot) to 35 ns (ss_cold) after the step. MCP2
+reverses at Vcm 2.8 V as well, down to -3.0 d at tt_cold. Apart from these
+reversals, each of the four cascodes falls below d/2 within 9 ns of some
+step at every level and corner, so the row would be missed without them.
+The places and times of the least values, these timings and the swing of x
+at the reversals were read from the waveforms of the same run with the
+recovery post's own functions, outside CI.
+
+The measures left for both rows (a faster y, less capacitance on y, more
+capacitance on x) touch only the comparator and come with the layout of
+rrcomp, so both rows stay on the pending list. The recovery delays are met.
 
 In the settled states of an ngspice run at tt with a sense source in the
 drain of each cascode (integration method gear, because the trapezoidal
@@ -490,72 +548,111 @@ Supply current
 
 The supply bench sweeps Vcm from 0 to 3.3 V at vd of -40 mV, 0 and +40 mV
 for the quiescent row, then at vd of -0.4 and +0.4 V, and takes the two
-opposite-rail states as operating points.
+opposite-rail states as operating points. The project row
+``supply_any_state`` takes the greatest of the last four states
+(``iq_any_ua``). The figures below come from the run of commit 8ad4a1b.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Quiescent, vd of -40, 0, +40 mV (uA)
-     - vd of -0.4 V (uA)
-     - vd of +0.4 V (uA)
-     - (inp, inn) at (0.05, 3.25) V (uA)
-     - (3.25, 0.05) V (uA)
+     - Quiescent, vd of -40, 0, +40 mV, iq_max_ua (uA)
+     - vd of -0.4 V, iq_vd_negative_ua (uA)
+     - vd of +0.4 V, iq_vd_positive_ua (uA)
+     - (inp, inn) at (0.05, 3.25) V, iq_rails_negative_ua (uA)
+     - (3.25, 0.05) V, iq_rails_positive_ua (uA)
    * - tt
-     - 6.89
-     - 7.54
-     - 6.52
-     - 9.01
-     - 6.51
+     - 6.38
+     - 7.03
+     - 6.01
+     - 8.49
+     - 6.00
    * - tt_cold
-     - 5.92
-     - 6.44
-     - 5.57
-     - 7.67
-     - 5.55
+     - 5.28
+     - 5.77
+     - 4.94
+     - 6.95
+     - 4.93
    * - tt_hot
-     - 8.27
-     - 8.79
-     - 7.61
-     - 10.52
-     - 7.59
+     - 7.96
+     - 8.46
+     - 7.23
+     - 10.25
+     - 7.22
    * - ss_cold
-     - 5.30
-     - 5.76
-     - 4.97
-     - 6.86
-     - 4.96
+     - 4.70
+     - 5.14
+     - 4.39
+     - 6.18
+     - 4.38
    * - ss_hot
-     - 7.28
-     - 7.86
-     - 6.79
-     - 9.41
-     - 6.77
-   * - ff_cold
-     - 6.84
-     - 7.44
+     - 6.98
+     - 7.54
      - 6.44
-     - 8.88
-     - 6.43
+     - 9.14
+     - 6.42
+   * - ff_cold
+     - 6.15
+     - 6.73
+     - 5.77
+     - 8.11
+     - 5.75
    * - ff_hot
-     - 9.82
-     - 10.21
-     - 8.84
-     - 12.21
-     - 8.82
+     - 9.50
+     - 9.87
+     - 8.44
+     - 11.94
+     - 8.42
 
-The quiescent row is met with 2.2 uA in hand at ff_hot. With inp at 0.05 V
-and inn at 3.25 V the mirror of rrgm carries 4I + 2d, all of which MD3
-supplies from vdd, and at ff_hot that state draws 12.21 uA, just above the
-12 uA of the project row ``supply_any_state``. The design review names I_s
-at 1I as the first measure (finding 22). A copy of the first sizing (mirror
-1.45/10 um) with I_s at 1I, run outside CI with ``signoff sim`` on the supply
-and recovery benches, drew 11.84 uA in that state at ff_hot, but its recovery
-at ss_cold and Vcm 2.8 V took 146.4 ns against 118.6 ns, 3.6 ns from the
-binding limit before any extraction, so I_s stays at 1.5I. It has not been
-tried with the enlarged mirror, which already takes 137.9 ns there. The second measure, the reverse blocker in
-rrin, changes the architecture, so it needs its own review and a new layout
-of rrin, and it is not built yet.
+Both rows are met at every corner. The quiescent row keeps 2.50 uA in hand
+at ff_hot. The greatest state at every corner is the one with inp at 0.05 V
+and inn at 3.25 V, in which the mirror of rrgm carries 4I + 2d, all of which
+MD3 supplies from vdd. At ff_hot it draws 11.94 uA, 0.06 uA inside the
+12 uA of ``supply_any_state``.
+
+The row is met because the two reference branches of rrgm run at I/2, while
+the biasn branch stays at I (the rrgm guide, section Reference branches and
+supply current). This takes about I from the supply. ``illrail refine`` was
+run again on the changed rrgm, and its trims are now 1.0293 on the unit
+current, 0.7 on MB1 and 2.0 on MB4.
+
+The measures tried for the row are listed below, each with the inputs at
+(0.05, 3.25) V at ff_hot on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Supply at ff_hot (uA)
+     - Other effect
+     - Verdict
+   * - none (the design of commit 2463b8d)
+     - 12.21
+     -
+     - row missed
+   * - I_s at 1I, on the first sizing (mirror 1.45/10 um)
+     - 11.84
+     - recovery of 146.4 ns at ss_cold and Vcm 2.8 V, against 118.6 ns
+     - not taken
+   * - reference and biasn branches at I/2, copies plainly halved
+     - 11.13
+     - the folding floor empties at Vcm 2.8 V, and the recovery takes 302
+       to 442 ns at five corners
+     - not taken
+   * - reference and biasn branches at I/2, copies drawn through the width
+       sweep of the tables at tt
+     - 11.73
+     - the n and p tail currents part by up to 7.5%, and the gm variation
+       rises to 12.47%
+     - not taken
+   * - the two reference branches at I/2, the biasn branch at I
+     - 11.94
+     - recovery of 142.5 ns at ss_cold and Vcm 2.8 V, gm variation 7.41%
+     - taken
+
+I_s at 1I has not been tried with the enlarged mirror. The reverse blocker in
+rrin, which changes the architecture and which finding 22 of the design
+review names as the second measure, was not needed and has not been built.
 
 Clamp loop
 ----------
@@ -570,17 +667,19 @@ margin is read where the magnitude of T falls through 1. Both clamped states are
 Vcm 1.65 V, with vd of +40 and -40 mV, the smallest clamp current of the
 decision row.
 
-The loop gain at low frequency is 21 to 34 dB, and it crosses unity at 4.8
-to 19.2 MHz with 85.7 to 103 degrees of margin (table above), so q cannot
-ring in a clamped state. The voltage injection alone is not usable here,
-because from a few hundred megahertz up the gate capacitance of the
-followers carries the injected signal around the loop and Tv rises again
-above one.
+In the run of commit 8ad4a1b the loop gain at low frequency is 20 to 34 dB,
+and it crosses unity at 5.2 to 18.6 MHz with 85.0 to 101.5 degrees of margin
+(table under Results), so q cannot ring in a clamped state. The voltage
+injection alone is not usable here, because from a few hundred megahertz
+up the gate capacitance of the followers carries the injected signal around
+the loop and Tv rises again above one.
 
 ``benches/review/clamp_step.py`` checks the bench with a second simulation,
 outside CI. It steps 20 nA into x of a clamped comparator and fits the time
 constant with which y moves to its new level, which for a loop with a margin
-near 90 degrees must be close to 1/(2 pi f_unity) of the return ratio.
+near 90 degrees must be close to 1/(2 pi f_unity) of the return ratio. The
+table below was taken on the design before commit 8ad4a1b, and its phase
+margins are those of that design.
 
 .. list-table::
    :header-rows: 1
@@ -650,33 +749,33 @@ terms, and the recovery bench prints the estimate beside its own delay
      - Vcm 1.65 V (ns)
      - Vcm 2.8 V (ns)
    * - tt
-     - 39 (18 + 0 + 20), 103
-     - 42 (26 + 0 + 15), 105
-     - 54 (39 + 0 + 15), 120
+     - 39 (19 + 0 + 20), 103
+     - 42 (27 + 0 + 15), 105
+     - 55 (40 + 0 + 15), 119
    * - tt_cold
-     - 40 (17 + 0 + 23), 101
-     - 43 (20 + 0 + 23), 112
-     - 53 (38 + 0 + 14), 126
+     - 42 (18 + 0 + 24), 104
+     - 45 (21 + 0 + 24), 115
+     - 55 (39 + 0 + 15), 130
    * - tt_hot
-     - 38 (23 + 0 + 15), 108
-     - 44 (28 + 0 + 15), 102
-     - 57 (42 + 0 + 15), 118
+     - 38 (23 + 0 + 15), 105
+     - 44 (28 + 0 + 15), 99
+     - 57 (42 + 0 + 15), 114
    * - ss_cold
-     - 43 (19 + 0 + 24), 111
-     - 46 (22 + 0 + 24), 122
-     - 57 (41 + 0 + 16), 138
+     - 45 (19 + 0 + 26), 114
+     - 48 (22 + 0 + 26), 126
+     - 60 (43 + 0 + 17), 143
    * - ss_hot
-     - 42 (25 + 0 + 17), 117
-     - 48 (30 + 0 + 17), 111
-     - 62 (45 + 0 + 17), 128
+     - 42 (24 + 0 + 17), 115
+     - 48 (30 + 0 + 17), 108
+     - 61 (44 + 0 + 17), 124
    * - ff_cold
-     - 36 (16 + 0 + 20), 90
-     - 39 (18 + 0 + 20), 100
-     - 48 (35 + 0 + 13), 112
+     - 38 (16 + 0 + 21), 92
+     - 40 (19 + 0 + 21), 102
+     - 49 (36 + 0 + 13), 115
    * - ff_hot
-     - 35 (21 + 0 + 13), 98
-     - 40 (26 + 0 + 13), 91
-     - 52 (38 + 0 + 13), 105
+     - 34 (21 + 0 + 13), 95
+     - 39 (26 + 0 + 13), 88
+     - 51 (38 + 0 + 13), 102
 
 The bench's delay, from the run named under Results, is 2.0 to 2.8 times
 the estimate. The main term that it leaves out is the summer itself: after the reversal the folding nodes fp1
@@ -769,8 +868,8 @@ effect:
 * A keep-alive current into the diode node of the mirror, which alone gains
   under 10 ns.
 
-The blocker needs no bias, and after I_s at 1I it is the next measure for
-the supply row. Alone it lets fn2 reach 3.2 V and slows one reversal to about
+The blocker needs no bias. The supply row no longer needs it (section Supply
+current). Alone it lets fn2 reach 3.2 V and slows one reversal to about
 500 ns, and catches without it reopen the reverse path. The catch gates need
 levels near or beyond the rails. An n catch on fp1 needs a gate above vdd
 unless it sits in an isolated p-well, and the p catch on fn1 needs a gate
@@ -825,9 +924,7 @@ and the time at which q reached the new level. The post refuses a
 missing or garbled output file, a missing column, a case whose vd does not
 change sign and a run that ends less than 1 us after the reversal.
 
-The figures below come from the fullswing runs of ``signoff run
-signoff/rrcomp_sky130.toml`` on the schematic, 2026-12-25, with the mirror at
-2.03/14 um.
+The figures below come from the run of commit 8ad4a1b (section Results).
 
 .. list-table::
    :header-rows: 1
@@ -841,73 +938,76 @@ signoff/rrcomp_sky130.toml`` on the schematic, 2026-12-25, with the mirror at
      - Slowest, goal 150 (ns)
    * - tt
      - 4 of 4
-     - 135.1
-     - 122.1
-     - 197.7
-     - 122.7
-     - 197.7
+     - 133.6
+     - 125.0
+     - 205.8
+     - 123.0
+     - 205.8
    * - tt_cold
      - 4 of 4
-     - 126.3
-     - 130.9
-     - 164.2
-     - 135.6
-     - 164.2
+     - 131.1
+     - 138.1
+     - 176.9
+     - 137.8
+     - 176.9
    * - tt_hot
      - 4 of 4
-     - 149.3
-     - 114.2
-     - 240.5
-     - 118.0
-     - 240.5
+     - 140.6
+     - 114.6
+     - 240.9
+     - 117.2
+     - 240.9
    * - ss_cold
      - 4 of 4
-     - 133.1
-     - 142.7
-     - 175.6
-     - 157.7
-     - 175.6
+     - 138.4
+     - 151.7
+     - 189.3
+     - 160.5
+     - 189.3
    * - ss_hot
      - 4 of 4
-     - 158.0
-     - 125.2
+     - 149.4
+     - 126.6
      - 258.1
-     - 132.0
+     - 130.2
      - 258.1
    * - ff_cold
      - 4 of 4
-     - 117.2
-     - 116.3
-     - 149.9
-     - 115.4
-     - 149.9
+     - 120.5
+     - 121.8
+     - 160.7
+     - 117.4
+     - 160.7
    * - ff_hot
      - 4 of 4
-     - 138.0
-     - 101.3
-     - 216.2
-     - 104.2
-     - 216.2
+     - 129.0
+     - 101.5
+     - 216.0
+     - 103.7
+     - 216.0
 
 All 28 decisions are correct. In every case q crosses VDD/2 exactly once
-and reaches the new level 106 to 264 ns after the reversal, well inside the
-1 us window, so ``full_swing_reversal`` is met on the schematic at every
-corner. The 150 ns goal of the stretch row ``full_swing_delay`` is met only
-at ff_cold, by 0.1 ns. The slowest case is vcm3p27_fall at every corner, in
-which inn rises to 3.29 V while inp stays at 3.25 V. It takes 149.9 to
-258.1 ns and is slowest at the hot corners. The other three cases take 101.3
-to 158.0 ns and pass 150 ns only twice, vcm0p03_fall at ss_hot (158.0 ns)
-and vcm3p27_rise at ss_cold (157.7 ns). The tt figure lies inside
-the estimate of 145 to 235 ns at tt in the architecture (Current summer and
-bias network), and none of the measures held in reserve above is applied.
+and reaches the new level inside the 1 us window, so ``full_swing_reversal``
+is met on the schematic at every corner. The 150 ns goal of the stretch row
+``full_swing_delay`` is met at no corner. The slowest case is vcm3p27_fall at
+every corner, in which inn rises to 3.29 V while inp stays at 3.25 V. It
+takes 160.7 to 258.1 ns and is slowest at the hot corners. The other three
+cases take 101.5 to 160.5 ns and pass 150 ns only at ss_cold, vcm0p03_rise
+with 151.7 ns and vcm3p27_rise with 160.5 ns. The tt figure lies inside the
+estimate of 145 to 235 ns at tt in the architecture (Current summer and bias
+network), and none of the measures held in reserve above is applied.
 
-The resized mirror costs time here. Against the mirror at 1.45/10 um
-(commit 07ebf38), vcm0p03_fall, vcm3p27_fall and vcm3p27_rise are 12 to
-45 ns slower at every corner, while vcm0p03_rise moves by only 1 to 2 ns.
-The sizing record puts 125 fF on md at tt, against 65 fF with the earlier
-mirror.
+Against the run of commit 2463b8d, vcm3p27_fall is up to 13.8 ns slower
+(ss_cold) and unchanged at the hot corners. At ff_cold, the only corner
+that met the goal in that run, it took 149.9 ns.
 
-A run of the bench alone on the same design, ``signoff sim
+The resized mirror costs time here. In the runs before commit 8ad4a1b,
+against the mirror at 1.45/10 um (commit 07ebf38), vcm0p03_fall,
+vcm3p27_fall and vcm3p27_rise were 12 to 45 ns slower at every corner, while
+vcm0p03_rise moved by only 1 to 2 ns. The sizing record puts 125 fF on md at
+tt, against 65 fF with the earlier mirror.
+
+A run of the bench alone on the design of commit 2463b8d, ``signoff sim
 signoff/rrcomp_sky130.toml fullswing --corner
 tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2``, gave the
 same delays. The deck took 2.8 to 3.8 s of ngspice per corner with two runs
@@ -1074,8 +1174,11 @@ missed at each crossing. Each table's header gives the limits, read from the
 locked limits and the project's rows. ss_cold at 3.3 V is run beside the
 crossings as the reference. Every figure below comes from ``python3
 benches/crossings.py --folder build/crossings_final``, run on 2026-12-25 on
-the design with the mirror at 2.03/14 um. It ran all three cells, and the
-rrcomp benches took 104 s of it.
+the design of commit 2463b8d (mirror at 2.03/14 um), before the bias nets
+were decoupled and the reference branches halved. It ran all three cells, and
+the rrcomp benches took 104 s of it. The crossings have not been run again on
+the design of commit 8ad4a1b, so the ss_cold reference rows below are those
+of the earlier design too.
 
 The benches were chosen by their time at tt on the first sizing, with the
 mirror at 1.45/10 um, one ``signoff sim ... --corner tt --schematic -j 2``
@@ -1107,7 +1210,7 @@ beside it at Vcm 0.05, 0.5, 1.65 and 2.8 V and at 0.05 V below the supply
 (3.25 V at 3.3 V and 2.95 V at 3.0 V), so that the inputs never go past the
 supply. The decision deck runs the transient of the recovery rows, so its
 slower delay at 0.5, 1.65 and 2.8 V is judged against the recovery rows
-(150 ns). At ss_cold it gives the recovery bench's 121.9 and 137.9 ns at
+(150 ns). At ss_cold it gave the recovery bench's 121.9 and 137.9 ns at
 Vcm 1.65 and 2.8 V.
 
 The trip and recovery posts read the device tables at the run's corner, so
@@ -1220,9 +1323,9 @@ recovery rows at every crossing. The slowest is 147.2 ns at
 ff_cold_res_cap_high and Vcm 2.8 V, 9.3 ns slower than ss_cold and only
 2.8 ns inside the row. At Vcm 2.8 V each corner or crossing with res high is
 29 to 32% slower than the one with res low at the same process and
-temperature (the locked corners taken from section Results). The likely
-cause is the reference resistor, whose high corner lowers the unit current
-and with it the currents that slew the mirror and y.
+temperature (the locked corners taken from the run of commit 2463b8d). The
+likely cause is the reference resistor, whose high corner lowers the unit
+current and with it the currents that slew the mirror and y.
 
 The script also judges ``no_false_edge`` on the same runs (rerun on
 2026-12-25 with ``python3 benches/crossings.py --cells rrcomp --folder
@@ -1575,9 +1678,9 @@ references are run outside CI too, with 30 samples each.
      - Run
    * - 1.65
      - 30 (the locked row)
-     - 2.274
-     - -0.005
-     - ``signoff run signoff/rrcomp_sky130.toml``
+     - 2.276
+     - -0.004
+     - the run of commit 8ad4a1b (section Results)
    * - 1.65
      - 60
      - 2.249
@@ -1594,22 +1697,22 @@ references are run outside CI too, with 30 samples each.
      - -0.086
      - the same run
 
-All runs are on the schematic, on 2026-12-25, with the mirror at 2.03/14 um,
-and ``tests/cases/offset/sigma_sim.toml`` keeps their figures for the budget
-test. The 60-sample sigma of 2.249 mV meets the 3 mV limit, and the 95%
+All runs are on the schematic, on 2026-12-25, with the mirror at 2.03/14 um.
+The 60-sample run and the run at 0.25 and 3.05 V were made on the design of
+commit 2463b8d, before the bias nets were decoupled, and have not been run
+again. ``tests/cases/offset/sigma_sim.toml`` keeps their figures for the
+budget test. The 60-sample sigma of 2.249 mV meets the 3 mV limit, and the 95%
 upper bound that it puts on the true sigma is 2.74 mV (chi-square, two-sided, 59 degrees of freedom), but it misses the
 plan's 2.2 mV by 0.05 mV (see the attempts below). At Vcm 0.25 V only the p
 pairs conduct, and the sigma there is the largest. At 3.05 V the n pairs
 carry the signal, and the sigma is the smallest.
 
-Without mismatch the offset is 10.7 to 19.8 uV at every corner and all three
-levels (``signoff sim signoff/rrcomp_sky130.toml offset --corner
-tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0
---at vcm=0.25,1.65,3.05``), against 1 mV for the project row
+Without mismatch the offset is 10.7 to 16.8 uV at every corner and all three
+levels in the run of commit 8ad4a1b, against 1 mV for the project row
 ``offset_nominal`` at 1.65 V and the stretch row ``offset_nominal_rails`` at
 0.25 and 3.05 V. It is the small difference between the drain voltages of
 the mirror's two sides seen through the cascodes. The largest figure,
-19.8 uV, is at ff_hot and Vcm 0.25 V. Each figure below is the midpoint of
+16.8 uV, is at ff_hot at all three levels. Each figure below is the midpoint of
 the testbench's last bracket of 3.05 uV.
 
 .. list-table::
@@ -1626,14 +1729,14 @@ the testbench's last bracket of 3.05 uV.
    * - 0.25
      - 13.7
      - 13.7
-     - 16.8
+     - 13.7
+     - 13.7
      - 10.7
      - 13.7
-     - 13.7
-     - 19.8
+     - 16.8
    * - 1.65
      - 10.7
-     - 10.7
+     - 13.7
      - 13.7
      - 10.7
      - 10.7
@@ -1642,7 +1745,7 @@ the testbench's last bracket of 3.05 uV.
    * - 3.05
      - 13.7
      - 13.7
-     - 16.8
+     - 13.7
      - 10.7
      - 13.7
      - 13.7
@@ -1711,7 +1814,7 @@ The offset rows were run on two survivors of an earlier random fault draw on
 rrin, with the netlist of rrin edited in a copy of the project
 (``signoff sim signoff/rrcomp_sky130.toml offset`` at all seven corners
 without mismatch, and at tt with the locked row's 30 samples, on
-2026-12-25, with the mirror at 2.03/14 um).
+2026-12-25, on the design of commit 2463b8d with the mirror at 2.03/14 um).
 
 .. list-table::
    :header-rows: 1
@@ -1787,7 +1890,10 @@ device with transconductance gm_i is referred to the input as dVt gm_i / Gm,
 with Gm = gm(MN1) + gm(MP1), because only the two signal pairs drive the
 summer at 1.65 V (the diversion pairs conduct there too, but their shared
 drains cancel). The unit current I (0.507 uA) and the floor d (0.229 uA) are the
-design file's tt figures. The signal devices carry I/2, the folding sources
+tt figures of the design file of commit 2463b8d, on which the table below was
+taken. On the design of commit 8ad4a1b, ``python3 -m illrail.offset_budget``
+prints I of 0.499 uA, d of 0.224 uA, Gm of 8.98 uS and a total of 1.92 mV,
+again dominated by the mirror (1.29 mV). The signal devices carry I/2, the folding sources
 and the mirror 2I + d, and the cascodes 1.5I + d. Every gm comes from the
 tables, with the input devices at the body bias of their own source, and Gm
 is 9.10 uS.
@@ -1959,7 +2065,9 @@ ngspice runs at a time, and the whole draw 28 min.
 
 The figures below come from ``python3 benches/review/survivors.py``, run on
 25 December 2026 on a working tree whose cells and designs are those of
-commit 7df1a5f (the rrgm mirror at 2.03/14 um).
+commit 7df1a5f (the rrgm mirror at 2.03/14 um), which are also those of
+commit 2463b8d. The draw has not been run again on the design of commit
+8ad4a1b.
 
 .. list-table::
    :header-rows: 1
@@ -2215,11 +2323,13 @@ carries current falls from 466 to 365 mV (MCP2 with the inputs at opposite
 rails), so every device stays saturated, and the supply rises by the extra
 0.11 uA of the branch. MB10 at half length raises Bias1 by 86 mV, which moves
 the same margins the other way (MSP1 and MSP2 keep at least 693 mV). gm,
-slew and recovery therefore do not change. The only row on the cascode
-headroom, min_headroom, reads the dips of the recovery transient and is not
-met on the clean design, so it cannot tell a static shift of 100 mV. The
-function of the circuit is unchanged at tt. A row on the static margin of
-the cascodes in the clamped states would see these faults.
+slew and recovery therefore do not change. When the draw was run, the only
+row on the cascode headroom, min_headroom, read the dips of the recovery
+transient and was not met on the clean design, so it could not tell a static
+shift of 100 mV. The function of the circuit is unchanged at tt. The project
+row settled_headroom now reads the static margin of the cascodes in the
+clamped states of the recovery bench, but the draw has not been run through
+it.
 
 **Start-up branch (MSU2).** Once the reference runs, bias2 sits 0.11 V below
 biasp, so MSU2 is off, su stays at 0 V and MSU1 carries no current. MSU2

@@ -6,16 +6,20 @@ Constant gm and Slew-Rate Rail-to-Rail CMOS Input Circuit and its Application
 to Analog Cells for Low Voltage VLSI Systems" (Redman-White, Sections IV and
 V). It contains the input stage rrin, a folded-cascode current summer with its
 mirror on the n side, the Bias1 and Bias2 networks that set the cascode gates,
-and its own constant-gm reference. The block needs only its supply. Its output
+its own constant-gm reference, and a MOS decoupling capacitor on each of its
+four bias nets. The block needs only its supply. Its output
 is a current, (gm/ID) I times the differential input for small signals and
-2I for large ones, where I is the reference current.
+2I for large ones, where I is the unit current that the reference sets.
 
 Every size comes from ``illrail size`` and every predicted figure from
 ``illrail predict``, both from the device tables and the measured
-uCox(p):uCox(n) ratio. Simulation of rrgm enters only through the three trims
-of ``illrail refine`` (section Refinement), which the design file keeps and
-every sizing applies. No simulation feeds the prediction. ``designs/sky130/rrcomp.json`` and ``designs/sky130/prediction.json``
-hold the full record, and ``cells/sky130/rrgm.spice`` and
+uCox(p):uCox(n) ratio. Simulation enters the sizing of rrgm in two places
+only. The three trims of ``illrail refine`` (section Refinement) are kept in
+the design file, and the bias-net kicks of rrcomp's recovery bench are kept in
+the kick record ``designs/sky130/kicks.toml`` (section Decoupling
+capacitors). Every sizing applies both. No simulation feeds the prediction.
+``designs/sky130/rrcomp.json`` and ``designs/sky130/prediction.json`` hold
+the full record, and ``cells/sky130/rrgm.spice`` and
 ``xschem/sky130/rrgm.sym`` are written from them.
 
 Ports
@@ -49,25 +53,43 @@ resistor) keep their names inside the cell, so testbenches can probe them.
 Design
 ------
 
-**Reference.** A beta multiplier sets I. MR1 and the four units MR2_1 to
-MR2_4 (K = 4) are n devices at about 80% of the weak-inversion peak of gm/ID,
-and MR3 and MR4 are p devices of the same size as the rrin tail sources, so
-the diode MR3 is biasp itself. The resistor is four segments of
-res_high_po_0p35 in series. Its value is chosen so that the loop gives the
-unit current of 0.5 uA at tt times the unit-current trim of 1.0141, which
-brings the simulated current at tt to 0.5 uA. The start-up branch has three devices. MSU1
-pulls biasp down while su is high, MSU2 lifts su from biasp while Bias2 is
-still low, and MSU3, gated by nr, holds su low once the reference runs. In
-operation the gate of MSU2 sits between 0.13 V above and 0.38 V below its
-source, so the branch carries under 1 pA (from the tables) and adds nothing
-measurable to the supply current.
+**Reference.** A beta multiplier sets I. Its two branches, MR3 into the four
+units MR2_1 to MR2_4 (K = 4) and MR4 into MR1, each run at I/2 (targets key
+``reference_share``). MR1 and the MR2 units are n devices of 1.95 by 4 um at
+about 80% of the weak-inversion peak of gm/ID, half the width that the same
+density takes at I. The resistor is eight segments of res_high_po_0p35 in
+series. MR3 and MR4 are p copies of the rrin tail sources at 2.82 by 20 um,
+and the diode MR3 is biasp itself. At half the width a copy carries another
+current per square (the narrow-width effect), so the tool draws MR3 and MR4
+through the width sweep of the tables for the tails' gate voltage at ff_hot.
+That is the corner where the reference runs highest, and the supply limit
+binds there. A copy at plainly half the width would be 2.95 um. The ratio of
+the p tail current to the branch current is then 2.00 at ff_hot and falls to
+1.86 at ss_cold by the tables.
+
+The tool's unit current at each corner is the current of a p tail at the gate
+voltage of MR3, with the widths of both corrected from the width sweep
+(``unit_ua`` in the prediction file). The resistor is chosen so that the loop
+gives a branch current of I/2 times the unit-current trim of 1.0293 at tt,
+which brings the simulated current of the p tail MTP3 at tt to 0.5008 uA.
+
+The start-up branch has three devices. MSU1 pulls biasp down while su is
+high, MSU2 lifts su from biasp while Bias2 is still low, and MSU3, gated by
+nr, holds su low once the reference runs. In operation the gate of MSU2 sits
+between 0.13 V above and 0.36 V below its source, so the branch carries under
+1 pA (from the tables) and adds nothing measurable to the supply current.
 
 **Bias copies.** MFN copies I from biasp into the diode MBN, which sets
-biasn for the n tails of rrin. The tails, MFN, MBN, MR3 and MR4 share the
-tail geometry. Copies at half the width were tried for these branches, to
-save 1.5I, but the models carry a different current per square at a
-different width (the narrow-width effect), and the n tails then ran 14% above
-the unit current.
+biasn for the n tails of rrin. MFN and MBN keep the tail geometry and run at
+I. MFN has the size and the gate voltage of a p tail, and MBN the size of an
+n tail, so the n tails carry the current of the p tails at every corner,
+whatever the ratio of MR3 to the tails. Section Reference branches and
+supply current gives the attempts that led to this arrangement.
+
+**Decoupling.** Each bias net has a MOS capacitor to the rail that it is
+referred to. CB1 (Bias1) and CBP (biasp) go to vdd, CB2 (Bias2) and CBN
+(biasn) to vss. The tool sizes them from the kicks recorded on rrcomp's
+recovery bench (section Decoupling capacitors).
 
 **Summer.** MSP1 and MSP2, on biasp, are the p folding sources. MCP1 and
 MCP2 are the p folding cascodes at gate Bias1. MCN1 and MCN2 are the n mirror
@@ -82,8 +104,8 @@ and in drain voltage (about 1.1 V against 1.3 V), and the n tails sit at a
 higher drain voltage than MBN, so the ratio of widths alone does not set d.
 The tool computes the floor from the tables with those widths and drain
 voltages, using the output conductance at 1 V, and sizes MSP1 and MSP2 for
-d = 0.45I at tt. Simulation gives a floor of 0.39I to 0.44I over the corners,
-which keeps the mirror range near 11:1.
+d = 0.45I at tt. Simulation of the design before decoupling gave a floor of
+0.39I to 0.44I over the corners, which keeps the mirror range near 11:1.
 
 **Bias1 network.** MB10 is a p diode at vdd sized for a Vsg of 1.1 V, and
 MB11 on top of it is a copy of the p cascode at its quiescent current
@@ -102,13 +124,15 @@ either, so a Bias2 set near the upper bound at tt would cross the lower bound
 at ff_hot. The tool therefore solves the window at every corner first, then
 tries MB1 at 1, 0.7, 0.5, 0.35 and 0.25 times the mirror's density at d, and
 for each sizes MB4 over the tt window in 5 mV steps, and keeps the pair that
-leaves the most room to both bounds over all corners. The result is MB1 at
-0.5 times the mirror's density at d, which makes MB1 a copy of a mirror source
-(2.03 by 14 um), and MB4 at 8.94 by 1 um. Refinement keeps both widths as the
-tool chose them, because no other pair gained more than 2 mV of room in
-simulation (section Refinement). The tool's own window places Bias2 43 to
-78 mV under the upper bound at tt and the cold corners and 45 mV above the
-lower bound at ff_hot.
+leaves the most room to both bounds over all corners. With the committed
+unit-current trim the result is MB1 at the mirror's density at d (1.12 by
+14 um) and MB4 at 45.02 by 1 um. Refinement then narrows MB1 to 0.78 um and
+widens MB4 to 90.04 um, which gains 7.4 mV of room in simulation (section
+Refinement). With the trims the tool's own window places Bias2 25 to 64 mV
+under the upper bound at tt and the cold corners and 54 mV above the lower
+bound at ff_hot. At ss_cold that is less than the 30 mV that the search keeps
+(``bias2_room_v``), so ``illrail size`` writes a warning into the design
+file.
 
 **Device tables at other widths.** Every lookup above takes the device's own
 width into account. ``illrail tables`` sweeps each device at widths of 0.42,
@@ -159,11 +183,17 @@ another point is named.
      - 4.4
    * - MR1, MR2_1 to MR2_4
      - nfet_g5v0d10v5
-     - 3.9 each
+     - 1.95 each
      - 4
-     - 0.5 (MR1), 0.125 (each MR2 unit)
-     - 14.6 (MR1)
-   * - MR3, MR4, MFN
+     - 0.25 (MR1), 0.0625 (each MR2 unit)
+     - 14.4 (MR1)
+   * - MR3, MR4
+     - pfet_g5v0d10v5
+     - 2.82
+     - 20
+     - 0.25
+     - 6.0
+   * - MFN
      - pfet_g5v0d10v5
      - 5.9
      - 20
@@ -183,16 +213,16 @@ another point is named.
      - 5.9
    * - MB1
      - nfet_g5v0d10v5
-     - 2.03
+     - 0.78
      - 14
      - 0.1125
-     - 12.5
+     - 8.4
    * - MB4
      - nfet_g5v0d10v5
-     - 8.94
+     - 90.04
      - 1
      - 0.1125
-     - 17.8
+     - 17.3
    * - MF1
      - nfet_g5v0d10v5
      - 0.55
@@ -223,12 +253,36 @@ another point is named.
      - 4
      - off
      -
-   * - RR1 to RR4
+   * - RR1 to RR8
      - res_high_po_0p35
      - 0.35
-     - 29.06 each
-     - 0.5
-     - 119.5 kohm in all at tt
+     - 29.13 each
+     - 0.25
+     - 239.6 kohm in all at tt
+   * - CB1
+     - pfet_g5v0d10v5
+     - 8.9
+     - 10
+     - none
+     - 243.9 fF by the tool
+   * - CB2
+     - nfet_g5v0d10v5
+     - 12.39
+     - 10
+     - none
+     - 349.4 fF by the tool
+   * - CBN
+     - nfet_g5v0d10v5
+     - 0.42
+     - 10
+     - none
+     - 11.8 fF by the tool
+   * - CBP
+     - pfet_g5v0d10v5
+     - 0.42
+     - 10
+     - none
+     - 11.5 fF by the tool
 
 The tool prints the entries of Table I beside the values that it recomputes
 from the paper's conditions at this design's currents: MB1 at the mirror's
@@ -252,11 +306,11 @@ changed as described above.
    * - MB1
      - Ws(n)/2
      - Ws(n)/2
-     - Ws(n)
+     - 0.38 Ws(n)
    * - MB4
      - Wc(n)/18
      - Wc(n)/115
-     - 1.68 Wc(n)
+     - 16.9 Wc(n)
    * - MB10
      - Ws(p)/2
      - Ws(p)/9.8
@@ -307,12 +361,12 @@ source), over the states that reach the two ends of the mirror range, at the
 floor that it computes for the corner. The table window sets the design, and
 a window of zero or less at any corner stops the sizing with an error that
 names the corner. The square law agrees with the tables on the lower bound
-to within 22 mV, where the devices are in strong inversion, and
-underestimates the upper bound by 0.19 to 0.23 V, because at d the devices
+to within 21 mV, where the devices are in strong inversion, and
+underestimates the upper bound by 0.19 to 0.22 V, because at d the devices
 are in weak inversion. At ff_hot the square law closes the window that the
-tables leave open by 168 mV.
+tables leave open by 165 mV.
 
-Each corner uses its own predicted reference current and floor, and the
+Each corner uses its own predicted unit current and floor, and the
 table gives the committed design with its trims. The Bias1
 columns give the window of the p cascode gate: MSP1 saturated at 2I + d
 above, and MN1 saturated at I with inp at 3.3 V below.
@@ -329,63 +383,63 @@ above, and MN1 saturated at I with inp at 3.3 V below.
      - Bias1 window (V)
      - Bias1 (V)
    * - tt
-     - 0.507
-     - 0.229
-     - 1.484 to 1.934
-     - 1.856
-     - 1.464 to 1.727
-     - 0.686 to 1.886
-     - 0.873
+     - 0.499
+     - 0.224
+     - 1.478 to 1.931
+     - 1.867
+     - 1.458 to 1.725
+     - 0.687 to 1.889
+     - 0.876
    * - tt_cold
-     - 0.433
-     - 0.183
-     - 1.402 to 2.034
-     - 1.989
-     - 1.383 to 1.811
-     - 0.537 to 1.873
-     - 0.733
+     - 0.411
+     - 0.172
+     - 1.387 to 2.025
+     - 1.993
+     - 1.368 to 1.807
+     - 0.540 to 1.883
+     - 0.741
    * - tt_hot
-     - 0.591
-     - 0.280
-     - 1.588 to 1.812
-     - 1.692
-     - 1.571 to 1.622
-     - 0.870 to 1.902
-     - 1.043
+     - 0.598
+     - 0.283
+     - 1.593 to 1.815
+     - 1.711
+     - 1.576 to 1.623
+     - 0.869 to 1.899
+     - 1.041
    * - ss_cold
-     - 0.388
-     - 0.162
-     - 1.414 to 2.084
-     - 2.041
-     - 1.392 to 1.859
-     - 0.475 to 1.844
-     - 0.667
+     - 0.367
+     - 0.152
+     - 1.398 to 2.075
+     - 2.050
+     - 1.378 to 1.854
+     - 0.479 to 1.854
+     - 0.675
    * - ss_hot
-     - 0.529
-     - 0.251
-     - 1.587 to 1.858
-     - 1.738
-     - 1.565 to 1.665
-     - 0.809 to 1.881
-     - 0.982
+     - 0.535
+     - 0.254
+     - 1.592 to 1.861
+     - 1.763
+     - 1.571 to 1.667
+     - 0.808 to 1.878
+     - 0.979
    * - ff_cold
-     - 0.500
-     - 0.214
-     - 1.402 to 1.990
-     - 1.942
-     - 1.385 to 1.767
-     - 0.597 to 1.895
-     - 0.795
+     - 0.478
+     - 0.203
+     - 1.388 to 1.982
+     - 1.941
+     - 1.371 to 1.763
+     - 0.599 to 1.903
+     - 0.802
    * - ff_hot
-     - 0.686
-     - 0.325
-     - 1.608 to 1.776
-     - 1.653
-     - 1.595 to 1.584
-     - 0.928 to 1.912
-     - 1.098
+     - 0.695
+     - 0.329
+     - 1.614 to 1.779
+     - 1.668
+     - 1.601 to 1.586
+     - 0.927 to 1.908
+     - 1.095
 
-The window is narrowest at ff_hot (168 mV). With the first sizing (d of
+The window is narrowest at ff_hot (165 mV). With the first sizing (d of
 0.25I from the ratio of widths alone, a mirror at gm/ID 4.5 and Bias2 40 mV
 under the upper bound at tt) the review of the bias networks measured the
 window there at only 16 mV (finding 23 of the design review).
@@ -400,8 +454,8 @@ input 150 mV beyond the rail), and both opposite-rail states (vd of +3.2 V
 and -3.2 V). It prints the current in MCP1 and MCP2, Vds less Vdsat of the
 summer devices, and for the middle and the opposite-rail states the voltages
 on fp1, fp2, fn1, fn2 and md, the supply current and the mirror currents. It
-was run outside CI on 2026-12-25 on the design with the mirror at 2.03/14 um,
-and its results are:
+was run outside CI on 2026-12-25 on the design before decoupling (mirror at
+2.03/14 um, reference branches at I, no capacitors), and its results are:
 
 * The floor in MCP1 with inp at 3.45 V and inn at 3.05 V is 210 nA at tt,
   168 nA at tt_cold, 150 nA at ss_cold, 196 nA at ff_cold, 259 nA at tt_hot,
@@ -421,7 +475,8 @@ and its results are:
 fn2 near 2.0 V with MCN2 off, the mirror and MCP1 at about I + d (0.557 uA),
 fp2 near 1.6 V with MCP2 off in the mirror-image state, and a supply rise of
 about 0.03 uA. With the real reference and bias networks the same states read
-as follows at tt (I = 0.507 uA and d = 0.229 uA from the sizing record):
+as follows at tt (I = 0.507 uA and d = 0.229 uA from the sizing record of that
+design):
 
 .. list-table::
    :header-rows: 1
@@ -472,15 +527,22 @@ Bias2 window is solved for, and this is where MSN2 has its least margin of
 Reference current
 -----------------
 
-In weak inversion the beta multiplier gives I = n UT ln(K)/R. The devices
-here run in moderate inversion, so the tool solves the loop itself,
-Vgs(MR1, I) = Vgs(MR2 unit, I/K, body at I R) + I R, with Vgs from the tables
-and R from the resistor tables at the corner's res setting, and prints the
-weak-inversion value beside it. ``illrail tables`` measures R for each
+In weak inversion the beta multiplier gives a branch current of
+n UT ln(K)/R. The devices here run in moderate inversion, so the tool solves
+the loop itself, Vgs(MR1, Ib) = Vgs(MR2 unit, Ib/K, body at Ib R) + Ib R for
+the branch current Ib, with Vgs from the tables and R from the resistor
+tables at the corner's res setting, and prints the weak-inversion value
+beside it. It then takes the unit current I from Ib through the copy ratio of
+MR3 to the p tails (section Design). ``illrail tables`` measures R for each
 corner with one ngspice run of two segments of the kit's resistor at 1 uA.
-The reference bench reads the current from the voltage on rref_top and the
-value of one segment that it measures in the same run, and also prints the
-current that rrgm draws from vdd.
+The reference bench reads the branch current from the voltage on rref_top and
+the value of one segment that it measures in the same run, and also prints
+the current that rrgm draws from vdd.
+
+The simulated figures come from the sign-off simulation of 2026-12-25
+(section Results). The error column gives the error of the predicted branch
+current, and beside it the error of the predicted reference current in the
+design before decoupling, whose branches ran at I.
 
 .. list-table::
    :header-rows: 1
@@ -488,151 +550,219 @@ current that rrgm draws from vdd.
    * - Corner
      - R (kohm)
      - n UT ln(K)/R (uA)
+     - Predicted Ib (uA)
+     - Simulated Ib (uA)
+     - Error, before (%)
      - Predicted I (uA)
-     - Simulated I (uA)
-     - Error (%)
      - Predicted supply (uA)
      - Simulated supply (uA)
    * - tt
-     - 119.5
-     - 0.633
-     - 0.507
-     - 0.500
-     - 1.41
-     - 5.85
-     - 5.72
+     - 239.6
+     - 0.316
+     - 0.2573
+     - 0.2553
+     - 0.78, 1.41
+     - 0.4989
+     - 5.26
+     - 5.21
    * - tt_cold
-     - 117.0
-     - 0.546
-     - 0.433
-     - 0.427
-     - 1.36
-     - 5.00
-     - 4.87
+     - 234.6
+     - 0.272
+     - 0.2192
+     - 0.2177
+     - 0.67, 1.36
+     - 0.4111
+     - 4.33
+     - 4.28
    * - tt_hot
-     - 123.4
-     - 0.729
-     - 0.591
-     - 0.583
-     - 1.46
-     - 6.83
-     - 6.68
+     - 247.4
+     - 0.364
+     - 0.3000
+     - 0.2979
+     - 0.71, 1.46
+     - 0.5980
+     - 6.31
+     - 6.28
    * - ss_cold
-     - 128.9
-     - 0.496
-     - 0.388
-     - 0.382
-     - 1.37
-     - 4.48
-     - 4.35
+     - 258.4
+     - 0.247
+     - 0.1970
+     - 0.1953
+     - 0.86, 1.37
+     - 0.3673
+     - 3.87
+     - 3.80
    * - ss_hot
-     - 135.9
-     - 0.664
-     - 0.529
-     - 0.521
-     - 1.46
-     - 6.10
-     - 5.96
+     - 272.5
+     - 0.331
+     - 0.2690
+     - 0.2667
+     - 0.87, 1.46
+     - 0.5351
+     - 5.64
+     - 5.59
    * - ff_cold
-     - 103.3
-     - 0.618
-     - 0.500
-     - 0.493
-     - 1.32
-     - 5.77
-     - 5.65
+     - 207.0
+     - 0.308
+     - 0.2527
+     - 0.2514
+     - 0.52, 1.32
+     - 0.4777
+     - 5.04
+     - 5.00
    * - ff_hot
-     - 108.9
-     - 0.828
-     - 0.686
-     - 0.676
-     - 1.48
-     - 7.92
-     - 7.77
+     - 218.3
+     - 0.413
+     - 0.3473
+     - 0.3451
+     - 0.64, 1.48
+     - 0.6948
+     - 7.33
+     - 7.33
 
-The predicted supply current is 11.5 I: 3I for the rrin tails, 5.07I for the
-two folding sources at their drawn width, 2I for the reference, I for biasn,
-and 0.225I and 0.25I for the two bias networks. I at ff_hot is 1.35 times its
-tt value and at ss_cold 0.76 times, as the plan expects. The tool predicts
-0.507 uA at tt because the unit-current trim sizes the resistor for 1.4% more
-current than the target, to make up for the tool's own error of 1.4%. The
-figures come from the sign-off run described under Results.
+The predicted supply current is 10.55 I: 3I for the rrin tails, 5.07I for the
+two folding sources at their drawn width, I for the two reference branches,
+I for biasn, and 0.225I and 0.25I for the two bias networks. It was 11.5 I
+while the reference branches ran at I. The branch current at ff_hot is 1.35
+times its tt value and at ss_cold 0.77 times, as the plan expects. The unit
+current spreads a little further, to 1.39 and 0.74 times, because the copy
+ratio of MR3 follows the corner. The tool predicts a branch current of
+0.2573 uA at tt, 2.9% above I/2, because of the unit-current trim (section
+Design).
+
+Reference branches and supply current
+-------------------------------------
+
+The project row ``supply_any_state`` of rrcomp limits the supply current in
+any input state to 12 uA. The greatest state is (inp, inn) at (0.05, 3.25) V
+at ff_hot, and the rrcomp guide (section Supply current) gives every state.
+The first sizing drew 12.21 uA there. The reference and biasn branches
+together draw 3I, and running them at I/2 saves up to 1.5I. Each attempt in
+the table was run on 2026-12-25 with ``signoff sim`` on the schematic, and
+the supply figure is that of the greatest state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Supply at ff_hot (uA)
+     - Outcome
+   * - first sizing, reference and biasn branches at I with the tail geometry
+     - 12.21
+     - row missed
+   * - reference and biasn branches at I/2, copies at plainly half the width
+       (MR3, MR4 and MFN 2.95 um, MBN 1.06 um, resistor doubled)
+     - 11.13
+     - not taken. The narrow MBN raised biasn by 21 mV and the n tails grew.
+       At Vcm 2.8 V the folding floor emptied (fn2 at 3.28 V and md at 0.39 V
+       in the +400 mV state), and the recovery at Vcm 2.8 V took 302 to
+       442 ns at five corners.
+   * - the same with the copies drawn through the width sweep at tt (MR3, MR4
+       and MFN 2.72 um, MBN 1.16 um)
+     - 11.73
+     - not taken. The recovery at ss_cold and Vcm 2.8 V took 133.1 ns, but
+       the width effect of the copies differs between n and p with
+       temperature and process. The n and p tail currents parted (402 against
+       377 nA at ss_cold, 651 against 702 nA at ff_hot, operating point at
+       Vcm 1.65 V), and the gm variation rose to 12.47% at ss_cold, with
+       gm_prediction at 8.05%, slew_prediction at 8.68% and slew_variation at
+       7.76%.
+   * - only the two reference branches at I/2, MR3 and MR4 drawn through the
+       width sweep at ff_hot (2.82 um), biasn branch at I
+     - 11.94
+     - taken, gm variation 7.41%
+
+In the sign-off simulation of 2026-12-25 (section Results) rrcomp on the
+committed design draws at most 9.50 uA at rest, against 9.82 uA before
+decoupling, and its recovery at ss_cold and Vcm 2.8 V takes 142.5 ns, against
+137.9 ns before, 7.5 ns inside the 150 ns limit.
 
 Results
 -------
 
-The figures of this section come from ``signoff run
-signoff/rrcomp_sky130.toml`` on the schematic, 2026-12-25, with the mirror at
-2.03/14 um, because rrgm is not laid out yet. The gm bench sweeps Vcm from 0 to
-3.3 V at vd of +5 mV and -5 mV with the output held at 1.65 V, and the slew
-bench does the same at +400 mV and -400 mV. The variations cover 0.2 to
-3.1 V, and the prediction errors are the greatest over Vcm of 0.5, 1.65 and
-2.8 V (for the slewing current, over both signs of vd).
+The figures of this section come from the sign-off simulation of 2026-12-25
+on the schematic of the committed design, because rrgm is not laid out yet::
+
+    signoff sim signoff/rrcomp_sky130.toml rrin gm slew reference psrr startup decision recovery supply trip clamp offset fullswing --schematic -j 6
+
+Later sections refer to it as the sign-off simulation of 2026-12-25. The
+figures marked as before come from ``signoff run signoff/rrcomp_sky130.toml``
+on the schematic of the design before decoupling, on the same day.
+
+The gm bench sweeps Vcm from 0 to 3.3 V at vd of +5 mV and -5 mV with the
+output held at 1.65 V, and the slew bench does the same at +400 mV and
+-400 mV. The variations cover 0.2 to 3.1 V, and the prediction errors are the
+greatest over Vcm of 0.5, 1.65 and 2.8 V (for the slewing current, over both
+signs of vd).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - gm at 0.5, 1.65, 2.8 V (uS)
-     - gm variation (%)
-     - gm prediction error (%)
+     - gm variation, before (%)
+     - gm prediction error, before (%)
      - Slewing current at 1.65 V (uA)
-     - Slew variation (%)
-     - Slew prediction error (%)
+     - Slew variation, before (%)
+     - Slew prediction error, before (%)
    * - tt
-     - 9.14, 9.10, 9.81
-     - 5.28
-     - 0.95
-     - +1.011, -1.013
-     - 1.58
-     - 1.49
+     - 9.12, 9.08, 9.78
+     - 5.29, 5.28
+     - 2.07, 0.95
+     - +1.008, -1.009
+     - 1.59, 1.58
+     - 2.06, 1.49
    * - tt_cold
-     - 8.86, 9.08, 10.07
-     - 7.25
-     - 1.21
-     - +0.863, -0.864
-     - 1.97
-     - 1.64
+     - 8.54, 8.74, 9.70
+     - 7.26, 7.25
+     - 1.92, 1.21
+     - +0.826, -0.828
+     - 2.01, 1.97
+     - 1.87, 1.64
    * - tt_hot
-     - 9.26, 9.00, 9.44
-     - 3.48
-     - 0.88
-     - +1.178, -1.178
-     - 1.33
-     - 1.83
+     - 9.50, 9.24, 9.68
+     - 3.43, 3.48
+     - 2.37, 0.88
+     - +1.214, -1.214
+     - 1.31, 1.33
+     - 2.30, 1.83
    * - ss_cold
-     - 8.04, 8.21, 9.12
-     - 7.36
-     - 1.32
-     - +0.773, -0.774
-     - 2.07
-     - 1.80
+     - 7.70, 7.85, 8.73
+     - 7.41, 7.36
+     - 1.75, 1.32
+     - +0.735, -0.737
+     - 2.11, 2.07
+     - 1.57, 1.80
    * - ss_hot
-     - 8.39, 8.14, 8.56
-     - 3.67
-     - 0.89
-     - +1.053, -1.053
-     - 1.34
-     - 1.76
+     - 8.60, 8.34, 8.77
+     - 3.63, 3.67
+     - 2.24, 0.89
+     - +1.083, -1.083
+     - 1.33, 1.34
+     - 1.99, 1.76
    * - ff_cold
-     - 10.05, 10.33, 11.44
-     - 7.24
-     - 1.17
-     - +0.998, -0.999
-     - 1.85
-     - 1.48
+     - 9.76, 10.02, 11.10
+     - 7.24, 7.24
+     - 2.01, 1.17
+     - +0.964, -0.965
+     - 1.88, 1.85
+     - 2.11, 1.48
    * - ff_hot
-     - 10.51, 10.24, 10.70
-     - 3.38
-     - 0.99
-     - +1.365, -1.364
-     - 1.33
-     - 2.06
+     - 10.82, 10.54, 11.02
+     - 3.40, 3.38
+     - 2.39, 0.99
+     - +1.413, -1.412
+     - 1.30, 1.33
+     - 2.48, 2.06
 
 gm_variation (limit 20%, stretch 10%), gm_prediction and slew_prediction
 (15%) and the project row reference_current (15%) are met at every corner,
 and so is the stretch row on the slew variation (5%). They stay on the
 pending list until they are met on the extracted netlist of a drawn rrgm.
+
+The variations barely moved with the change. The prediction errors rose by
+about one point, and the tool now predicts the unit current 1.0% low at tt
+(0.4989 uA against 0.504 uA, half the simulated slewing current).
 
 Supply rejection
 ----------------
@@ -641,7 +771,10 @@ The psrr bench holds the output at 1.65 V and both inputs at the row's Vcm,
 and takes the output current per volt of vd and per volt on vdd from two AC
 sweeps. The locked row psrr_10k (at least 50 dB) and the stretch row
 psrr_100k (60 dB) run at Vcm of 0.5, 1.65 and 2.8 V at every corner. The
-start-up columns belong to the next section.
+figures come from the sign-off simulation of 2026-12-25, and the start-up
+columns belong to the next section. The least figures are 96.6 dB at 10 kHz
+(ff_hot, Vcm 2.8 V) and 79.7 dB at 100 kHz (ss_hot, Vcm 1.65 V), against
+96.9 and 79.1 dB before decoupling.
 
 .. list-table::
    :header-rows: 1
@@ -652,45 +785,46 @@ start-up columns belong to the next section.
      - Start-up error, settling after the 1 us ramp (%, us)
      - Start-up error after the 1 ms ramp (%)
    * - tt
-     - 101.4, 101.6, 98.7
-     - 80.8, 81.0, 90.2
-     - 0.0015, 3.99
-     - 0.0003
+     - 100.3, 100.7, 98.4
+     - 81.7, 81.4, 90.6
+     - 0.0823, 8.06
+     - 0.0001
    * - tt_cold
-     - 101.4, 101.8, 99.7
-     - 81.1, 81.6, 91.5
-     - 0.0022, 3.97
-     - 0.0007
+     - 100.2, 101.0, 99.5
+     - 81.5, 81.8, 92.3
+     - 0.0580, 7.64
+     - 0.0000
    * - tt_hot
-     - 101.1, 101.1, 97.1
-     - 80.2, 80.2, 85.9
-     - 0.0017, 3.81
+     - 100.1, 100.2, 96.7
+     - 81.4, 80.8, 86.2
+     - 0.1127, 8.50
      - 0.0001
    * - ss_cold
-     - 100.8, 101.1, 99.6
-     - 80.3, 80.3, 90.8
-     - 0.0018, 4.19
+     - 99.6, 100.3, 99.3
+     - 80.7, 80.4, 92.0
+     - 0.0916, 8.34
      - 0.0002
    * - ss_hot
-     - 100.5, 100.5, 97.2
-     - 79.4, 79.1, 86.5
-     - 0.0000, 4.13
-     - 0.0003
+     - 99.5, 99.5, 96.7
+     - 80.7, 79.7, 86.9
+     - 0.1486, 8.87
+     - 0.0000
    * - ff_cold
-     - 102.0, 102.4, 99.8
-     - 82.2, 83.0, 92.3
-     - 0.0002, 3.73
-     - 0.0002
-   * - ff_hot
-     - 101.8, 101.7, 96.9
-     - 81.2, 81.4, 85.0
-     - 0.0017, 3.45
+     - 101.0, 101.7, 99.6
+     - 82.5, 83.2, 92.6
+     - 0.0414, 7.28
      - 0.0001
+   * - ff_hot
+     - 100.8, 100.8, 96.6
+     - 82.4, 82.0, 85.3
+     - 0.0778, 7.98
+     - 0.0000
 
 The nominal circuit is symmetric, so these figures say little about a real
 part. The project row psrr_10k_mismatch repeats the 10 kHz row over 30
 fixed-seed mismatch samples at tt at each of the three Vcm. Its least value is
-73.8 dB (Vcm 1.65 V), 24 dB above the limit.
+73.1 dB (Vcm 1.65 V, sample 3), 23 dB above the limit, against 73.8 dB before
+decoupling.
 
 **Second simulation.** ``python3 benches/review/psrr_transient.py`` builds
 one deck at tt, Vcm 1.65 V, on mismatch sample 1, that runs the AC sweeps of
@@ -698,7 +832,7 @@ the bench and then two transients of 1 ms: a sine of 2 mV at 10 kHz on vd,
 and a sine of 20 mV at 10 kHz on vdd. It reads the output current's amplitude
 at 10 kHz over the last four whole periods with a lock-in, and checks that
 the four periods before them give the same figure. Run on 2026-12-25 on the
-design with the mirror at 2.03/14 um, the AC figure is 76.42 dB and the
+design before decoupling, the AC figure is 76.42 dB and the
 transient gives 76.41 dB, 0.01 dB apart (a factor of 2 would be 6 dB), and the
 inverted ratio lands 153 dB away. On the nominal circuit (``--seed 0``) the
 two give 101.58 and 101.57 dB.
@@ -706,8 +840,8 @@ two give 101.58 and 101.57 dB.
 **Supply paths.** The figures of this paragraph were taken once, outside the
 project's benches with throwaway copies of the deck, on the design before the
 mirror was resized (mirror at 1.45/10 um, MB1 and MB4 trimmed), and were not
-repeated on the resized design. On the nominal circuit at tt and Vcm 1.65 V,
-every bias node follows its own rail to within about 1% at 10 kHz (biasp
+repeated on the resized or the decoupled design. On the nominal circuit at tt
+and Vcm 1.65 V, every bias node follows its own rail to within about 1% at 10 kHz (biasp
 moves 3.8 mV per volt against vdd, bias1 8.4 mV, bias2 4.9 mV against vss),
 and the output current was 0.06 nA per volt on vdd (0.076 nA per volt on the
 resized design, from the second simulation). The largest disturbance is at
@@ -745,11 +879,13 @@ the inputs and the output held at half the supply, and reads the reference
 current from the voltage on rref_top 20 us after the end of the ramp. The
 project row startup requires it within 5% of its value at the operating
 point at 3.3 V, at every corner and on both ramps. The table above gives the
-figures. On the 1 us ramp the reference overshoots to about twice its final
-current at the end of the ramp and settles within 5% in 3.4 to 4.2 us. On the
-1 ms ramp it follows the supply and is already within 5% at the end of the
-ramp. The project row startup_mismatch repeats both ramps over 30 fixed-seed
-mismatch samples at tt, and the greatest error is 0.003%.
+figures of the sign-off simulation of 2026-12-25. On the 1 us ramp the
+reference ends the ramp at 1.7 to 2.05 times its final current and settles
+within 5% in 7.3 to 8.9 us, about twice as long as the 3.4 to 4.2 us before
+decoupling. On the 1 ms ramp it follows the supply and is already within 5% at
+the end of the ramp. The project row startup_mismatch repeats both ramps over
+30 fixed-seed mismatch samples at tt, and the greatest error is 0.127%
+(0.003% before decoupling).
 
 The same runs save Bias1, Bias2, biasn and biasp. A decoupled bias net
 settles as a slew from its own branch and can still be low after the
@@ -766,8 +902,8 @@ steady level to ``post.log``:
    * - Figure
      - Meaning
    * - startup.bias_err_pct
-     - the greatest of 100 |V - V_steady| / V_steady over the four nets at
-       the end of the run
+     - the greatest of ``100 |V - V_steady| / V_steady`` over the four nets
+       at the end of the run
    * - startup.bias1_err_pct, bias2_err_pct, biasn_err_pct, biasp_err_pct
      - the same error for each net
    * - startup.bias1_settle_us (and the three others), bias_settle_us
@@ -775,11 +911,15 @@ steady level to ``post.log``:
        each net, and the latest of the four, left out where a net ends
        outside its band
 
-Run with ``signoff sim signoff/rrcomp_sky130.toml startup --schematic`` at
-the seven corners and with 30 samples at tt, on the cells of commit 34ffebc
-without decoupling, the greatest error is 0.0087% (Bias1 at tt_cold on the
-1 us ramp) and 0.0126% over the samples. On the 1 us ramp Bias1 settles last,
-2.2 to 3.1 us after the ramp, still ahead of the reference.
+In the sign-off simulation of 2026-12-25 the greatest error is 0.080% (Bias1
+at ss_hot on the 1 us ramp), and 0.062% over the 30 samples (sample 12 on the
+1 us ramp). On the 1 us ramp Bias1 settles last at every corner, 5.4 to 6.9 us
+after the ramp, still ahead of the reference. Section Decoupling capacitors
+gives the settling time of each net. Before decoupling, run with ``signoff
+sim signoff/rrcomp_sky130.toml startup --schematic`` on the cells of commit
+34ffebc, the greatest error was 0.0087% (Bias1 at tt_cold on the 1 us ramp)
+and 0.0126% over the samples, and Bias1 settled last, 2.2 to 3.1 us after the
+ramp.
 
 The 1 ms ramp runs with a time step of a thousandth of the ramp and at most
 1/500 of the run, so it takes about 2 s of ngspice time, about the same as the
@@ -789,7 +929,7 @@ The fault startup_removed leaves MSU1, MSU2 and MSU3 out of the netlist. The
 operating point still finds the running reference, but on both ramps and at
 every corner the transient stays in the zero-current state, with an error of
 99.97 to 100%, so the start-up row catches it. No corner starts without the
-branch.
+branch. These figures are those of the design before decoupling.
 
 An earlier start-up branch, a p diode and an n diode in series from biasp to
 nr, was replaced after a transient run at ss, -20 C on a 1 ms ramp left the
@@ -800,10 +940,14 @@ point of about 1 V across the same nodes.
 Bias-net kick
 -------------
 
-Bias1, Bias2, biasn and biasp are each fed by a branch of 0.11 to 0.5 uA,
-and none of them is decoupled in this release. A 1 ns step of the input
-moves the nodes around them by several hundred millivolts, and the
-capacitances of the devices on each net carry part of that swing onto it.
+Bias1, Bias2, biasn and biasp are each fed by a branch of 0.11 to 0.5 uA. A
+1 ns step of the input moves the nodes around them by several hundred
+millivolts, and the capacitances of the devices on each net carry part of
+that swing onto it. This section gives the kicks of the design before
+decoupling and the paths that carry them. The capacitors that now hold every
+net, and the kicks with them in place, are given in section Decoupling
+capacitors.
+
 The recovery bench of rrcomp saves all four nets at its three levels of Vcm,
 and its post prints one kick figure per net:
 
@@ -821,19 +965,20 @@ and its post prints one kick figure per net:
 
 The post also writes the signed kick of every level and step, with its time
 after the step, to its standard error (``post.log`` of each run folder). The
-project row ``bias_kick`` holds kick_max_mv within 20 mV at every corner. It
-is missed on the schematic without decoupling, by the Bias1 kicks in the
-table below.
+project row ``bias_kick`` holds kick_max_mv within 20 mV at every corner.
+Without decoupling it was missed at every corner, by the Bias1 kicks in the
+table below. With the capacitors the greatest kick is 16.0 mV (Bias1 at tt)
+in the sign-off simulation of 2026-12-25, and the row is met at every
+corner.
 
-**Kicks at the corners.** The figures below come from the recovery runs of
-``signoff run signoff/rrcomp_sky130.toml`` on the schematic, 2026-12-25, with
-the mirror at 2.03/14 um. You get the same runs alone with ``signoff sim
+**Kicks before decoupling.** The figures below come from the recovery runs
+of ``signoff run signoff/rrcomp_sky130.toml`` on the schematic, 2026-12-25, on
+the design before decoupling. You get the same runs alone with ``signoff sim
 signoff/rrcomp_sky130.toml recovery --corner
 tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2``. The signs
 are those of the worst kick. The last column gives the kicks of the case in
-the plan (illrail
-architecture, section Current summer and bias network): Vcm 1.65 V and the
-step from +400 to -40 mV.
+the plan (illrail architecture, section Current summer and bias network), Vcm
+1.65 V and the step from +400 to -40 mV.
 
 .. list-table::
    :header-rows: 1
@@ -909,9 +1054,13 @@ corners it rises above VDD/2 for 4 to 6 ns, to 1.93 V (tt_hot), 1.86 V
 corners it reaches 0.15 to 0.64 V. The pulse comes as x swings back below
 its level (by 0.57 to 0.62 V at its lowest), at the moment Bias2 falls. The
 run before the resize (commit 07ebf38) shows the same pulse, up to 2.40 V at
-ff_hot. The project row ``no_false_edge`` of rrcomp now counts these
-crossings on the decision row's transient at all 13 levels, and it is not
-met at four of them (see the rrcomp guide, section Results).
+ff_hot. The project row ``no_false_edge`` of rrcomp counts these crossings
+on the decision row's transient at all 13 levels, and before decoupling it
+was not met at four of them. In the sign-off simulation of 2026-12-25 the
+decision post reads the largest move of q in that window as 1.41 V at
+tt_hot, 1.38 V at ss_hot and 1.69 V at ff_hot, and the row is missed only at
+ff_hot and Vcm 0.5 V, with two crossings. The capacitors lower the pulse but
+do not remove it (see the rrcomp guide, section Results).
 
 The plan quotes a second simulation at tt, Vcm 1.65 V, on the step from
 +400 to -40 mV, in which Bias1 fell by 145 mV and Bias2 rose by 36 mV within
@@ -919,9 +1068,9 @@ The plan quotes a second simulation at tt, Vcm 1.65 V, on the step from
 +58.7 mV, both 2 ns after the step, with fp1 0.67 V below its level at that
 moment (0.81 V at its lowest, 1 ns after the step). Bias1 agrees with the
 plan to within 4 mV. Bias2 rises 23 mV more than the plan says, because MB4
-is now 8.94 um wide instead of 35.88 um, so Bias2 carries 41 fF instead of
-79 fF and the same rise of fn2 moves it further. The run before the resize
-gave +36.4 mV.
+was 8.94 um wide in that design instead of 35.88 um, so Bias2 carried 41 fF
+instead of 79 fF and the same rise of fn2 moved it further. The run before
+the resize gave +36.4 mV.
 
 **Coupling path.** ``PYTHONPATH=. python3 benches/review/bias_kick.py
 --corner tt`` runs the recovery stimulus on the cell netlists outside CI. It
@@ -938,7 +1087,7 @@ model reports its intrinsic capacitances for its own drain and source, which
 trade places while Vds is negative, so the script swaps them back for a
 device that runs reversed. It was run with ``--corner
 tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot`` on 2026-12-25 on the
-design with the mirror at 2.03/14 um, and took 2 min 25 s with two ngspice
+design before decoupling, and took 2 min 25 s with two ngspice
 runs at a time. Its kicks agree with the bench's to within 0.5 mV, except at
 ss_hot, Vcm 2.8 V, after the step from -400 to +40 mV, where Bias1 rises and
 falls by 93 mV and the two runs pick opposite signs. For the 132 kicks above
@@ -1061,33 +1210,342 @@ the drains of MSP1 and MSP2 (fp1 and fp2 falling 0.47 and 0.45 V across
 review estimated 27 to 48 mV on biasp from a swing of 0.3 to 0.7 V on ps.
 The measured swing is at most 0.11 V, and the 28 fF of MD8 face 2.4 pF, so
 the worst kick over the corners is 2.5 mV (ff_hot). Both folding sources
-share biasp, so a kick of 2.5 mV moves their currents by about 1.5% (gm/ID of 5.9) in the same
-direction, which does not reverse the summer's output.
+share biasp, so a kick of 2.5 mV moves their currents by about 1.5% (gm/ID
+of 5.9) in the same direction, which does not reverse the summer's output.
 
 No capacitor was added for these figures. The mirror was resized for the
 offset, and MB1 and MB4 changed with it, not for the kicks. The plan gives
 each of the four nets a decoupling capacitor sized from its measured kick,
-and that change comes next.
+and the next section describes them.
+
+Decoupling capacitors
+---------------------
+
+Each bias net has a MOS capacitor to the rail that it is referred to, so that
+the charge that a step of the input couples onto the net is spread over a
+larger capacitance. The kit's MOS varactors are 1.8 V devices, so the
+capacitors are g5v0d10v5 transistors with drain, source and body tied to the
+rail. The capacitances below are the tool's estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Capacitor
+     - Model
+     - Rail
+     - W/L (um)
+     - Own gates (fF)
+     - Capacitor (fF)
+   * - Bias1
+     - CB1
+     - pfet_g5v0d10v5
+     - vdd
+     - 8.9/10
+     - 26.2
+     - 243.9
+   * - Bias2
+     - CB2
+     - nfet_g5v0d10v5
+     - vss
+     - 12.39/10
+     - 190.1
+     - 349.4
+   * - biasn
+     - CBN
+     - nfet_g5v0d10v5
+     - vss
+     - 0.42/10
+     - 338.0
+     - 11.8
+   * - biasp
+     - CBP
+     - pfet_g5v0d10v5
+     - vdd
+     - 0.42/10
+     - 2196.4
+     - 11.5
+
+**Sizing rule.** The charge that a step couples onto a net is taken as held,
+so a kick shrinks as the capacitance of the net grows. A kick V_then
+measured on a net of capacitance C_then sets the capacitor C_decap by
+
+    V_then C_then = V_target (C_own + C_decap)
+
+where C_own is the capacitance of the net without its capacitor in the design
+being sized. The tool takes the greatest kick over the corners. It counts
+every gate on the net inside rrgm and rrin at two thirds of the kit's
+inversion capacitance per area, 2.82 fF/um2 for nfet_g5v0d10v5 and
+2.74 fF/um2 for pfet_g5v0d10v5. These are the model's cgg of a 10 by 10 um
+device at 2 V, with drain, source and body tied, at tt, and
+``tests/test_decaps.py`` checks them against ngspice within 2%. The target is
+16 mV (``decap_kick_mv``), which leaves 4 mV of the 20 mV of the bias_kick
+row for extraction. The channel is 10 um long (``decap_length_um``), and the
+width is rounded up on the 10 nm grid and never falls under 0.42 um. For
+Bias1 the record holds 15.94 mV at tt on 270.9 fF, which asks for
+15.94 x 270.9 / 16 - 26.2 = 243.7 fF, drawn as 8.9 um. The own gates of
+biasn and biasp already hold their recorded kicks under the target, so the
+rule asks for no capacitance there and each net gets the smallest device.
+
+**Kick record.** The kicks come from ``designs/sky130/kicks.toml``, which
+``illrail size`` reads, so a fresh sizing rebuilds the committed capacitors.
+The record names the run that made it, and holds each net's whole
+capacitance in the design that was run (own gates and capacitor, by the
+tool) and the four kick figures of the recovery post at every corner. To
+write it again, run the recovery bench at the seven corners on the design
+file at hand, for example with ``signoff sim signoff/rrcomp_sky130.toml
+recovery --schematic --out OUT``, and then::
+
+    python3 -m illrail.decaps OUT/spec/recovery --run "COMMAND, DATE, DESIGN"
+
+where ``OUT/spec/recovery`` holds one run folder per corner. The tool takes
+the capacitances from the design file (``--design``, by default
+``designs/sky130/rrcomp.json``), so that file must be the one that was run.
+Run ``illrail size`` and ``make design`` afterwards.
+
+The committed capacitors took two records, each from ``signoff sim`` of the
+recovery bench on the schematic at the seven corners on 2026-12-25. The first
+came from the design without capacitors, with worst kicks of 209.1, 177.7,
+13.0 and 2.5 mV on Bias1, Bias2, biasn and biasp. It gave 316 fF on Bias1
+and 368 fF on Bias2, and kicks of at most 16.1 mV. The reference change and
+the new refinement trims then widened MB4 to 90.04 um, so the same record
+asked for less on Bias2 (226.3 fF, with 244.7 fF on Bias1). The tool counts
+the gate of MB4 in full, although its source nb1 moves with Bias2 (see the
+capacitance check below), and that design kicked Bias2 by 20.7 mV at tt. The
+record was written again from that run, and it gives the committed sizes.
+
+**Inversion.** A MOS capacitor keeps its capacitance only in strong
+inversion. At every corner the tool reads the inversion coefficient of each
+capacitor from the tables at the voltage across it, which is the net's level
+by the tables, and refuses a design in which one falls under 10. Its message
+names the net and says that the net needs the kit's MIM capacitor. The design
+file keeps the coefficients under ``rrgm.corners`` (``decap_inversion``).
+biasn and biasp lie closest to their rails, so CBN and CBP have the lowest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CB1 (Bias1)
+     - CB2 (Bias2)
+     - CBN (biasn)
+     - CBP (biasp)
+   * - tt
+     - 347.6
+     - 215.3
+     - 21.8
+     - 22.7
+   * - tt_cold
+     - 528.1
+     - 317.6
+     - 18.0
+     - 22.4
+   * - tt_hot
+     - 219.7
+     - 153.5
+     - 28.7
+     - 22.3
+   * - ss_cold
+     - 542.8
+     - 337.0
+     - 16.6
+     - 20.4
+   * - ss_hot
+     - 226.1
+     - 162.8
+     - 26.5
+     - 20.4
+   * - ff_cold
+     - 515.4
+     - 301.4
+     - 20.3
+     - 25.3
+   * - ff_hot
+     - 215.5
+     - 150.0
+     - 33.0
+     - 25.3
+
+**Kicks with the capacitors.** The sign-off simulation of 2026-12-25 gives
+the following greatest kicks, with their signs and the Vcm level at which
+they occur.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias1 (mV)
+     - Bias2 (mV)
+     - biasn (mV)
+     - biasp (mV)
+   * - tt
+     - +16.0 (0.5 V)
+     - +14.9 (0.5 V)
+     - -9.6 (0.5 V)
+     - -2.3 (2.8 V)
+   * - tt_cold
+     - +15.1 (0.5 V)
+     - +13.9 (0.5 V)
+     - -8.0 (0.5 V)
+     - -2.1 (2.8 V)
+   * - tt_hot
+     - +15.1 (0.5 V)
+     - +14.5 (0.5 V)
+     - -12.1 (0.5 V)
+     - -2.5 (2.8 V)
+   * - ss_cold
+     - +15.5 (0.5 V)
+     - +13.7 (0.5 V)
+     - +8.5 (0.5 V)
+     - -2.1 (1.65 V)
+   * - ss_hot
+     - +15.1 (0.5 V)
+     - +14.7 (0.5 V)
+     - -12.2 (0.5 V)
+     - -2.4 (2.8 V)
+   * - ff_cold
+     - +15.3 (0.5 V)
+     - +14.1 (0.5 V)
+     - -8.4 (0.5 V)
+     - -2.2 (2.8 V)
+   * - ff_hot
+     - +15.2 (0.5 V)
+     - +14.1 (0.5 V)
+     - -12.8 (0.5 V)
+     - -2.6 (2.8 V)
+
+The row ``bias_kick`` is met at every corner, with 16.0 mV at most (Bias1 at
+tt). The worst Bias1 kick is a rise at Vcm 0.5 V, 9 to 11 ns after the step
+from -40 to -400 mV, except at tt_cold and ss_cold, where a rise 99 to 110 ns
+after the reversal from -400 to +40 mV is larger by up to 1.7 mV. The worst
+Bias2 kick is the rise 5 ns after the step from -40 to -400 mV at Vcm 0.5 V
+at every corner, and the late fall that set it before decoupling is now
+smaller. The biasn and biasp kicks stay within 0.3 mV of their figures before
+decoupling, and they come at the same levels of Vcm. Bias2 ends under the
+16 mV that the rule aims at, likely because the tool overstates the net by
+about the same amount in the recorded design and in this one, so the
+capacitor added between them is a larger step in the real net than in the
+estimate.
+
+**Settling after start-up.** A net with a capacitor settles as C dV / I from
+its own branch after the supply ramp. The startup posts of the sign-off
+simulation of 2026-12-25 give the following times from the end of the 1 us
+ramp to the last moment outside 5%. On the 1 ms ramp every net is within 5%
+at the end of the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias1 (us)
+     - Bias2 (us)
+     - biasn (us)
+     - biasp (us)
+     - Greatest error 20 us after the ramp (%)
+   * - tt
+     - 6.13
+     - 2.35
+     - 5.16
+     - 3.48
+     - 0.043
+   * - tt_cold
+     - 5.88
+     - 3.19
+     - 4.37
+     - 2.90
+     - 0.032
+   * - tt_hot
+     - 6.44
+     - 5.01
+     - 6.06
+     - 4.09
+     - 0.057
+   * - ss_cold
+     - 6.70
+     - 3.26
+     - 4.81
+     - 3.30
+     - 0.054
+   * - ss_hot
+     - 6.89
+     - 5.00
+     - 6.26
+     - 4.20
+     - 0.080
+   * - ff_cold
+     - 5.39
+     - 2.36
+     - 4.25
+     - 2.83
+     - 0.020
+   * - ff_hot
+     - 5.96
+     - 4.83
+     - 5.75
+     - 3.90
+     - 0.039
+
+CB1 holds Bias1 near vdd while the supply ramps (3.27 V at the end of the
+ramp at tt, against 0.925 V at the operating point), and MF1 then pulls it
+down with I/4. C dV / I gives 270 fF x 2.35 V / 0.125 uA = 5.1 us, against
+6.1 us simulated at tt. CB2 holds Bias2 near vss (0.22 V at the end of the
+ramp at tt). Every net settles before the reference, which takes 7.3 to
+8.9 us (section Start-up).
+
+**Capacitance check.** ``PYTHONPATH=. python3 benches/review/bias_kick.py
+--corner tt`` was run on 2026-12-25 on the committed design and took 36 s.
+It measures each net's capacitance from its impedance at 1 GHz, here at
+Vcm 0.5 V in the state before the first step, and its path integral follows
+all 36 kicks at tt to within 0.7 mV of the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Measured (fF)
+     - Tool, own gates and capacitor (fF)
+     - Tool against measured (%)
+   * - Bias1
+     - 268.2
+     - 270.1
+     - +0.7
+   * - Bias2
+     - 446.4
+     - 539.5
+     - +20.9
+   * - biasn
+     - 491.5
+     - 349.8
+     - -28.8
+   * - biasp
+     - 2134.1
+     - 2207.9
+     - +3.5
+
+The tool reads Bias2 21% high, because the gate of MB4 sees nb1 move with
+it, so part of its 169 fF does not hold Bias2. The measurement on biasn
+includes MD7 in rrcomp (3.16 by 20 um), which the tool leaves out. Counted
+at the same rule, MD7 adds 118.8 fF, which brings the estimate to 468.6 fF,
+4.7% under the measurement.
 
 Refinement
 ----------
 
-``illrail refine --kit sky130 --jobs 4`` was run on the design with the
-mirror at 2.03/14 um, sized without trims, and its trims are the ones in the
-design file. It took 5 min 23 s on an eight-core machine shared with other
-runs. It first trimmed the unit current by +1.41%, after which the current
-through MR2 at tt was 0.5000 uA against 0.4930 uA. With the resistor
-changed, the tool's Bias2 search chose another MB1 and MB4 (2.03 and
-8.94 um wide against 1.52 and 20.28 um without the trim), so the widths were
-tried on that design. Of 49 pairs of width factors, MB1 at 0.92 with MB4 at
-1.19 left the most room, 23.6 mV, and the untrimmed pair came next with
-22.3 mV, ahead of MB1 at 1 with MB4 at 0.92 (21.8 mV) and MB1 at 0.92 with
-MB4 at 1.09 (21.0 mV). The best pairs lie along a ridge on which a narrower
-MB1 is made up by a wider MB4. The best pair gained only 1.3 mV over the
-untrimmed widths, less than the 2 mV that a trim must gain, so both widths
-stay untrimmed. That pair sits at the wide-MB4 edge of the fine grid, so the
-ridge was not followed past it. The coarse pair further along it, MB1 at 0.7
-with MB4 at 2, left 17.5 mV. The room is the least Vds less Vdsat of the mirror sources and
+``illrail refine`` was run on 2026-12-25 on the design with the reference
+branches at I/2, sized without trims, and its trims are the ones in the design
+file. It took 5 min 11 s. Refinement now measures the unit current in the p
+tail MTP3, because the reference branches no longer carry I. It first trimmed
+the unit current by +2.93%, after which MTP3 carried 0.5008 uA at tt against
+0.4858 uA. With the resistor changed, the Bias2 search of the tool chose MB1
+at 1.12 um and MB4 at 45.02 um (1.52 and 21.21 um without the trim), and the
+width factors were tried on that design. On the coarse grid MB1 at 0.7 with
+MB4 at 2 left the most room, 18.8 mV, against 11.4 mV for the untrimmed
+widths. No pair of the fine grid around it did better, and the next was MB1
+at 0.763 with MB4 at 1.84 (17.9 mV). The pair gains 7.4 mV, more than the
+2 mV that a trim must gain, so MB1 is drawn at 0.78 um and MB4 at 90.04 um.
+The MB4 factor of 2 lies at the end of the trim range, which refinement
+notes, so the ridge of narrower MB1 and wider MB4 could not be followed
+further. The room is the least Vds less Vdsat of the mirror sources and
 cascodes over seven input states, and refinement printed these figures:
 
 .. list-table::
@@ -1096,68 +1554,74 @@ cascodes over seven input states, and refinement printed these figures:
    * - Corner
      - Room before (mV)
      - Room after (mV)
-     - I through MR2 before (uA)
+     - I in MTP3 before (uA)
      - I after (uA)
      - gm variation before (%)
      - gm variation after (%)
    * - tt
-     - 50.9
-     - 47.7
-     - 0.4930
-     - 0.5000
+     - 51.5
+     - 42.9
+     - 0.4858
+     - 0.5008
+     - 5.32
      - 5.29
-     - 5.28
    * - tt_cold
-     - 27.9
-     - 25.1
-     - 0.4210
-     - 0.4268
-     - 7.25
-     - 7.25
-   * - tt_hot
-     - 71.7
-     - 72.9
-     - 0.5746
-     - 0.5828
-     - 3.50
-     - 3.48
-   * - ss_cold
-     - 26.6
-     - 24.3
-     - 0.3773
-     - 0.3824
-     - 7.37
-     - 7.36
-   * - ss_hot
-     - 79.8
-     - 76.7
-     - 0.5138
-     - 0.5211
-     - 3.68
-     - 3.67
-   * - ff_cold
-     - 30.3
-     - 27.2
-     - 0.4864
-     - 0.4932
-     - 7.24
-     - 7.24
-   * - ff_hot
+     - 26.5
      - 21.4
-     - 22.3
-     - 0.6662
-     - 0.6760
-     - 3.37
+     - 0.3988
+     - 0.4111
+     - 7.29
+     - 7.26
+   * - tt_hot
+     - 66.0
+     - 70.4
+     - 0.5849
+     - 0.6031
+     - 3.47
+     - 3.43
+   * - ss_cold
+     - 24.9
+     - 18.8
+     - 0.3552
+     - 0.3661
+     - 7.43
+     - 7.41
+   * - ss_hot
+     - 82.7
+     - 68.1
+     - 0.5219
+     - 0.5379
+     - 3.67
+     - 3.63
+   * - ff_cold
+     - 29.4
+     - 24.7
+     - 0.4646
+     - 0.4791
+     - 7.23
+     - 7.23
+   * - ff_hot
+     - 14.3
+     - 21.7
+     - 0.6807
+     - 0.7021
      - 3.38
+     - 3.40
 
-Before the trims the least room, 21.4 mV, was that of MSN2 at ff_hot with inp
-at vss and inn at vdd, where the mirror carries 4I + 2d, more than the 4I + d
-that the window is solved for. After them the least room is 22.3 mV, again
-that of MSN2 at ff_hot, and the next is 24.3 mV, that of MCN1 at ss_cold with
-both inputs near vdd, where the mirror carries d. The two ends of the window
-are thus within 2 mV of each other, so Bias2 sits close to the middle of what
-the corners allow. The gm rows barely move, because no corner had a device
-out of saturation before.
+The least room rises from 14.3 mV at ff_hot to 18.8 mV at ss_cold, and the
+next are 21.4 mV (tt_cold) and 21.7 mV (ff_hot). By the tables the trimmed
+Bias2 keeps only 25 mV from the upper bound of its window at ss_cold, under
+the 30 mV of ``bias2_room_v``, so ``illrail size`` writes a warning into the
+design file. The settled_headroom row of rrcomp reads a similar margin at
+the end of each hold of the recovery bench, and its least value in the sign-off
+simulation of 2026-12-25 is 18.3 mV, MCN1 at ss_cold and Vcm 2.8 V at the end
+of the +400 mV hold. The gm rows barely move.
+
+The refinement of the design before decoupling, with the reference branches
+at I, trimmed the unit current by +1.41% and kept both widths. Its best pair,
+MB1 at 0.92 with MB4 at 1.19, gained only 1.3 mV over the untrimmed widths
+(23.6 against 22.3 mV), and its least room after the trim was 22.3 mV, that
+of MSN2 at ff_hot with the inputs at opposite rails.
 
 An earlier version of the refinement, whose room left out the opposite-rail
 states, chose MB1 at 1.4 and MB4 at 0.7 on the design with the mirror at
@@ -1178,8 +1642,8 @@ DC operating point in which no bias level moves.
 
 You get the figures below with ``python3 benches/review/rrgm_states.py
 --corner tt,ss_cold,ff_hot --folder build/review/opposite_rails``, which was
-run outside CI on 2026-12-25 on the netlists of the design with MSN1 and MSN2
-at 2.03/14 um (W/L), with the kit's models. The output is held at 1.65 V by a
+run outside CI on 2026-12-25 on the netlists of the design before decoupling,
+with MSN1 and MSN2 at 2.03/14 um (W/L), with the kit's models. The output is held at 1.65 V by a
 bench source, and the reference state is vd of 0 at Vcm 1.65 V. The rise is
 the supply current less that of the reference state at the same corner.
 Voltages are in V and currents in uA.
@@ -1281,7 +1745,7 @@ Voltages are in V and currents in uA.
 A current of 0 is under 0.03 pA. The plan (illrail architecture, section
 Current summer and bias network) reports a study of the summer with ideal
 folding sources and ideal cascode biases at the same corners. Its figures
-compare with rrgm as follows, with I and d of the design file (0.507 and
+compare with rrgm as follows, with I and d of that design's file (0.507 and
 0.229 uA at tt, 0.388 and 0.162 uA at ss_cold, 0.686 and 0.325 uA at ff_hot).
 
 .. list-table::
@@ -1360,7 +1824,7 @@ Corner crossings
 ----------------
 
 ``python3 benches/crossings.py --folder build/crossings_final``, run on
-2026-12-25 on the design with the mirror at 2.03/14 um, ran rrgm's gm, slew,
+2026-12-25 on the design before decoupling, ran rrgm's gm, slew,
 psrr and startup benches on the schematic at the crossings of
 ``signoff/crossings.toml`` outside CI. The rrgm benches took 170 s of the run.
 The specification gives no supply range, so the low-supply crossings use
@@ -1473,7 +1937,7 @@ the rrin layout script refuses a pair drawn from two devices. The two gm faults 
 run with ``signoff sim ... gm --schematic`` in a patched copy, and are caught
 by gm_variation at every corner in the sign-off run. The third,
 startup_removed, is described under Start-up and is caught by the startup
-row.
+row. The figures of this section come from the design before decoupling.
 
 .. list-table::
    :header-rows: 1

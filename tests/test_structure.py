@@ -7,7 +7,7 @@ import pytest
 
 PACKAGE = Path(__file__).resolve().parents[1] / "illrail"
 BLOCKS = ("rrin", "rrgm", "rrcomp")
-BENEATH = ("devices", "tables", "kit", "ratio", "errors", "ngspice", "benches", "views", "resistors", "trims")
+BENEATH = ("devices", "decaps", "tables", "kit", "ratio", "errors", "ngspice", "benches", "views", "resistors", "trims")
 IMPORT = re.compile(r"^\s*from illrail(?:\.(\w+))? import (\([^)]*\)|[\w, ]+)", re.M)
 
 
