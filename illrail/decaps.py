@@ -1,6 +1,9 @@
 # Decoupling capacitors of the bias nets
 
+import argparse
+import json
 import math
+import sys
 from pathlib import Path
 
 from illrail import kit as kits
@@ -136,7 +139,7 @@ def record_text(run, capacitance, kicks):
              "# greatest excursion of the net over the three levels and steps (recovery.kick_*_mv), and",
              "# net_capacitance_ff is the tool's estimate of each net's whole capacitance in the design that was run",
              "# (its gates at two thirds of the inversion capacitance, and its decoupling capacitor).",
-             f"run = {run!r}".replace("'", '"'), "", "[net_capacitance_ff]"]
+             f"run = {json.dumps(run)}", "", "[net_capacitance_ff]"]
     lines += [f"{net} = {capacitance[net]:.1f}" for net in NETS]
     for corner, entry in kicks.items():
         lines += ["", f"[kick_mv.{corner}]"] + [f"{net} = {entry[net]:.2f}" for net in NETS]
@@ -144,10 +147,6 @@ def record_text(run, capacitance, kicks):
 
 
 def main(argv=None):
-    import argparse
-    import json
-    import sys
-
     top = argparse.ArgumentParser(prog="python3 -m illrail.decaps",
                                   description="Write the kick record from the recovery runs of a design.")
     top.add_argument("folder", help="the recovery runs, one folder per corner (signoff's spec/recovery)")

@@ -273,7 +273,7 @@ def size(kit, targets, found, resistors, corners, nominal, design, trims, kicks)
         width, length, series = draw(kit, f"cascode_{polarity}", most / density / cascode_length, cascode_length)
         cells[f"cascode_{polarity}"] = device(kit, polarity, width, length, most, table, series)
 
-    # reference devices in moderate inversion, and the resistor that gives I at tt, times its trim
+    # reference devices in moderate inversion, and the resistor that gives the branch current at tt, times its trim
     units = int(settings["reference_k"])
     reference_length = settings["reference_length_um"]
     target = settings["reference_gm_id_share"] * table_n.plateau(reference_length)
@@ -353,8 +353,8 @@ def size(kit, targets, found, resistors, corners, nominal, design, trims, kicks)
             raise IllrailError(f"the n pairs draw more than the folding sources supply at {corner.name}, "
                                f"so no floor is left in MCP1 ({least * 1e9:.1f} nA)")
         lower, upper = open_window(corner_n, mirror, cascode, current, least, corner.name)
-        windows[corner.name] = {"reference": reference, "current": current, "feed2": feed2, "level1": level1, "floor": least, "drop": drop,
-                                "lower": lower, "upper": upper}
+        windows[corner.name] = {"reference": reference, "current": current, "feed2": feed2, "level1": level1,
+                                "floor": least, "drop": drop, "lower": lower, "upper": upper}
 
     # MB1 and MB4 for the Bias2 that keeps the most room to both bounds over all corners, with MB1 at or
     # below the mirror's density at d, because the stack alone falls faster with temperature than the window
@@ -434,8 +434,8 @@ def size(kit, targets, found, resistors, corners, nominal, design, trims, kicks)
 
         # gate voltage across each capacitor, by magnitude
         capacitors = {"bias1": (corner_p, kit.vdd - level1), "bias2": (corner_n, level),
-                  "biasn": (corner_n, vgs_at(corner_n, current, tail_n["w"], tail_n["l"])),
-                  "biasp": (corner_p, vgs_at(corner_p, current, tail_p["w"], tail_p["l"]))}
+                      "biasn": (corner_n, vgs_at(corner_n, current, tail_n["w"], tail_n["l"])),
+                      "biasp": (corner_p, vgs_at(corner_p, current, tail_p["w"], tail_p["l"]))}
         checks[corner.name]["decap_inversion"] = {}
         for net, (table, vgs) in capacitors.items():
             coefficient = decaps.inversion(table, vgs, settings["decap_length_um"], corner.temp)

@@ -183,3 +183,33 @@ def test_garbled_record_fails(tmp_path, text, message):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(IllrailError, match="not found"):
         decaps.load_record(tmp_path / "absent.toml", CORNERS)
+
+
+def write_logs(folder, corners, text="kick_bias1_mv = 16.04\nkick_bias2_mv = 14.86\nkick_biasn_mv = 9.61\nkick_biasp_mv = 2.30\n"):
+    for corner in corners:
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "post.log").write_text("post recovery: kick of bias1 at Vcm 0.5 V: +16.0 mV\n" + text)
+
+
+def test_record_is_written_from_the_post_logs_and_read_back(tmp_path, design):
+    write_logs(tmp_path / "runs", CORNERS)
+    kicks = decaps.read_kicks(tmp_path / "runs", CORNERS)
+    text = decaps.record_text('a "quoted" run', decaps.net_capacitance_ff(KIT, design), kicks)
+    record = decaps.load_record(write(tmp_path, text), CORNERS)
+    print("record written and read back:", record["run"], record["kick_mv"]["tt"])
+    assert record["kick_mv"]["ff_hot"] == {"bias1": 16.04, "bias2": 14.86, "biasn": 9.61, "biasp": 2.3}
+    assert record["run"] == 'a "quoted" run'
+    assert record["net_capacitance_ff"]["bias1"] == pytest.approx(
+        design["rrgm"]["decoupling"]["bias1"]["own_ff"] + design["rrgm"]["devices"]["decap_bias1"]["capacitance_ff"], abs=0.1)
+
+
+def test_record_refuses_a_missing_corner_or_figure(tmp_path):
+    write_logs(tmp_path / "runs", ["tt"])
+    with pytest.raises(IllrailError, match="no recovery post log"):
+        decaps.read_kicks(tmp_path / "runs", CORNERS)
+    write_logs(tmp_path / "short", CORNERS, "kick_bias1_mv = 16.04\n")
+    with pytest.raises(IllrailError, match="no kick figure for bias2, biasn, biasp"):
+        decaps.read_kicks(tmp_path / "short", CORNERS)
+    write_logs(tmp_path / "garbled", CORNERS, "kick_bias1_mv = high\n")
+    with pytest.raises(IllrailError, match="cannot read"):
+        decaps.read_kicks(tmp_path / "garbled", CORNERS)
