@@ -601,7 +601,7 @@ are numbered as in the design review of the architecture.
        samples in the run of commit 8ad4a1b) and the 60-sample run of the
        user guide of rrcomp, section Offset: 2.583 mV on the first sizing,
        2.249 mV with the mirror at 2.03/14 um on the design of commit
-       2463b8d (not run again), which cost 19.3 ns of recovery at
+       2463b8d and 2.251 mV on that of 8ad4a1b, which cost 19.3 ns of recovery at
        ss_cold. The next step
        of the mirror (2.155 mV) would leave 2.5 ns of the recovery limit,
        so the 2.2 mV stays missed and pending.

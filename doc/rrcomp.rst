@@ -1176,9 +1176,82 @@ crossings as the reference. Every figure below comes from ``python3
 benches/crossings.py --folder build/crossings_final``, run on 2026-12-25 on
 the design of commit 2463b8d (mirror at 2.03/14 um), before the bias nets
 were decoupled and the reference branches halved. It ran all three cells, and
-the rrcomp benches took 104 s of it. The crossings have not been run again on
-the design of commit 8ad4a1b, so the ss_cold reference rows below are those
-of the earlier design too.
+the rrcomp benches took 104 s of it. The per-crossing tables after the next
+paragraph come from that earlier run.
+
+**Crossings on the decoupled design.** ``python3 benches/crossings.py --folder
+build/crossings_decap`` was run again on 2026-12-25 on the design of commit
+8ad4a1b (4 min 26 s with two ngspice runs at a time), and the supply bench
+with ``signoff sim signoff/crossings.toml supply --schematic`` at the ten
+crossings, its first run there. Every decision is correct at all 55 points.
+Two binding rows are now missed at one crossing each, as the table shows. The
+other misses are those of the earlier design, with the figures listed on the
+``rrcomp:crossing:*`` rows of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Recovery 0.5 / 1.65 / 2.8 V (ns)
+     - Supply, worst state (uA)
+     - Quiescent (uA)
+   * - ss_cold (reference)
+     - 114.2 / 126.1 / 142.5
+     - 6.18
+     - 4.70
+   * - ss_cold_low_supply
+     - 120.9 / 124.9 / 135.5
+     - 6.09
+     - 4.63
+   * - ff_hot_low_supply
+     - 98.3 / 85.4 / 95.7
+     - 11.82
+     - 10.16
+   * - sf_cold
+     - 109.5 / 113.4 / 127.8
+     - 6.89
+     - 5.24
+   * - sf_hot
+     - 112.2 / 97.8 / 111.5
+     - 10.16
+     - 8.25
+   * - fs_cold
+     - 99.3 / 117.1 / 132.4
+     - 7.02
+     - 5.32
+   * - fs_hot
+     - 100.5 / 99.5 / 116.5
+     - 10.34
+     - 7.73
+   * - ff_cold_res_cap_high
+     - 116.9 / 136.4 / **155.1**
+     - 5.62
+     - 4.29
+   * - ff_hot_res_cap_high
+     - 114.5 / 116.0 / 134.3
+     - 8.26
+     - 6.33
+   * - ss_cold_res_cap_low
+     - 91.8 / 93.6 / 105.1
+     - 9.01
+     - 6.80
+   * - ss_hot_res_cap_low
+     - 94.9 / 82.3 / 91.3
+     - **13.34**
+     - 11.07
+
+At ff_cold_res_cap_high the recovery at Vcm 2.8 V takes 155.1 ns (147.2 ns on
+the earlier design). The high resistor and the cold corner give the lowest
+unit current, and MR3 and MR4, drawn narrower for the tails' gate voltage at
+ff_hot, copy 3.6% less there than at ff_hot by the width sweep. Two copies at
+the tails' full width, stacked with each in its own n-well and its body at
+its source, keep their Vsg offset from the tail within a spread of 2.1 mV over
+tt, ss and ff at -20, 27 and 85 C (one ngspice operating point each), against
+8.1 mV for the narrow copy. They are the next measure, and the tool cannot
+model them yet because its tables end at a channel of 20 um. At
+ss_hot_res_cap_low the low resistor raises the reference current above its
+ff_hot value, and the comparator draws 13.34 uA with (inp, inn) at (0.05,
+3.25) V against 12 uA. Neither crossing is a corner of the locked table.
 
 The benches were chosen by their time at tt on the first sizing, with the
 mirror at 1.45/10 um, one ``signoff sim ... --corner tt --schematic -j 2``
@@ -1685,7 +1758,12 @@ references are run outside CI too, with 30 samples each.
      - 60
      - 2.249
      - 0.165
-     - ``signoff sim signoff/rrcomp_sky130.toml offset --corner tt --schematic --samples 60``
+     - commit 2463b8d, ``signoff sim signoff/rrcomp_sky130.toml offset --corner tt --schematic --samples 60``
+   * - 1.65
+     - 60
+     - 2.251
+     - 0.165
+     - commit 8ad4a1b, the same command
    * - 0.25
      - 30
      - 2.552
@@ -1698,12 +1776,13 @@ references are run outside CI too, with 30 samples each.
      - the same run
 
 All runs are on the schematic, on 2026-12-25, with the mirror at 2.03/14 um.
-The 60-sample run and the run at 0.25 and 3.05 V were made on the design of
-commit 2463b8d, before the bias nets were decoupled, and have not been run
-again. ``tests/cases/offset/sigma_sim.toml`` keeps their figures for the
-budget test. The 60-sample sigma of 2.249 mV meets the 3 mV limit, and the 95%
+The run at 0.25 and 3.05 V was made on the design of commit 2463b8d, before
+the bias nets were decoupled, and has not been run again. The 60-sample run
+was made on both designs, with the same seeds. ``tests/cases/offset/sigma_sim.toml`` keeps the figures of
+commit 2463b8d for the budget test. The 60-sample sigma of 2.249 mV meets the 3 mV limit, and the 95%
 upper bound that it puts on the true sigma is 2.74 mV (chi-square, two-sided, 59 degrees of freedom), but it misses the
-plan's 2.2 mV by 0.05 mV (see the attempts below). At Vcm 0.25 V only the p
+plan's 2.2 mV by 0.05 mV (see the attempts below). On the decoupled design
+the 60 samples give 2.251 mV. At Vcm 0.25 V only the p
 pairs conduct, and the sigma there is the largest. At 3.05 V the n pairs
 carry the signal, and the sigma is the smallest.
 

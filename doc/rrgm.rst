@@ -1827,6 +1827,13 @@ Corner crossings
 2026-12-25 on the design before decoupling, ran rrgm's gm, slew,
 psrr and startup benches on the schematic at the crossings of
 ``signoff/crossings.toml`` outside CI. The rrgm benches took 170 s of the run.
+The same script, run again on 2026-12-25 on the design of commit 8ad4a1b
+(``--folder build/crossings_decap``), gives a gm variation of at most 7.56%
+(sf_cold), a slew variation of at most 2.18% (ff_cold_res_cap_high), a PSRR
+of at least 78.3 dB at 10 kHz and 56.5 dB at 100 kHz (both at
+ss_cold_low_supply and Vcm 1.65 V), and a start-up error of at most 0.133%
+(ff_hot_res_cap_high, 1 us ramp). The table below is that of the earlier
+design.
 The specification gives no supply range, so the low-supply crossings use
 3.0 V, 10% below 3.3 V. The PSRR columns give the least of the three Vcm, with
 the Vcm where it falls, and the start-up column the greater error of the two
