@@ -2145,8 +2145,13 @@ ngspice runs at a time, and the whole draw 28 min.
 The figures below come from ``python3 benches/review/survivors.py``, run on
 25 December 2026 on a working tree whose cells and designs are those of
 commit 7df1a5f (the rrgm mirror at 2.03/14 um), which are also those of
-commit 2463b8d. The draw has not been run again on the design of commit
-8ad4a1b.
+commit 2463b8d. The same script was run again on 2026-12-25 on the design
+of commit 8ad4a1b (27 min 40 s with two ngspice runs at a time).
+All eight are still misses at tt, and the ``rrcomp:miss:*`` rows of
+``signoff/pending`` give their closest figures on that design. The nearest
+catches there are MD2 at half length (trip_point 1.898 V against 1.9 V) and
+MCP1 at twice the length (bias_kick 17.85 mV against 20 mV). The table below
+is that of the earlier design.
 
 .. list-table::
    :header-rows: 1
