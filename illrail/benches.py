@@ -397,11 +397,11 @@ def vdsat_at_vgs(table, vgs, length, body):
         raise IllrailError(f"{table.device}: a gate voltage or body bias is not finite")
     if not length > 0:
         raise IllrailError(f"{table.device}: channel length {length:g} um is not positive")
-    nearest = min(table.lengths, key=lambda value: abs(value - length))
+    at = nearest(table, length)
 
     # Clamp the gate voltage to the table's range. A device driven outside 0 to VDD in a transient is either off
     # or fully on, and the end values stand for both.
-    curves = np.array([np.interp(vgs, table.vgs, table.curve("vdsat", nearest, bias)) for bias in table.body_biases])
+    curves = np.array([np.interp(vgs, table.vgs, table.curve("vdsat", at, bias)) for bias in table.body_biases])
     return between_biases(table, curves, body)
 
 
@@ -584,7 +584,7 @@ def least_cascode_current(data, suffixes, tables, design):
     return worst
 
 
-def floor_current(design, corner):
+def sized_floor(design, corner):
     """d in amperes, the floor current that the folding sources carry above 2I: the fold floor times the
     corner's unit current from the sizing."""
     try:

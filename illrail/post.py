@@ -171,7 +171,7 @@ def recovery(folder, corner, prediction_path, tables_folder=Path("build/tables/s
         print(f"post recovery: least cascode current {least['current'] * 1e9:.2f} nA, {where}; the floor share is "
               f"left out, because d comes from the tool's sizing at the corner", file=sys.stderr)
     else:
-        floor = benches.floor_current(design, corner)
+        floor = benches.sized_floor(design, corner)
         figures["cascode_floor_share"] = least["current"] / floor
         print(f"post recovery: least cascode current {least['current'] * 1e9:.2f} nA, {where}, against "
               f"d = {floor * 1e9:.2f} nA", file=sys.stderr)

@@ -219,15 +219,15 @@ def test_least_current_over_devices_and_levels_in_both_orders(order):
     assert (found["device"], found["suffix"]) == ("MCP2", "0p5") and found["time"] == pytest.approx(5e-6)
 
 
-def test_floor_current_needs_the_corner():
+def test_sized_floor_needs_the_corner():
     print("the floor current d at a sized corner, at one the design file lacks, and without a fold floor")
-    assert benches.floor_current(DESIGN, "tt") == pytest.approx(0.45 * 0.5e-6)
+    assert benches.sized_floor(DESIGN, "tt") == pytest.approx(0.45 * 0.5e-6)
     with pytest.raises(IllrailError, match="no rrgm sizing at corner sf_hot"):
-        benches.floor_current(DESIGN, "sf_hot")
+        benches.sized_floor(DESIGN, "sf_hot")
     with pytest.raises(IllrailError, match="no usable rrgm fold_floor"):
-        benches.floor_current({"rrgm": {"corners": DESIGN["rrgm"]["corners"]}}, "tt")
+        benches.sized_floor({"rrgm": {"corners": DESIGN["rrgm"]["corners"]}}, "tt")
     with pytest.raises(IllrailError, match="no usable rrgm unit_ua at corner tt"):
-        benches.floor_current({"rrgm": {"fold_floor": 0.45, "corners": {"tt": {}}}}, "tt")
+        benches.sized_floor({"rrgm": {"fold_floor": 0.45, "corners": {"tt": {}}}}, "tt")
     with pytest.raises(IllrailError, match="no usable width for rrgm device cascode_n"):
         benches.cascode_currents(held_data(), "0p5", tables(),
                                  {"rrgm": {"devices": {"cascode_p": CELLS["p"], "cascode_n": {"l": 1.0}}}})

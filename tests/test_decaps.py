@@ -89,7 +89,7 @@ def test_bias1_capacitance_by_hand(design):
     cells = design["rrgm"]["devices"]
     area = 2 * cells["cascode_p"]["w"] * cells["cascode_p"]["l"] + cells["bias1_cascode"]["w"] * cells["bias1_cascode"]["l"]
     found = decaps.gate_capacitance_ff(KIT, decaps.gate_area(design["rrin"], cells, design["rrgm"]["instances"], "bias1"))
-    print(f"bias1: {found:.1f} fF from the tool, {2 / 3 * 2.74 * area:.1f} fF by hand")
+    print(f"bias1: {found:.1f} fF from the tool, {2 / 3 * 2.74 * area:.1f} fF written out")
     assert found == pytest.approx(2 / 3 * 2.74 * area, rel=1e-6)
 
 

@@ -167,9 +167,9 @@ def test_reference_current_hand_calculation(sized_project, design):
              / (copy["w"] * table_p.width_factor(copy["w"], copy["l"], gate)))
     print(f"branch {result['i_ref_ua']:.4f} uA at a share of {share:g}, copy ratio {ratio:.4f}, "
           f"unit {result['unit_ua']:.4f} uA")
-    assert result["i_ref_ua"] == pytest.approx(share * design["unit_current_ua"], rel=0.05)
     assert result["unit_ua"] == pytest.approx(result["i_ref_ua"] * ratio, rel=2e-3)
-    assert 0.95 < result["unit_ua"] * share / result["i_ref_ua"] < 1.05
+    assert result["unit_ua"] == pytest.approx(design["unit_current_ua"], rel=0.02)
+    assert result["i_ref_ua"] == pytest.approx(share * design["unit_current_ua"], rel=0.02)
 
 
 def test_slewing_current_hand_calculation(sized_project, design):
