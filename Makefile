@@ -2,6 +2,7 @@
 
 KIT ?= sky130
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 JOBS ?= 2
 ILLRAIL = $(PYTHON) -m illrail
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -9,7 +10,7 @@ DESIGN = designs/$(KIT)
 REBUILT = build/rebuilt
 CONFIG = signoff/rrcomp_$(KIT).toml
 
-.PHONY: all install tables ratio size netlist symbols predict design rebuilt layout signoff test lock
+.PHONY: all install tables ratio size netlist symbols predict design rebuilt layout pictures signoff test lock
 
 all: design layout signoff
 
@@ -49,12 +50,20 @@ rebuilt: tables
 	$(ILLRAIL) symbols --kit $(KIT) --design $(REBUILT)/$(DESIGN)/rrcomp.json --output $(REBUILT)/xschem/$(KIT)
 	$(ILLRAIL) predict --kit $(KIT) --design $(REBUILT)/$(DESIGN)/rrcomp.json --output $(REBUILT)/$(DESIGN)/prediction.json
 
-# draw the layout from the committed design file
-layout: build/gds/rrin.gds
+# draw the layouts from the committed design file, rrgm around the rrin just drawn
+layout: build/gds/rrin.gds build/gds/rrgm.gds
 
-build/gds/rrin.gds: layout/rrin.tcl $(wildcard layout/*.tcl) $(DESIGN)/rrcomp.json
+build/gds/rrin.gds: layout/rrin.tcl layout/devices.tcl $(DESIGN)/rrcomp.json
 	mkdir -p build/gds
 	$(MAGIC) layout/rrin.tcl
+
+build/gds/rrgm.gds: layout/rrgm.tcl layout/devices.tcl build/gds/rrin.gds $(DESIGN)/rrcomp.json
+	$(MAGIC) layout/rrgm.tcl
+
+# render each drawn cell for the guides
+pictures: layout
+	$(PYTHON_EXE) layout/render.py build/gds/rrin.gds doc/rrin.png
+	$(PYTHON_EXE) layout/render.py build/gds/rrgm.gds doc/rrgm.png --width 1600 --notes build/gds/rrgm.notes
 
 # judge everything that was just built
 signoff: rebuilt layout

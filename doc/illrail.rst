@@ -41,7 +41,16 @@ Flow
      - ``designs/sky130/prediction.json``
    * - ``make layout``
      - the design file
-     - ``build/gds/rrin.gds``
+     - ``build/gds/rrin.gds``, then ``build/gds/rrgm.gds`` around it and ``build/gds/rrgm.notes`` (the device groups and their places)
+   * - ``make pictures``
+     - the two GDS files and the notes, through ``layout/render.py`` with ``$PYTHON_EXE`` (a Python that has the klayout module)
+     - ``doc/rrin.png``, ``doc/rrgm.png`` (committed)
+   * - ``python3 -m illrail.compare``
+     - the ``spec/values.csv`` of a run on the schematic and of a run on the extracted netlist
+     - a table per corner of each row on both netlists (``doc/rrgm_extracted.rst``)
+   * - ``python3 -m illrail.probes``
+     - a layout script and the testbenches of its cell
+     - the nets that a testbench probes and the script leaves unlabelled, with exit status 1 if there is any
 
 ``make all`` runs the whole chain and then ``signoff run``. ``make rebuilt`` writes the same views into ``build/rebuilt/``, where the sign-off run compares them with the committed ones. Every step refuses a kit that it does not know and a missing or garbled input, with a one-line message, and then writes nothing.
 

@@ -297,6 +297,15 @@ def size(kit, targets, found, resistors, corners, nominal, design, trims, kicks)
     width, length, series = drawn_diode(kit, corner_p, "copy_p", gate, 0.0, highest[copy_corner], tail_p["l"])
     cells["copy_p"] = device(kit, "p", width, length, branch, table_p, series)
 
+    # Drawn at that corner, the copy gives the tails another current at tt than the branch current's share, so the
+    # resistor is solved again for the branch current that gives the unit current, times its trim, through the copy.
+    wanted = optimize.brentq(lambda current: unit_current(table_p, cells, current) - trimmed / share,
+                             branch / 4, branch * 4, xtol=1e-13)
+    first, drop = vgs_at(table_n, wanted, cells["reference_n"]["w"], reference_length), 0.0
+    for _ in range(30):
+        drop = first - vgs_at(table_n, wanted / units, cells["reference_n"]["w"], reference_length, drop)
+    resistor = _segments(kit, resistors, nominal.name, drop / wanted, settings["resistor_segment_um"])
+
     # start-up: MSU1 pulls biasp down until Bias2 turns MSU2 off, and MSU3 then holds su low
     width, length = settings["startup_width_um"], settings["startup_length_um"]
     for name, polarity, channel in (("startup_pull", "n", length), ("startup_p", "p", length),

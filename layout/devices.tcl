@@ -5,6 +5,7 @@ namespace eval layout {
     variable gate_contact {nfet_g5v0d10v5 0.275 pfet_g5v0d10v5 0.32}
     variable taps {p {mvpsd mvpsc} n {mvnsd mvnsc}}
     variable cells {}
+    variable channels {}
     variable tracks {}
     variable points {}
 }
@@ -45,11 +46,11 @@ proc layout::half_height {model w} {
 }
 
 # Draw one generator device in its own cell, bare of metal1 if asked
-proc layout::device {model w l nf {bare 0}} {
+proc layout::device {model w l nf {bare 0} {extra {}}} {
     variable cells
     set type sky130_fd_pr__$model
     set parameters [dict merge [sky130::${type}_defaults] \
-        [list w $w l $l nf $nf guard 0]]
+        [list w $w l $l nf $nf guard 0] $extra]
     if {$bare} {
         dict set parameters viasrc 0
         dict set parameters viadrn 0
@@ -68,6 +69,27 @@ proc layout::device {model w l nf {bare 0}} {
         lappend cells $name
     }
     return $name
+}
+
+# Find the channel centre of a device cell
+proc layout::channel {cell} {
+    variable channels
+    # Measure it, because the generator centres the whole cell on the origin
+    # and so moves the channel when one gate contact is left off.
+    if {![dict exists $channels $cell]} {
+        set saved [units]
+        units microns
+        pushstack $cell
+        box values -1000 -1000 1000 1000
+        select clear
+        select area mvnmos,mvpmos
+        lassign [select bbox] left bottom right top
+        select clear
+        popstack
+        units {*}$saved
+        dict set channels $cell [expr {($bottom + $top) / 2.0}]
+    }
+    return [dict get $channels $cell]
 }
 
 # Place a cell by its origin
@@ -153,18 +175,10 @@ proc layout::tap_ring {kind left right levels} {
     }
 }
 
-# Draw a row of devices centred on x = 0, left to right
-#   segments: one {columns gates} per device, with the net of each contact
-#   and of each finger; a finger on the rail is a shorted dummy
-#   edge: centre of the tap strips at each side, which carry the rail
-proc layout::row {model w l segments rail y edge} {
-    set pitch [pitch $l]
-    set reach [reach $model $w]
-    set left [expr {-[row_width $l $segments] / 2.0}]
-    set last [expr {[llength $segments] - 1}]
-
-    # Assign source and drain tracks
+# List the source and drain nets of a row that need their own track
+proc layout::row_nets {segments rail} {
     set nets {}
+    set last [expr {[llength $segments] - 1}]
     set index 0
     foreach segment $segments {
         lassign $segment columns gates
@@ -180,11 +194,78 @@ proc layout::row {model w l segments rail y edge} {
         }
         incr index
     }
+    return $nets
+}
+
+proc layout::row_gates {segments rail} {
+    set nets {}
+    foreach segment $segments {
+        foreach net [lindex $segment 1] {
+            if {$net ne $rail && $net ni $nets} {lappend nets $net}
+        }
+    }
+    return $nets
+}
+
+# Decide whether centred source and drain tracks crowd the gate tracks
+proc layout::row_narrow {model w segments rail} {
+    set count [llength [row_nets $segments $rail]]
+    if {$count == 0} {return 0}
+    set offset [expr {($count - 1) * 0.25}]
+    set gate [expr {[reach $model $w] + 0.015}]
+    # Compare metal2 tracks, then the metal1 pads of their via1s
+    set tracks [expr {$offset + 0.15 + 0.14 <= $gate - 0.15 + 1e-6}]
+    set pads [expr {$offset + 0.16 + 0.14 <= $gate - 0.13 + 1e-6}]
+    return [expr {!($tracks && $pads)}]
+}
+
+# Measure what a row draws above and below its centre
+proc layout::row_extent {model w l segments {rail ""}} {
+    set half [half_height $model $w]
+    if {![row_narrow $model $w $segments $rail]} {
+        return [list $half $half]
+    }
+    set above $half
+    if {[llength [row_gates $segments $rail]] > 1} {
+        set above [expr {[reach $model $w] + 0.515 + 0.16}]
+    }
+    set count [llength [row_nets $segments $rail]]
+    set below [expr {$w / 2.0 + 0.45 + 0.5 * ($count - 1) + 0.16}]
+    return [list $above $below]
+}
+
+# Draw a row of devices centred on x = 0, left to right
+#   segments: one {columns gates} per device, with the net of each contact
+#   and of each finger; a finger on the rail is a shorted dummy
+#   edge: centre of the tap strips at each side, which carry the rail
+# A narrow row drops the bottom gate contacts, takes its second gate net
+# up to a track above the first and its sources and drains down to tracks
+# below the devices.
+proc layout::row {model w l segments rail y edge {name ""}} {
+    set pitch [pitch $l]
+    set reach [reach $model $w]
+    set left [expr {-[row_width $l $segments] / 2.0}]
+    set last [expr {[llength $segments] - 1}]
+    set name [expr {$name eq "" ? "$model row at y [grid $y]" : "row $name"}]
+
+    # Assign source and drain tracks
+    set nets [row_nets $segments $rail]
+    set narrow [row_narrow $model $w $segments $rail]
+    set extra [expr {$narrow ? {botc 0} : {}}]
     set offsets {}
     set count [llength $nets]
     foreach net $nets {
         set rank [lsearch $nets $net]
-        dict set offsets $net [expr {(($count - 1) / 2.0 - $rank) * 0.5}]
+        if {$narrow} {
+            dict set offsets $net [expr {-$w / 2.0 - 0.45 - 0.5 * $rank}]
+        } else {
+            dict set offsets $net [expr {(($count - 1) / 2.0 - $rank) * 0.5}]
+        }
+    }
+
+    # Refuse a third gate net, which has no track
+    if {[llength [row_gates $segments $rail]] > 2} {
+        error "$name has more than two gate nets"
     }
 
     # Place devices and connect them
@@ -199,10 +280,11 @@ proc layout::row {model w l segments rail y edge} {
         # Tie whole dummies on li to keep rail metal1 away from the drains.
         set dummy [expr {[lsort -unique [concat $columns $gates]] eq [list $rail]}]
         set layer [expr {$dummy ? "li" : "m1"}]
-        place [device $model $w $l $nf $dummy] $centre $y
+        set cell [device $model $w $l $nf $dummy $extra]
+        place $cell $centre [expr {$narrow ? $y - [channel $cell] : $y}]
         set first [expr {$centre - $nf * $pitch / 2.0}]
 
-        # Connect gates, first net on top and second below
+        # Connect gates, first net on top and second below or, in a narrow row, above it
         set f 0
         foreach net $gates {
             set x [expr {$first + ($f + 0.5) * $pitch}]
@@ -221,12 +303,18 @@ proc layout::row {model w l segments rail y edge} {
                 }
             } else {
                 if {$net ni $gate_nets} {lappend gate_nets $net}
-                switch [lsearch $gate_nets $net] {
-                    0 {set gy [expr {$y + $reach + 0.015}]}
-                    1 {set gy [expr {$y - $reach - 0.015}]}
-                    default {error "row has more than two gate nets"}
+                if {[lsearch $gate_nets $net] == 0} {
+                    set gy [expr {$y + $reach + 0.015}]
+                    via1 $x $gy x
+                } elseif {$narrow} {
+                    # Strap up from the top contact, since the bottom one is left off
+                    set gy [expr {$y + $reach + 0.515}]
+                    rect m1 [expr {$x - 0.13}] [expr {$y + $reach}] [expr {$x + 0.13}] $gy
+                    via1 $x $gy y
+                } else {
+                    set gy [expr {$y - $reach - 0.015}]
+                    via1 $x $gy x
                 }
-                via1 $x $gy x
                 track $net $gy $x
                 lappend keys [list $net $gy]
                 lappend span $x
@@ -245,6 +333,10 @@ proc layout::row {model w l segments rail y edge} {
                 rect $layer $x [expr {$y - 0.3}] [expr {$side * $edge}] [expr {$y + 0.3}]
             } elseif {[dict exists $offsets $net]} {
                 set ty [expr {$y + [dict get $offsets $net]}]
+                if {$narrow} {
+                    # Strap down past the device to a track below it
+                    rect m1 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] $y
+                }
                 via1 $x $ty y
                 track $net $ty $x
                 if {$net eq $rail} {

@@ -51,7 +51,7 @@ if {[catch {
         if {$as ne $bs} {error "$a and $b do not share a source"}
         # Split the quad between two mirrored devices, so each drain gets two end contacts.
         set dummy [list [list $ab $ab] [list $ab]]
-        return [list rail $ab segments [list $dummy \
+        return [list rail $ab group "$a $b" segments [list $dummy \
             [list [list $ad $as $bd] [list $ag $bg]] \
             [list [list $bd $bs $ad] [list $bg $ag]] $dummy]]
     }
@@ -60,13 +60,13 @@ if {[catch {
         lassign [terminals $nets $a] ad ag as ab
         lassign [terminals $nets $b] bd bg bs bb
         if {$ad ne $bd} {error "$a and $b do not share a drain"}
-        return [list rail $ab segments [list [list [list $as $ad $bs] [list $ag $bg]]]]
+        return [list rail $ab group "$a $b" segments [list [list [list $as $ad $bs] [list $ag $bg]]]]
     }
 
     proc single {nets a} {
         lassign [terminals $nets $a] ad ag as ab
         if {$as ne $ab} {error "$a source is not on its rail"}
-        return [list rail $ab segments [list [list [list $ad $as $ab] [list $ag $ab]]]]
+        return [list rail $ab group $a segments [list [list [list $ad $as $ab] [list $ag $ab]]]]
     }
 
     # Take a row's device from its instances, which must agree
@@ -107,9 +107,13 @@ if {[catch {
         set previous ""
         foreach item $items {
             if {$item eq "strip"} {
-                set half 0.205
+                set above 0.205
+                set below 0.205
             } else {
-                set half [layout::half_height [lindex $item 0] [lindex $item 1]]
+                lassign $item model w l
+                set options [lrange $item 3 end]
+                lassign [layout::row_extent $model $w $l [dict get $options segments] \
+                    [dict get $options rail]] above below
             }
             if {$previous eq ""} {
                 set gap 0
@@ -118,9 +122,9 @@ if {[catch {
             } else {
                 set gap 0.4
             }
-            set y [expr {$y + $gap + $half}]
+            set y [expr {$y + $gap + $below}]
             lappend centres $y
-            set y [expr {$y + $half}]
+            set y [expr {$y + $above}]
             set previous [expr {$item eq "strip" ? "strip" : "row"}]
         }
         return $centres
@@ -153,7 +157,8 @@ if {[catch {
             }
             lassign $item model w l
             set options [lrange $item 3 end]
-            layout::row $model $w $l [dict get $options segments] [dict get $options rail] $y $edge
+            layout::row $model $w $l [dict get $options segments] [dict get $options rail] $y $edge \
+                [dict get $options group]
         }
         layout::tap_ring $kind -$edge $edge $levels
         dict set rings $kind $levels
