@@ -284,6 +284,15 @@ runs the transient of the locked table at 13 levels of Vcm from 0.05 to
 Vcm 0.5, 1.65 and 2.8 V in one deck. The delay is taken from each reversal
 to the last crossing of VDD/2 by q, the slower of the two directions.
 
+The committed design differs from that of commit 8ad4a1b only in rrgm's
+reference resistor (29.17 against 29.13 um a segment), its unit-current trim
+and MB4 (91.2 against 90.04 um). Its rows on the schematic, from ``signoff run
+signoff/rrcomp_sky130.toml`` of 2026-12-25, move by 0.2% or less (for
+example recovery_vcm2p8 142.7 against 142.5 ns, supply_any_state 11.92
+against 11.94 uA), except the small margins of settled_headroom (18.6 against
+18.3 mV) and trip_md7_room (52.0 against 51.0 mV). ``signoff/pending`` quotes
+the figures of the committed design.
+
 .. list-table::
    :header-rows: 1
 
@@ -613,8 +622,11 @@ MD3 supplies from vdd. At ff_hot it draws 11.94 uA, 0.06 uA inside the
 The row is met because the two reference branches of rrgm run at I/2, while
 the biasn branch stays at I (the rrgm guide, section Reference branches and
 supply current). This takes about I from the supply. ``illrail refine`` was
-run again on the changed rrgm, and its trims are now 1.0293 on the unit
-current, 0.7 on MB1 and 2.0 on MB4.
+run again on the changed rrgm, and its trims were 1.0293 on the unit
+current, 0.7 on MB1 and 2.0 on MB4. Since rrgm's resistor is solved through
+the drawn copies (the rrgm guide, section Reference current), the unit-current
+trim is 0.9963, and the supply current in any input state is 11.92 uA at
+ff_hot.
 
 The measures tried for the row are listed below, each with the inputs at
 (0.05, 3.25) V at ff_hot on the schematic.

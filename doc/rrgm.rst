@@ -69,9 +69,13 @@ the p tail current to the branch current is then 2.00 at ff_hot and falls to
 
 The tool's unit current at each corner is the current of a p tail at the gate
 voltage of MR3, with the widths of both corrected from the width sweep
-(``unit_ua`` in the prediction file). The resistor is chosen so that the loop
-gives a branch current of I/2 times the unit-current trim of 1.0293 at tt,
-which brings the simulated current of the p tail MTP3 at tt to 0.5008 uA.
+(``unit_ua`` in the prediction file). The resistor is solved twice. The loop
+is first solved for a branch current of I/2, MR3 and MR4 are drawn from it,
+and the resistor is then solved again for the branch current that gives the
+unit current, times its trim, through the drawn copies at tt. Solved once,
+for the branch alone, the resistor left the unit current about 3% short at
+tt, and the trim was 1.0293. The trim is now 0.9963, and the p tail MTP3
+carries 0.4999 uA at tt in simulation (section Refinement).
 
 The start-up branch has three devices. MSU1 pulls biasp down while su is
 high, MSU2 lifts su from biasp while Bias2 is still low, and MSU3, gated by
@@ -126,8 +130,8 @@ tries MB1 at 1, 0.7, 0.5, 0.35 and 0.25 times the mirror's density at d, and
 for each sizes MB4 over the tt window in 5 mV steps, and keeps the pair that
 leaves the most room to both bounds over all corners. With the committed
 unit-current trim the result is MB1 at the mirror's density at d (1.12 by
-14 um) and MB4 at 45.02 by 1 um. Refinement then narrows MB1 to 0.78 um and
-widens MB4 to 90.04 um, which gains 7.4 mV of room in simulation (section
+14 um) and MB4 at 45.6 by 1 um. Refinement then narrows MB1 to 0.78 um and
+widens MB4 to 91.2 um, which gained 7.4 mV of room in simulation (section
 Refinement). With the trims the tool's own window places Bias2 25 to 64 mV
 under the upper bound at tt and the cold corners and 54 mV above the lower
 bound at ff_hot. At ss_cold that is less than the 30 mV that the search keeps
@@ -219,7 +223,7 @@ another point is named.
      - 8.4
    * - MB4
      - nfet_g5v0d10v5
-     - 90.04
+     - 91.2
      - 1
      - 0.1125
      - 17.3
@@ -256,9 +260,9 @@ another point is named.
    * - RR1 to RR8
      - res_high_po_0p35
      - 0.35
-     - 29.13 each
+     - 29.17 each
      - 0.25
-     - 239.6 kohm in all at tt
+     - 239.9 kohm in all at tt
    * - CB1
      - pfet_g5v0d10v5
      - 8.9
@@ -681,7 +685,10 @@ Results
 -------
 
 The figures of this section come from the sign-off simulation of 2026-12-25
-on the schematic of the committed design, because rrgm is not laid out yet::
+on the schematic of the design before rrgm was laid out, when the reference
+resistor was still solved for the branch current alone (section Reference
+current). The section Extracted netlist gives every row of the committed
+design on its schematic and on its extracted netlist::
 
     signoff sim signoff/rrcomp_sky130.toml rrin gm slew reference psrr startup decision recovery supply trip clamp offset fullswing --schematic -j 6
 
@@ -758,7 +765,8 @@ signs of vd).
 gm_variation (limit 20%, stretch 10%), gm_prediction and slew_prediction
 (15%) and the project row reference_current (15%) are met at every corner,
 and so is the stretch row on the slew variation (5%). They stay on the
-pending list until they are met on the extracted netlist of a drawn rrgm.
+pending list until they are met on the extracted netlist of a drawn rrgm,
+which they now are (section Extracted netlist).
 
 The variations barely moved with the change. The prediction errors rose by
 about one point, and the tool now predicts the unit current 1.0% low at tt
@@ -1531,9 +1539,17 @@ at the same rule, MD7 adds 118.8 fF, which brings the estimate to 468.6 fF,
 Refinement
 ----------
 
+The trims in the design file come from ``illrail refine --kit sky130 --jobs 4``
+of 2026-12-25 on the committed design, whose resistor is solved through the
+drawn copies (3 min 13 s). It trimmed the unit current by -0.37%, after which
+MTP3 carried 0.4999 uA at tt against 0.5018 uA, and kept MB1 at 0.7 and MB4
+at 2. MB4 is then 91.2 um and the resistor segments 29.17 um, and the least
+room after the trim is 19.1 mV at ss_cold. The rest of this section describes
+the refinement before that change, whose results it repeats closely.
+
 ``illrail refine`` was run on 2026-12-25 on the design with the reference
-branches at I/2, sized without trims, and its trims are the ones in the design
-file. It took 5 min 11 s. Refinement now measures the unit current in the p
+branches at I/2, sized without trims, with the resistor solved once for the
+branch current. It took 5 min 11 s. Refinement now measures the unit current in the p
 tail MTP3, because the reference branches no longer carry I. It first trimmed
 the unit current by +2.93%, after which MTP3 carried 0.5008 uA at tt against
 0.4858 uA. With the resistor changed, the Bias2 search of the tool chose MB1
@@ -1820,6 +1836,190 @@ current instead.
 The section Operating points at the input extremes gives the same tt
 states from its own run of the script.
 
+Layout
+------
+
+``layout/rrgm.tcl`` draws rrgm from the design file around the rrin that
+``layout/rrin.tcl`` has just written, so ``make layout`` builds
+``build/gds/rrin.gds`` first. rrin is read from its GDS and placed unchanged
+as a subcell. Its own devices are drawn with the kit's Magic generators,
+grouped in rectangular tiles, each inside its own tap ring, and flattened
+into the top cell. rrin keeps 4 um clear on every side, which is room for the
+p-tap guard ring and the n-well ring that rrcomp draws around the input quads.
+Only metal2 and metal4 cross that margin.
+
+.. figure:: rrgm.png
+   :width: 100%
+
+   rrgm as drawn, rendered by ``make pictures``, with the device groups named
+   (rrin on the left, the n devices below the metal4 channel, the p devices
+   above it).
+
+The tiles, from left to right, and their rows from the bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile
+     - Rows
+     - Matching
+   * - n summer (p-tap ring)
+     - MR1 and MR2_1 to MR2_4; MBN; MF1; MB1; MSN1, MSN2; MCN1, MCN2
+     - MR2_1, MR2_2, MR1, MR2_3, MR2_4 in one row, MR1 at the centroid of the four copies. MSN1 and MSN2 share their source and sit side by side, and so do MCN1 and MCN2 (mirrored). Each of these rows has a dummy at both ends.
+   * - n bias (p-tap ring)
+     - MB4 as eight fingers; CB2; CBN; MSU1; MSU3
+     -
+   * - resistor (p-tap ring)
+     - RR1 to RR8 as eight bars of res_high_po_0p35, 29.17 um long, 2.11 um apart, joined at alternate ends
+     - one dummy bar at each end, both ends tied to vss
+   * - p summer (n-tap ring in n-well)
+     - MCP1, MCP2; MSP1, MSP2 in two rows; MR3, MR4
+     - MSP1 and MSP2 are split into two fingers each, AB in the first row and BA in the second (common centroid), with a dummy at both ends of each row. MCP1 and MCP2 are mirrored side by side, and MR3 and MR4 share their source. Each row has a dummy at both ends.
+   * - p bias (n-tap ring in n-well)
+     - MFN; MF2; MB10; MB11; MSU2; CB1; CBP
+     -
+
+Every device of a row has the same width and length. When a width does not
+split evenly on the 10 nm grid, the two rows of MSP1 and MSP2 take the grid
+points on either side of half the width, so both devices keep their total
+width and the common centroid. A tall device is split into the fewest
+equal fingers of at most 12 um (MB4: eight of 11.4 um), so that every point of
+it lies within 15 um of a tap. MB11 and MSU2 are too narrow for two source
+and drain tracks between their gate tracks, so they are drawn with their
+gate contact on top and their source and drain taken down to tracks below.
+
+Each row connects on metal2 tracks, each net to a metal3 spine, and the spines
+meet in a channel of metal4 wires between the n and the p tiles. The order of
+the channel keeps the nets that follow vdd (Bias1 and biasp) away from the
+others, puts each pair (fp1 and fp2, fn1 and fn2) side by side with an empty
+slot on either side, and runs md beside out, so that what couples into one
+side of the mirror also couples into the other. The cascode rows sit nearest
+the channel, so the spines of md and out cross no other row. The vss rail
+runs along the bottom and the vdd rail along the top, both on metal2.
+
+The pins and labels of the top cell are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Layer
+     - Reaches
+   * - vdd, vss
+     - metal2 rails
+     - the whole width
+   * - inp, inn
+     - metal4
+     - the left edge
+   * - out, biasn, biasp
+     - metal4
+     - the right edge, where rrcomp's comparator is placed
+   * - fp1, fp2, fn1, fn2, md, bias1, bias2, nr, rref_top
+     - metal4 (labels only)
+     - the spines of the net
+
+Every net that a testbench of rrgm probes is a port or one of these labels,
+which ``tests/test_layout.py`` checks against the testbenches through
+``python3 -m illrail.probes``. Under a layout fault signoff probes only nets
+labelled in the top cell, so a testbench that probed another net would void
+its runs. The bottom end of the resistor string is vss.
+
+The script refuses, with a one-line error and no GDS, a design that it cannot
+draw: a device with more than one unit or in series, a finger off the 10 nm
+grid or under 0.42 um, an instance that no row draws (for example a fifth
+MR2 copy), a resistor string that does not run from rref_top to vss, and a
+missing ``build/gds/rrin.gds``. The start-up rows are drawn only where the
+design has the start-up branch, so the planted fault startup_removed builds.
+
+The sign-off run measures rrgm at 15919 um2 (``rrgm.area_um2``, from LVS),
+of which rrin takes 3285 um2. The project's stretch row ``area_rrgm`` prints it
+beside the area row of the whole block, whose limit of 20000 um2 it meets on
+its own. The tiles leave room, because every row takes the width of the
+widest row of its tile. The long-channel devices with their dummies set that
+width (the rows of MSP1 and MSP2 are 83 um wide, those of MSN1 and MSN2
+59 um).
+
+Magic prints "3 problems occurred" when it writes the GDS of rrgm. The
+feedback entries carry no text, and the kit's DRC decks, Magic's DRC and LVS
+are clean, so the entries are noted here and were not traced further.
+
+Extracted netlist
+-----------------
+
+``signoff run signoff/rrcomp_sky130.toml`` of 2026-12-25 on the committed
+design extracts rrgm from its GDS, with 1569 fF of wiring capacitance in
+the extracted netlist (rrin's wiring included), and runs every row of rrgm on
+that netlist at every corner. Every binding row of rrgm is met there, and so
+are the stretch rows on the gm and slew variations and on the supply
+rejection at 100 kHz. The tables below set each figure against the same
+testbench on the schematic::
+
+    signoff sim signoff/rrcomp_sky130.toml gm slew reference psrr startup --schematic -j 3 --out /tmp/sch1
+    python3 -m illrail.compare --schematic /tmp/sch1/spec/values.csv \
+        --extracted build/signoff/rrcomp_sky130/spec/values.csv \
+        --rows gm_variation,gm_prediction,slew_prediction,psrr_10k,psrr_100k,slew_variation,reference_current,startup,startup_bias \
+        --output doc/rrgm_extracted.rst
+
+.. include:: rrgm_extracted.rst
+
+The gm and slew figures and the reference current hardly move. The
+prediction error of gm falls by about 0.6 points, because the extracted gm
+rises slightly towards the prediction.
+
+The supply rejection is the figure that extraction moves. It loses 8 to
+10 dB at 10 kHz and 19 to 25 dB at 100 kHz, and its least value, 61.06 dB at
+ss_cold and Vcm 0.5 V, keeps 1.06 dB over the 60 dB of the stretch row
+(psrr_10k keeps 40 dB over its limit). Runs of the psrr testbench at tt and
+ss_cold on the extracted netlist, edited in a copy and given to signoff
+through ``extracted =`` (``signoff sim ... psrr --samples 0 --corner
+tt,ss_cold``), locate the loss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted netlist
+     - Least psrr_100k at tt and ss_cold (dB)
+   * - as drawn
+     - 61.06
+   * - every wiring capacitance halved
+     - 66.10
+   * - each capacitance of one half set equal to its mirror image (fp1 and fp2, fn1 and fn2, md and out, inp and inn exchanged)
+     - 63.19
+   * - without the capacitors from fp1 and fp2 to nets that do not follow vdd
+     - 63.43
+   * - without the 18 capacitors between fp1, fp2, fn1, fn2, md, out and vdd, biasp, Bias1
+     - 60.60
+   * - without the capacitors of biasp
+     - 70.93
+   * - without those of biasn, of Bias1 and nb10, or of Bias2 and nb1
+     - 61.30, 61.68, 61.50
+   * - without those of nr, rref_top and su
+     - 63.48
+   * - without those of every bias and reference net
+     - 74.35
+
+The loss is not an imbalance between the two halves, since making every
+capacitance symmetric gains only 2 dB. It comes mostly from biasp. The gate
+capacitance of the p sources ties biasp to vdd, but its wiring adds 13.8 fF
+to vss, 11.5 fF to nr, 8.2 fF to rref_top, 5.7 fF to biasn and 4.3 fF to
+Bias2 (mostly the long drain tracks of MR3, MR4 and the MR2 copies, which run
+beside those of nr and rref_top). The ripple of biasp then departs from that
+of vdd, every folding source and tail source changes its current by the
+same amount, and at 100 kHz the mirror at md cancels that common-mode current
+only in part. The p tails and the folding sources follow the same net, so the
+cure is a larger decoupling capacitor from biasp to vdd or shorter parallel
+runs beside biasp, and it is left for a later change because the stretch row
+is met. Before the channel was ordered as described under Layout, the out
+wire ran beside nr and rref_top over the whole width of the cell (6.9 and
+8.1 fF) and the least psrr_100k was 59.70 dB. Ordering the channel, shortening
+the port wires and moving the cascode rows next to the channel brought it to
+61.06 dB.
+
+The wiring capacitance of md is 42 fF and that of out 27 fF (the sum of
+the extracted capacitors on each net). Both sit in the
+recovery path of rrcomp, whose rows are judged on the schematic until rrcomp
+is laid out whole.
+
 Corner crossings
 ----------------
 
@@ -1938,7 +2138,16 @@ Planted faults
 The faults are [[fault]] entries of the sign-off configuration, with
 patches in ``tests/faults``. The builds of the faults below rerun ``make
 design layout``, so the sizing with the committed trims, the netlists, the
-prediction and the rrin layout are all remade with the fault in place. The
+prediction and the layouts of rrin and rrgm are all remade with the fault in
+place, and signoff judges the faulted row on rrgm's extracted netlist. In the
+sign-off run of 2026-12-25 on the committed design, diversion_narrowed reads a
+gm variation of 22.5 to 27.4% (worst at ss_cold), ratio_inverted 32.4 to
+36.7% (worst at ff_cold), and startup_removed a start-up error of 99.4 to
+99.9% on both ramps, so all three are caught on the extraction at every
+corner. The narrowed diversion pair has units of 0.44 um, too narrow for the
+rrin row's source and drain tracks, and before the narrow form of the row was
+added (the rrin guide, section Layout) the faulted layout shorted the pair's
+drains and sources to its gates and the fault escaped at 7.8%. The
 fault ``signal_pair_unbalanced`` of rrcomp rebuilds only the design, because
 the rrin layout script refuses a pair drawn from two devices. The two gm faults were first
 run with ``signoff sim ... gm --schematic`` in a patched copy, and are caught

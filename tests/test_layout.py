@@ -49,6 +49,10 @@ def two_units(design):
     design["rrgm"]["devices"]["cascode_n"]["units"] = 2
 
 
+def no_split(design):
+    design["rrgm"]["devices"]["bias2_top"]["w"] = 90.01
+
+
 def as_committed(design):
     pass
 
@@ -57,6 +61,7 @@ def as_committed(design):
     (off_grid, "MSN1 is 2.035 um wide per finger, off the 10 nm grid"),
     (fifth_copy, "the layout draws no MR2_5"),
     (two_units, "MCN1 has 2 units"),
+    (no_split, "MB4 of 90.01 um splits into no fingers of at most 25 um on the 10 nm grid"),
     (as_committed, "build/gds/rrin.gds is missing"),
 ])
 def test_layout_refuses_what_it_cannot_draw(tmp_path, change, message):
