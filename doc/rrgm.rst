@@ -1939,9 +1939,9 @@ widest row of its tile. The long-channel devices with their dummies set that
 width (the rows of MSP1 and MSP2 are 83 um wide, those of MSN1 and MSN2
 59 um).
 
-Magic prints "3 problems occurred" when it writes the GDS of rrgm. The
-feedback entries carry no text, and the kit's DRC decks, Magic's DRC and LVS
-are clean, so the entries are noted here and were not traced further.
+Every tile centre and every rail via is placed on the 5 nm grid. A via whose
+edges are snapped apart shrinks under its minimum size, and Magic then writes
+it without a cut and reports a problem.
 
 Extracted netlist
 -----------------
@@ -1963,8 +1963,8 @@ testbench on the schematic::
 .. include:: rrgm_extracted.rst
 
 The gm and slew figures and the reference current hardly move. The
-prediction error of gm falls by about 0.6 points, because the extracted gm
-rises slightly towards the prediction.
+prediction error of gm falls by about 0.6 points, so the extracted gm lies
+closer to the prediction than the gm of the schematic.
 
 The supply rejection is the figure that extraction moves. It loses 8 to
 10 dB at 10 kHz and 19 to 25 dB at 100 kHz, and its least value, 61.06 dB at

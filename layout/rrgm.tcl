@@ -445,26 +445,7 @@ if {[catch {
         set inner [lindex [measure_tile $items] 2]
         for {set attempt 0} {$attempt < 12} {incr attempt} {
             set half [outer_half $kind $inner]
-            set info [ring_tile $name $kind $items $inner [expr {$left + $half}] $taken]
-            if {$info ne ""} {return [list $half $info]}
-            set inner [expr {$inner + 1.0}]
-        }
-        error "tile $name finds no room for its spines"
-    }
-
-    # Refuse a design with devices that no row draws
-    set missing {}
-    foreach name $expected {
-        if {$name ni $drawn && ![string match RR* $name]} {lappend missing $name}
-    }
-    if {$missing ne {}} {error "the layout draws no [join $missing {, }]"}
-
-    # Draw a tile from its left side, widening it until every spine finds room
-    proc widen {name kind items left taken} {
-        set inner [lindex [measure_tile $items] 2]
-        for {set attempt 0} {$attempt < 12} {incr attempt} {
-            set half [outer_half $kind $inner]
-            set info [ring_tile $name $kind $items $inner [expr {$left + $half}] $taken]
+            set info [ring_tile $name $kind $items $inner [layout::grid [expr {$left + $half}]] $taken]
             if {$info ne ""} {return [list $half $info]}
             set inner [expr {$inner + 1.0}]
         }
@@ -518,11 +499,11 @@ if {[catch {
     foreach {name items} [list summer_n $summer_n bias_n $bias_n resistor {}] {
         if {$name eq "resistor"} {
             set half [expr {[resistor_half [dict get $sizing resistor segments]] + 0.4 + 0.41}]
-            set info [resistor_tile $name $sizing $nets [expr {$left + $half}] $taken]
+            set info [resistor_tile $name $sizing $nets [layout::grid [expr {$left + $half}]] $taken]
         } else {
             lassign [widen $name p $items $left $taken] half info
         }
-        layout::place $name [expr {$left + $half}] 0
+        layout::place $name [dict get $info centre] 0
         dict set info y 0
         foreach spine [dict values [dict get $info spines]] {lappend taken [lindex $spine 0]}
         lappend tiles $info
@@ -547,7 +528,7 @@ if {[catch {
     # Place the channel above the n tiles and the p tiles above it
     set floor 0
     foreach info $tiles {set floor [expr {max($floor, [dict get $info top])}]}
-    set channel [expr {$floor + 2.0}]
+    set channel [layout::grid [expr {$floor + 2.0}]]
     # Keep vdd-referred nets away from the rest, each pair side by side with room around it, and md
     # beside out, so that what couples into the two sides of the mirror cancels
     set order {inp inn - rref_top nr nb1 su bias2 biasn - fn1 fn2 - md out - fp1 fp2 - bias1 biasp}
@@ -562,12 +543,12 @@ if {[catch {
         }
         if {$net in $buses || $net eq "-"} {incr slot}
     }
-    set base [expr {$channel + 0.8 * $slot + 2.5}]
+    set base [layout::grid [expr {$channel + 0.8 * $slot + 2.5}]]
     set left [expr {$rrin_right + $margin}]
     foreach {name items} [list summer_p $summer_p bias_p $bias_p] {
         lassign [widen $name n $items $left $taken] half info
-        set y [expr {$base - [dict get $info bottom]}]
-        layout::place $name [expr {$left + $half}] $y
+        set y [layout::grid [expr {$base - [dict get $info bottom]}]]
+        layout::place $name [dict get $info centre] $y
         dict set info y $y
         foreach spine [dict values [dict get $info spines]] {lappend taken [lindex $spine 0]}
         lappend tiles $info
@@ -652,7 +633,7 @@ if {[catch {
         # Keep the vias off the ring's corners, where the side strips cross
         set step [expr {($x2 - $x1 - 4.0) / 4.0}]
         for {set k 0} {$k <= 4} {incr k} {
-            set x [expr {$x1 + 2.0 + $k * $step}]
+            set x [layout::grid [expr {$x1 + 2.0 + $k * $step}]]
             layout::via1 $x $y x
             layout::rect m2 [expr {$x - 0.3}] [expr {min($y, $rail) - 0.15}] [expr {$x + 0.3}] [expr {max($y, $rail) + 0.15}]
         }
@@ -678,7 +659,7 @@ if {[catch {
     # Write the GDS, and the device groups for the picture
     file mkdir [file join $root build gds]
     set handle [open [file join $root build gds rrgm.notes] w]
-    puts $handle [format "%.2f %.2f rrin" [expr {($rrin_left + $rrin_right) / 2.0}] [expr {($rrin_bottom + $rrin_top) / 2.0}]]
+    puts $handle [format "%.2f %.2f rrin" [expr {($rrin_left + $rrin_right) / 2.0}] [expr {$rrin_top + 2.0}]]
     foreach info $tiles {
         foreach note [dict get $info notes] {
             lassign $note y group

@@ -34,10 +34,10 @@ The flow needs these programs on PATH and the SKY130 PDK under `$PDK_ROOT` (defa
 | designs/sky130/ | design targets (edited directly), the kick record written by `python3 -m illrail.decaps`, and the sizing, ratio and prediction written by the tool |
 | cells/sky130/ | netlists written by the tool |
 | xschem/sky130/ | symbols written by the tool |
-| layout/ | Magic Tcl scripts |
+| layout/ | Magic Tcl scripts, and the KLayout Python script that renders a layout to a picture |
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest, with tests/cases (own inputs) and tests/fixtures (files from elsewhere) |
-| doc/ | user guide, cell notes, design review |
+| doc/ | user guide, cell notes with pictures of the layouts, design review |
 
 The user guide is doc/illrail.rst, and the cells are described in doc/rrin.rst, doc/rrgm.rst and doc/rrcomp.rst.
