@@ -76,7 +76,7 @@ Layout
 
 ``layout/rrin.tcl`` draws the cell from the design file with Magic's own device generators (``make layout``). Each input pair is a common-centroid row (dummy, A, B, B, A, dummy) of two-finger units, and the dummies have every terminal on the rail. The n devices sit inside a p-tap ring and the p devices in one n-well with n-tap rings, and the whole cell lies under the thick-oxide marker. Signal ports and the four source nodes are labelled on vertical metal3 wires that run the full height of the cell, and vdd and vss on the metal1 rings. The cell measures 43.15 by 76.14 um (3285 um2).
 
-The wiring capacitance from ``signoff extract`` is not equal between paired nets (fn1 32.7 fF against fn2 30.3 fF, fp1 30.2 fF against fp2 29.3 fF), because the A drains sit next to the end dummies. This does not enter the DC rows. In rrgm it enters the supply rejection at 100 kHz (the rrgm guide, section Extracted netlist).
+The wiring capacitance from ``signoff extract`` is not equal between paired nets (fn1 32.7 fF against fn2 30.3 fF, fp1 30.2 fF against fp2 29.3 fF), because the A drains sit next to the end dummies. This does not enter the DC rows. In rrgm, making every capacitance of the two halves equal gains only 2 dB of the supply rejection at 100 kHz (the rrgm guide, section Extracted netlist).
 
 A row whose source and drain tracks cannot fit between its two gate tracks (units under about 0.8 um, as in the planted fault diversion_narrowed with units of 0.44 um) is drawn in a narrow form: every gate contact is on top, the second gate net reaches a track 0.5 um above the first through a metal1 strap, and the source and drain nets are strapped down to tracks below the row. The nominal rrin has no such row, and its GDS is the same with and without this form (compared layer by layer with a KLayout XOR).
 
