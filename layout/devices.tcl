@@ -367,6 +367,34 @@ proc layout::row {model w l segments rail y edge {name ""}} {
     }
 }
 
+# Stack strips and rows from a bottom edge, returning their centres
+#   measure: a command that gives {above below} of a row
+proc layout::stack {items bottom measure} {
+    set centres {}
+    set y $bottom
+    set previous ""
+    foreach item $items {
+        if {$item eq "strip"} {
+            set above 0.205
+            set below 0.205
+        } else {
+            lassign [{*}$measure $item] above below
+        }
+        if {$previous eq ""} {
+            set gap 0
+        } elseif {$previous eq "strip" || $item eq "strip"} {
+            set gap 0.3
+        } else {
+            set gap 0.4
+        }
+        set y [expr {$y + $gap + $below}]
+        lappend centres $y
+        set y [expr {$y + $above}]
+        set previous [expr {$item eq "strip" ? "strip" : "row"}]
+    }
+    return $centres
+}
+
 # Measure a row, devices 0.4 um apart
 proc layout::row_width {l segments} {
     set total -0.4

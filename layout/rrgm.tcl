@@ -144,8 +144,7 @@ if {[catch {
     }
 
     # Measure an item above and below its centre
-    proc row_extent {item} {
-        if {$item eq "strip"} {return {0.205 0.205}}
+    proc item_extent {item} {
         lassign $item model w l
         set options [lrange $item 3 end]
         if {[dict exists $options low]} {return [list [layout::half_height $model $w] [expr {$w / 2.0 + 1.1}]]}
@@ -157,28 +156,6 @@ if {[catch {
         set options [lrange $item 3 end]
         if {[dict exists $options low]} {return [expr {[layout::pitch $l] / 2.0 + 0.5}]}
         return [expr {[layout::row_width $l [dict get $options segments]] / 2.0}]
-    }
-
-    # Stack items from the bottom, returning their centres
-    proc stack {items} {
-        set centres {}
-        set y 0
-        set previous ""
-        foreach item $items {
-            lassign [row_extent $item] above below
-            if {$previous eq ""} {
-                set gap 0
-            } elseif {$previous eq "strip" || $item eq "strip"} {
-                set gap 0.3
-            } else {
-                set gap 0.4
-            }
-            set y [expr {$y + $gap + $below}]
-            lappend centres $y
-            set y [expr {$y + $above}]
-            set previous [expr {$item eq "strip" ? "strip" : "row"}]
-        }
-        return $centres
     }
 
     # Choose spine columns clear of every via1 and of spines already taken
@@ -240,7 +217,7 @@ if {[catch {
         pushstack $name
         set layout::tracks {}
         set layout::points {}
-        set centres [stack $items]
+        set centres [layout::stack $items 0 ::item_extent]
 
         # Draw rows and the ring
         set levels {}

@@ -100,34 +100,11 @@ if {[catch {
         [concat [device_of $devices $nets 1 MTP3] [single $nets MTP3]] \
         strip]
 
-    # Stack items from a bottom edge, returning their centres
-    proc stack {items bottom} {
-        set centres {}
-        set y $bottom
-        set previous ""
-        foreach item $items {
-            if {$item eq "strip"} {
-                set above 0.205
-                set below 0.205
-            } else {
-                lassign $item model w l
-                set options [lrange $item 3 end]
-                lassign [layout::row_extent $model $w $l [dict get $options segments] \
-                    [dict get $options rail]] above below
-            }
-            if {$previous eq ""} {
-                set gap 0
-            } elseif {$previous eq "strip" || $item eq "strip"} {
-                set gap 0.3
-            } else {
-                set gap 0.4
-            }
-            set y [expr {$y + $gap + $below}]
-            lappend centres $y
-            set y [expr {$y + $above}]
-            set previous [expr {$item eq "strip" ? "strip" : "row"}]
-        }
-        return $centres
+    # Measure a row above and below its centre
+    proc extent {item} {
+        lassign $item model w l
+        set options [lrange $item 3 end]
+        return [layout::row_extent $model $w $l [dict get $options segments] [dict get $options rail]]
     }
 
     # Size the rings from the widest row
@@ -141,10 +118,10 @@ if {[catch {
         lappend rails [dict get $options rail]
     }
     set edge [expr {$widest + 0.4 + 0.205}]
-    set lower_centres [stack $lower 0]
+    set lower_centres [layout::stack $lower 0 ::extent]
     # Keep the taps of opposite type 0.8 um apart (diff/tap.20 asks 0.76 um).
     set upper_bottom [expr {[lindex $lower_centres end] + 0.205 + 0.8}]
-    set upper_centres [stack $upper $upper_bottom]
+    set upper_centres [layout::stack $upper $upper_bottom ::extent]
 
     # Draw rows and rings
     puts "rrin: drawing rows"
