@@ -1885,8 +1885,9 @@ points on either side of half the width, so both devices keep their total
 width and the common centroid. A tall device is split into the fewest
 equal fingers of at most 12 um (MB4: eight of 11.4 um), so that every point of
 it lies within 15 um of a tap. MB11 and MSU2 are too narrow for two source
-and drain tracks between their gate tracks, so they are drawn with their
-gate contact on top and their source and drain taken down to tracks below.
+and drain tracks between their gate tracks, so the shared row procedure draws
+them in its narrow form (the rrin guide, section Layout), with the gate
+contact on top and the source and drain taken down to tracks below.
 
 Each row connects on metal2 tracks, each net to a metal3 spine, and the spines
 meet in a channel of metal4 wires between the n and the p tiles. The order of
@@ -1931,7 +1932,7 @@ MR2 copy), a resistor string that does not run from rref_top to vss, and a
 missing ``build/gds/rrin.gds``. The start-up rows are drawn only where the
 design has the start-up branch, so the planted fault startup_removed builds.
 
-The sign-off run measures rrgm at 15919 um2 (``rrgm.area_um2``, from LVS),
+The sign-off run measures rrgm at 15922 um2 (``rrgm.area_um2``, from LVS),
 of which rrin takes 3285 um2. The project's stretch row ``area_rrgm`` prints it
 beside the area row of the whole block, whose limit of 20000 um2 it meets on
 its own. The tiles leave room, because every row takes the width of the
@@ -1967,10 +1968,12 @@ prediction error of gm falls by about 0.6 points, so the extracted gm lies
 closer to the prediction than the gm of the schematic.
 
 The supply rejection is the figure that extraction moves. It loses 8 to
-10 dB at 10 kHz and 19 to 25 dB at 100 kHz, and its least value, 61.06 dB at
-ss_cold and Vcm 0.5 V, keeps 1.06 dB over the 60 dB of the stretch row
+10 dB at 10 kHz and 19 to 25 dB at 100 kHz, and its least value, 61.05 dB at
+ss_cold and Vcm 0.5 V, keeps 1.05 dB over the 60 dB of the stretch row
 (psrr_10k keeps 40 dB over its limit). Runs of the psrr testbench at tt and
-ss_cold on the extracted netlist, edited in a copy and given to signoff
+ss_cold on the extracted netlist of commit d018643, whose layout differs from
+the committed one only in the wiring of MB11 and MSU2 (61.06 dB as drawn
+there), edited in a copy and given to signoff
 through ``extracted =`` (``signoff sim ... psrr --samples 0 --corner
 tt,ss_cold``), locate the loss:
 
@@ -2013,7 +2016,7 @@ is met. Before the channel was ordered as described under Layout, the out
 wire ran beside nr and rref_top over the whole width of the cell (6.9 and
 8.1 fF) and the least psrr_100k was 59.70 dB. Ordering the channel, shortening
 the port wires and moving the cascode rows next to the channel brought it to
-61.06 dB.
+61.06 dB (61.05 dB on the committed layout).
 
 The wiring capacitance of md is 42 fF and that of out 27 fF (the sum of
 the extracted capacitors on each net). Both sit in the

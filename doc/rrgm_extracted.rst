@@ -13,8 +13,8 @@
      -
      - %
      - 5.288
-     - 5.178
-     - -0.1103
+     - 5.177
+     - -0.1106
    * - ``gm_prediction``
      -
      - %
@@ -31,38 +31,38 @@
      - vcm=0.5
      - dB
      - 100.3
-     - 91.47
-     - -8.833
+     - 91.46
+     - -8.837
    * - ``psrr_10k``
      - vcm=1.65
      - dB
      - 100.7
      - 91.96
-     - -8.738
+     - -8.74
    * - ``psrr_10k``
      - vcm=2.8
      - dB
      - 98.37
      - 96.24
-     - -2.135
+     - -2.132
    * - ``psrr_100k``
      - vcm=0.5
      - dB
      - 81.65
-     - 62.36
-     - -19.29
+     - 62.35
+     - -19.3
    * - ``psrr_100k``
      - vcm=1.65
      - dB
      - 81.43
-     - 63.62
-     - -17.81
+     - 63.6
+     - -17.83
    * - ``psrr_100k``
      - vcm=2.8
      - dB
      - 90.57
-     - 68.46
-     - -22.11
+     - 68.44
+     - -22.13
    * - ``slew_variation``
      -
      - %
@@ -79,8 +79,8 @@
      - ramp=1e-06
      - %
      - 0.0826
-     - 0.1036
-     - +0.021
+     - 0.1037
+     - +0.0211
    * - ``startup``
      - ramp=0.001
      - %
@@ -91,8 +91,8 @@
      - ramp=1e-06
      - %
      - 0.0429
-     - 0.0591
-     - +0.0162
+     - 0.0592
+     - +0.0163
    * - ``startup_bias``
      - ramp=0.001
      - %
@@ -131,38 +131,38 @@
      - vcm=0.5
      - dB
      - 100.2
-     - 91.36
-     - -8.882
+     - 91.35
+     - -8.885
    * - ``psrr_10k``
      - vcm=1.65
      - dB
      - 101
-     - 92.13
-     - -8.882
+     - 92.12
+     - -8.884
    * - ``psrr_10k``
      - vcm=2.8
      - dB
      - 99.48
      - 96.85
-     - -2.63
+     - -2.628
    * - ``psrr_100k``
      - vcm=0.5
      - dB
      - 81.5
-     - 62.18
-     - -19.32
+     - 62.16
+     - -19.33
    * - ``psrr_100k``
      - vcm=1.65
      - dB
      - 81.77
-     - 63.73
-     - -18.04
+     - 63.71
+     - -18.05
    * - ``psrr_100k``
      - vcm=2.8
      - dB
      - 92.28
-     - 68.71
-     - -23.57
+     - 68.69
+     - -23.59
    * - ``slew_variation``
      -
      - %
@@ -179,20 +179,20 @@
      - ramp=1e-06
      - %
      - 0.0582
-     - 0.0674
-     - +0.0092
+     - 0.0675
+     - +0.0093
    * - ``startup``
      - ramp=0.001
      - %
      - 0
-     - 0.0012
-     - +0.0012
+     - 0.0008
+     - +0.0008
    * - ``startup_bias``
      - ramp=1e-06
      - %
      - 0.0319
-     - 0.042
-     - +0.0101
+     - 0.0421
+     - +0.0102
    * - ``startup_bias``
      - ramp=0.001
      - %
@@ -232,37 +232,37 @@
      - dB
      - 100.1
      - 91.23
-     - -8.841
+     - -8.846
    * - ``psrr_10k``
      - vcm=1.65
      - dB
      - 100.2
      - 91.56
-     - -8.635
+     - -8.638
    * - ``psrr_10k``
      - vcm=2.8
      - dB
      - 96.73
      - 94.71
-     - -2.028
+     - -2.025
    * - ``psrr_100k``
      - vcm=0.5
      - dB
      - 81.42
-     - 62.15
-     - -19.27
+     - 62.13
+     - -19.28
    * - ``psrr_100k``
      - vcm=1.65
      - dB
      - 80.83
-     - 63.23
-     - -17.61
+     - 63.21
+     - -17.62
    * - ``psrr_100k``
      - vcm=2.8
      - dB
      - 86.21
-     - 67.72
-     - -18.49
+     - 67.7
+     - -18.51
    * - ``slew_variation``
      -
      - %
@@ -279,8 +279,8 @@
      - ramp=1e-06
      - %
      - 0.113
-     - 0.1479
-     - +0.0349
+     - 0.1481
+     - +0.0351
    * - ``startup``
      - ramp=0.001
      - %
@@ -291,8 +291,8 @@
      - ramp=1e-06
      - %
      - 0.0575
-     - 0.0804
-     - +0.0229
+     - 0.0805
+     - +0.023
    * - ``startup_bias``
      - ramp=0.001
      - %
@@ -332,37 +332,37 @@
      - dB
      - 99.61
      - 90.31
-     - -9.299
+     - -9.303
    * - ``psrr_10k``
      - vcm=1.65
      - dB
      - 100.3
      - 90.98
-     - -9.291
+     - -9.294
    * - ``psrr_10k``
      - vcm=2.8
      - dB
      - 99.27
-     - 96.15
-     - -3.116
+     - 96.16
+     - -3.114
    * - ``psrr_100k``
      - vcm=0.5
      - dB
      - 80.71
-     - 61.06
-     - -19.64
+     - 61.05
+     - -19.66
    * - ``psrr_100k``
      - vcm=1.65
      - dB
      - 80.38
-     - 62.52
-     - -17.86
+     - 62.51
+     - -17.87
    * - ``psrr_100k``
      - vcm=2.8
      - dB
      - 91.95
-     - 67.55
-     - -24.4
+     - 67.53
+     - -24.41
    * - ``slew_variation``
      -
      - %
@@ -379,20 +379,20 @@
      - ramp=1e-06
      - %
      - 0.0919
-     - 0.1128
-     - +0.0209
+     - 0.113
+     - +0.0211
    * - ``startup``
      - ramp=0.001
      - %
      - 0.0002
-     - 0.001
-     - +0.0008
+     - 0.0009
+     - +0.0007
    * - ``startup_bias``
      - ramp=1e-06
      - %
      - 0.0539
-     - 0.0762
-     - +0.0223
+     - 0.0763
+     - +0.0224
    * - ``startup_bias``
      - ramp=0.001
      - %
@@ -431,38 +431,38 @@
      - vcm=0.5
      - dB
      - 99.48
-     - 90.24
-     - -9.242
+     - 90.23
+     - -9.247
    * - ``psrr_10k``
      - vcm=1.65
      - dB
      - 99.54
      - 90.49
-     - -9.05
+     - -9.054
    * - ``psrr_10k``
      - vcm=2.8
      - dB
      - 96.74
      - 94.52
-     - -2.222
+     - -2.22
    * - ``psrr_100k``
      - vcm=0.5
      - dB
      - 80.69
-     - 61.09
-     - -19.61
+     - 61.07
+     - -19.62
    * - ``psrr_100k``
      - vcm=1.65
      - dB
      - 79.65
-     - 62.08
-     - -17.57
+     - 62.07
+     - -17.59
    * - ``psrr_100k``
      - vcm=2.8
      - dB
      - 86.89
-     - 66.75
-     - -20.15
+     - 66.73
+     - -20.16
    * - ``slew_variation``
      -
      - %
@@ -479,26 +479,26 @@
      - ramp=1e-06
      - %
      - 0.1489
-     - 0.2165
-     - +0.0676
+     - 0.2168
+     - +0.0679
    * - ``startup``
      - ramp=0.001
      - %
      - 0
-     - 0.001
-     - +0.001
+     - 0.0011
+     - +0.0011
    * - ``startup_bias``
      - ramp=1e-06
      - %
      - 0.0803
-     - 0.124
-     - +0.0437
+     - 0.1241
+     - +0.0438
    * - ``startup_bias``
      - ramp=0.001
      - %
      - 0
-     - 0.0002
-     - +0.0002
+     - 0.0003
+     - +0.0003
 
 .. list-table:: ff_cold
    :header-rows: 1
@@ -531,38 +531,38 @@
      - vcm=0.5
      - dB
      - 101
-     - 92.63
-     - -8.33
+     - 92.62
+     - -8.333
    * - ``psrr_10k``
      - vcm=1.65
      - dB
      - 101.7
      - 93.41
-     - -8.267
+     - -8.269
    * - ``psrr_10k``
      - vcm=2.8
      - dB
      - 99.61
      - 97.53
-     - -2.084
+     - -2.081
    * - ``psrr_100k``
      - vcm=0.5
      - dB
      - 82.53
-     - 63.6
-     - -18.92
+     - 63.59
+     - -18.94
    * - ``psrr_100k``
      - vcm=1.65
      - dB
      - 83.17
-     - 65.21
-     - -17.97
+     - 65.2
+     - -17.98
    * - ``psrr_100k``
      - vcm=2.8
      - dB
      - 92.64
-     - 70.19
-     - -22.46
+     - 70.17
+     - -22.47
    * - ``slew_variation``
      -
      - %
@@ -585,14 +585,14 @@
      - ramp=0.001
      - %
      - 0.0001
-     - 0.0006
-     - +0.0005
+     - 0.0007
+     - +0.0006
    * - ``startup_bias``
      - ramp=1e-06
      - %
      - 0.0199
-     - 0.0209
-     - +0.001
+     - 0.021
+     - +0.0011
    * - ``startup_bias``
      - ramp=0.001
      - %
@@ -614,7 +614,7 @@
      - %
      - 3.397
      - 3.339
-     - -0.0578
+     - -0.0577
    * - ``gm_prediction``
      -
      - %
@@ -632,37 +632,37 @@
      - dB
      - 100.8
      - 92.43
-     - -8.344
+     - -8.347
    * - ``psrr_10k``
      - vcm=1.65
      - dB
      - 100.8
      - 92.74
-     - -8.041
+     - -8.043
    * - ``psrr_10k``
      - vcm=2.8
      - dB
      - 96.56
-     - 94.67
-     - -1.885
+     - 94.68
+     - -1.882
    * - ``psrr_100k``
      - vcm=0.5
      - dB
      - 82.37
-     - 63.51
-     - -18.86
+     - 63.5
+     - -18.87
    * - ``psrr_100k``
      - vcm=1.65
      - dB
      - 81.99
-     - 64.64
-     - -17.36
+     - 64.62
+     - -17.37
    * - ``psrr_100k``
      - vcm=2.8
      - dB
      - 85.31
-     - 68.84
-     - -16.48
+     - 68.82
+     - -16.49
    * - ``slew_variation``
      -
      - %
@@ -691,8 +691,8 @@
      - ramp=1e-06
      - %
      - 0.039
-     - 0.05
-     - +0.011
+     - 0.0501
+     - +0.0111
    * - ``startup_bias``
      - ramp=0.001
      - %
@@ -705,9 +705,9 @@ Largest change of each row, relative to its schematic value:
 * ``gm_variation`` changes most at ss_hot, by -0.1486 % (-4.092 % of the schematic value).
 * ``gm_prediction`` changes most at ss_cold, by -0.6578 % (-37.54 % of the schematic value).
 * ``slew_prediction`` changes most at ss_cold, by +0.0051 % (+0.3257 % of the schematic value).
-* ``psrr_10k`` changes most at ss_cold vcm=0.5, by -9.299 dB (-9.335 % of the schematic value).
-* ``psrr_100k`` changes most at ss_cold vcm=2.8, by -24.4 dB (-26.53 % of the schematic value).
+* ``psrr_10k`` changes most at ss_cold vcm=0.5, by -9.303 dB (-9.339 % of the schematic value).
+* ``psrr_100k`` changes most at ss_cold vcm=2.8, by -24.41 dB (-26.55 % of the schematic value).
 * ``slew_variation`` changes most at ff_hot, by +0.01 % (+0.7707 % of the schematic value).
 * ``reference_current`` changes most at ff_hot, by -0.0003 % (-0.04741 % of the schematic value).
-* ``startup`` changes most at tt_cold ramp=0.001, by +0.0012 % (from zero on the schematic).
+* ``startup`` changes most at tt_cold ramp=0.001, by +0.0008 % (from zero on the schematic).
 * ``startup_bias`` changes most at tt ramp=0.001, by +0.0001 % (from zero on the schematic).

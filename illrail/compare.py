@@ -5,10 +5,10 @@ import csv
 import math
 import os
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from illrail import kit as kits
 from illrail.errors import IllrailError
 
 COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -52,12 +52,7 @@ def read_limits(path, root, parents=()):
     resolved = path.resolve()
     if resolved in parents:
         raise IllrailError(f"{path} includes itself")
-    if not path.is_file():
-        raise IllrailError(f"no limits file at {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise IllrailError(f"{path} is not valid TOML: {error}") from None
+    data = kits.read_configuration(path, f"limits file {path}")
 
     # Take the included rows first, because the first row of a name binds
     included = data.get("include", [])

@@ -193,6 +193,15 @@ def reference_current(table, reference, units, resistance, guess):
     return optimize.brentq(loop, low, high, xtol=1e-13)
 
 
+def loop_resistance(table, reference, units, current):
+    """Resistance that closes the beta multiplier at a current: the drop Vgs(MR1) - Vgs(MR2), with MR2's body effect."""
+    width, length = reference["w"], reference["l"]
+    first, drop = vgs_at(table, current, width, length), 0.0
+    for _ in range(30):
+        drop = first - vgs_at(table, current / units, width, length, drop)
+    return drop / current
+
+
 def unit_current(table_p, cells, reference):
     """Current of a p tail at the gate voltage that the reference branch gives MR3, with both widths' corrections."""
     copy, tail = cells["copy_p"], cells["tail_p"]
@@ -281,10 +290,8 @@ def size(kit, targets, found, resistors, corners, nominal, design, trims, kicks)
     width = snap(branch / density * reference_length, kit.grid)
     cells["reference_n"] = device(kit, "n", width, reference_length, branch, table_n)
     trimmed = branch * trims["unit_current"]
-    first, drop = vgs_at(table_n, trimmed, width, reference_length), 0.0
-    for _ in range(30):
-        drop = first - vgs_at(table_n, trimmed / units, width, reference_length, drop)
-    resistor = _segments(kit, resistors, nominal.name, drop / trimmed, settings["resistor_segment_um"])
+    resistance = loop_resistance(table_n, cells["reference_n"], units, trimmed)
+    resistor = _segments(kit, resistors, nominal.name, resistance, settings["resistor_segment_um"])
 
     # The two reference branches run at a share of I, so MR3 and MR4 are narrower copies of the tails. A narrower
     # copy carries another density, so it is drawn through the width sweep for the tails' gate voltage, at the
@@ -301,10 +308,8 @@ def size(kit, targets, found, resistors, corners, nominal, design, trims, kicks)
     # resistor is solved again for the branch current that gives the unit current, times its trim, through the copy.
     wanted = optimize.brentq(lambda current: unit_current(table_p, cells, current) - trimmed / share,
                              branch / 4, branch * 4, xtol=1e-13)
-    first, drop = vgs_at(table_n, wanted, cells["reference_n"]["w"], reference_length), 0.0
-    for _ in range(30):
-        drop = first - vgs_at(table_n, wanted / units, cells["reference_n"]["w"], reference_length, drop)
-    resistor = _segments(kit, resistors, nominal.name, drop / wanted, settings["resistor_segment_um"])
+    resistance = loop_resistance(table_n, cells["reference_n"], units, wanted)
+    resistor = _segments(kit, resistors, nominal.name, resistance, settings["resistor_segment_um"])
 
     # start-up: MSU1 pulls biasp down until Bias2 turns MSU2 off, and MSU3 then holds su low
     width, length = settings["startup_width_um"], settings["startup_length_um"]

@@ -116,45 +116,16 @@ if {[catch {
         return [row_item $devices $nets $rail [list $name] $count [list [fingered $nets $name $count]]]
     }
 
-    # Draw one narrow device whose source and drain both need tracks, taken below it
-    proc low_row {model w l columns gate y} {
-        set pitch [layout::pitch $l]
-        set cell [layout::device $model $w $l 1 0 {botc 0}]
-        layout::place $cell 0 [expr {$y - [layout::channel $cell]}]
-        set gy [expr {$y + [layout::reach $model $w] + 0.015}]
-        layout::via1 0 $gy x
-        layout::track $gate $gy 0
-        set k 0
-        foreach net $columns {
-            set x [expr {($k - 0.5) * $pitch}]
-            set ty [expr {$y - $w / 2.0 - 0.45 - 0.5 * $k}]
-            layout::rect m1 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] $y
-            layout::via1 $x $ty y
-            layout::track $net $ty $x
-            incr k
-        }
-    }
-
-    proc low_item {devices nets rail name} {
-        upvar drawn drawn
-        lassign [terminals $nets $name] d g s b
-        if {$b ne $rail} {error "$name has its body on $b, not on the row's rail $rail"}
-        lappend drawn $name
-        return [concat [geometry $devices $nets $name 1] [list rail $rail low [list $d $s] gate $g group $name]]
-    }
-
     # Measure an item above and below its centre
     proc item_extent {item} {
         lassign $item model w l
         set options [lrange $item 3 end]
-        if {[dict exists $options low]} {return [list [layout::half_height $model $w] [expr {$w / 2.0 + 1.1}]]}
         return [layout::row_extent $model $w $l [dict get $options segments] [dict get $options rail]]
     }
 
     proc row_span {item} {
         lassign $item model w l
         set options [lrange $item 3 end]
-        if {[dict exists $options low]} {return [expr {[layout::pitch $l] / 2.0 + 0.5}]}
         return [expr {[layout::row_width $l [dict get $options segments]] / 2.0}]
     }
 
@@ -189,12 +160,8 @@ if {[catch {
             set options [lrange $item 3 end]
             lappend rails [dict get $options rail]
             set widest [expr {max($widest, [row_span $item])}]
-            if {[dict exists $options low]} {
-                set members [concat [dict get $options low] [dict get $options gate]]
-            } else {
-                set members {}
-                foreach segment [dict get $options segments] {set members [concat $members {*}$segment]}
-            }
+            set members {}
+            foreach segment [dict get $options segments] {set members [concat $members {*}$segment]}
             foreach net $members {
                 if {$net ne [dict get $options rail] && $net ni $names} {lappend names $net}
             }
@@ -230,11 +197,7 @@ if {[catch {
             lassign $item model w l
             set options [lrange $item 3 end]
             lappend notes [list $y [dict get $options group]]
-            if {[dict exists $options low]} {
-                low_row $model $w $l [dict get $options low] [dict get $options gate] $y
-            } else {
-                layout::row $model $w $l [dict get $options segments] $rail $y $edge [dict get $options group]
-            }
+            layout::row $model $w $l [dict get $options segments] $rail $y $edge [dict get $options group]
         }
         layout::tap_ring $kind -$edge $edge $levels
         set outer [expr {$edge + 0.205}]
@@ -365,7 +328,7 @@ if {[catch {
     # Draw the start-up branch only where the design has it
     set startup_p {}
     set startup_n {}
-    if {[dict exists $nets MSU2]} {set startup_p [list [low_item $devices $nets vdd MSU2] strip]}
+    if {[dict exists $nets MSU2]} {set startup_p [list [single $devices $nets vdd MSU2] strip]}
     if {[dict exists $nets MSU1]} {lappend startup_n [single $devices $nets vss MSU1]}
     if {[dict exists $nets MSU3]} {lappend startup_n [single $devices $nets vss MSU3] strip}
 
@@ -385,7 +348,7 @@ if {[catch {
         [single $devices $nets vdd MF2] \
         [single $devices $nets vdd MB10] \
         strip \
-        [low_item $devices $nets vdd MB11] \
+        [single $devices $nets vdd MB11] \
         strip \
         {*}$startup_p \
         [single $devices $nets vdd CB1] \

@@ -172,6 +172,25 @@ def test_reference_current_hand_calculation(sized_project, design):
     assert result["i_ref_ua"] == pytest.approx(share * design["unit_current_ua"], rel=0.02)
 
 
+@pytest.mark.parametrize("source", ["fixture", "committed"])
+def test_resistor_solved_through_the_drawn_copy(design, source):
+    print(f"unit current at tt through the drawn copies against the target times the trim, {source} design")
+    if source == "committed":
+        design = json.loads((ROOT / "designs" / "sky130" / "rrcomp.json").read_text())
+    cell = design["rrgm"]
+    wanted = design["unit_current_ua"] * design["trims"]["unit_current"]
+    found = cell["corners"]["tt"]["unit_ua"]
+    branch = cell["corners"]["tt"]["i_ref_ua"]
+    print(f"unit {found:.4f} uA against {wanted:.4f} uA, branch {branch:.4f} uA at a share of "
+          f"{cell['reference_share']:g}, copy drawn at {cell['copy_corner']}")
+    assert found == pytest.approx(wanted, rel=1e-3)
+
+    # The committed copy is drawn at ff_hot, where its width correction differs from tt's, so the branch sits
+    # well off the plain share of the unit current; the fixture has tt alone and sits on it.
+    if source == "committed":
+        assert abs(branch / (cell["reference_share"] * found) - 1) > 0.01
+
+
 def test_slewing_current_hand_calculation(sized_project, design):
     project = sized_project
     print("slewing current at Vcm 1.65 V: two tails of the unit current")
