@@ -618,3 +618,23 @@ are numbered as in the design review of the architecture.
        at half width, against 1 mV, at every corner (design of commit
        2463b8d). MN4 at twice its width
        reads 0.011 to 0.017 mV and stays listed as ``rrcomp:miss:mn4_double_width``
+
+Finding after the layout of rrgm
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the architecture
+     - Test or run
+   * - 29
+     - With rrgm's extracted netlist inside the rrcomp schematic, the wiring
+       of the folding, mirror and output nodes slows the recovery past
+       150 ns.
+     - High
+     - None yet. The rows stay pending.
+     - The three recovery rows

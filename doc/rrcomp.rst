@@ -361,13 +361,16 @@ the figures of the committed design.
      - 15.8
      - 88.4, 89.0
 
-All 91 decisions are correct, and every recovery delay meets the 150 ns
-limit, with 7.5 ns in hand at ss_cold and Vcm 2.8 V. The slower direction is
-the one in which q rises, from vd of -400 mV to +40 mV, at every level but
-Vcm 0.5 V, and it grows with Vcm. The slowest decision of all, 147.8 ns at
-ss_cold, falls at Vcm 2.2 V, a level that the recovery rows do not judge,
-and it is 2.2 ns inside 150 ns. The stretch row ``recovery_spread`` (25%) is
-exceeded at tt_cold, with 25.3%, and met at the other six corners.
+All 91 decisions are correct, and on the schematic every recovery delay
+meets the 150 ns limit, with 7.5 ns in hand at ss_cold and Vcm 2.8 V. With
+rrgm's extracted netlist in place of its schematic, the recovery rows fail
+(at Vcm 2.8 V already at tt, and at all three levels at ss_cold). The slower
+direction is the one in which q rises, from vd of -400 mV to +40 mV, at
+every level but Vcm 0.5 V, and it grows with Vcm. The slowest decision of
+all, 147.8 ns at ss_cold, falls at Vcm 2.2 V, a level that the recovery rows
+do not judge, and it is 2.2 ns inside 150 ns. The stretch row
+``recovery_spread`` (25%) is exceeded at tt_cold, with 25.3%, and met at the
+other six corners.
 
 In the run of commit 2463b8d, before the bias nets were decoupled and the
 reference branches halved, the worst delays at Vcm 0.5, 1.65 and 2.8 V were
@@ -542,7 +545,8 @@ recovery post's own functions, outside CI.
 
 The measures left for both rows (a faster y, less capacitance on y, more
 capacitance on x) touch only the comparator and come with the layout of
-rrcomp, so both rows stay on the pending list. The recovery delays are met.
+rrcomp, so both rows stay on the pending list. The recovery delays are met on
+the schematic only.
 
 In the settled states of an ngspice run at tt with a sense source in the
 drain of each cascode (integration method gear, because the trapezoidal

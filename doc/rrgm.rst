@@ -2021,7 +2021,8 @@ the port wires and moving the cascode rows next to the channel brought it to
 The wiring capacitance of md is 42 fF and that of out 27 fF (the sum of
 the extracted capacitors on each net). Both sit in the
 recovery path of rrcomp, whose rows are judged on the schematic until rrcomp
-is laid out whole.
+is laid out whole. With this wiring inside the rrcomp schematic, the recovery
+rows fail at ss_cold at all three levels and at tt at Vcm 2.8 V.
 
 Corner crossings
 ----------------
